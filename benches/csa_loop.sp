@@ -1,0 +1,23 @@
+* gadrix csa_loop bench: the CSA's loop opened only at the joint of CSAOUT and CSAFB (the output-side
+* end of Cf and Rf), with the shaper attached as its load, at Cd = {cdet}; phase margin from Tian's
+* method (benches/lib/tian.ctl, figures from benches/measure.py)
+.param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1
+.include benches/lib/fixture.spice
+.include benches/lib/tester_idle.spice
+.include ip/shaper.spice
+.include ip/gadrix.spice
+XDUT csain out test_en test_in ibias vdd 0 csaout csafb gadrix_core
+* the probe: in series from CSAOUT (amplifier side) to CSAFB (feedback side); zero volts at DC
+VPRB csafb csaout dc 0 ac 0
+IPRB 0 csafb dc 0 ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+set prb_v = vprb
+set prb_i = iprb
+set prb_node = csafb
+set prb_file = loop.dat
+.endc
+.include benches/lib/tian.ctl
+.include benches/lib/quiet.ctl
+.end

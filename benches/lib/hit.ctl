@@ -1,0 +1,7 @@
+* Announce the hit that IQ carries, for benches/measure.py: 'hit Q C at T s'.
+.control
+let hit_pp = @iq[pulse]
+let hit_q = hit_pp[1] * 10e-9
+let hit_t = hit_pp[2]
+echo "hit $&hit_q C at $&hit_t s"
+.endc

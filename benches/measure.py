@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+"""Measurements of the gadrix benches.
+
+Each deck in benches/ simulates and writes its waveforms or spectra with ngspice's wrdata into its run
+folder; signoff then runs `python3 benches/measure.py BENCH` there (the bench's `post`), and this
+prints the bench's figures as `name = number`. The functions below are the measurements; the tests in
+tests/ run them on analytic CR-RC^2 pulses and on an ideal CR-RC^2 deck.
+
+A run gives no value (prints no figure, says why, exits 0) when its operating point came from
+ngspice's transient fallback or when OUT drifts more than 0.05 mV/us before the hit (design review D10).
+A file or vector that is missing, or a log line that can't be read, is an error: exit 1.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+Q_E = 1.602176634e-19          # C
+DRIFT_LIMIT = 0.05             # mV/us, before the hit (D10)
+
+
+class NoValue(Exception):
+    """The run ran, but what it measured can't be trusted: no figure is printed."""
+
+
+class Unreadable(Exception):
+    """A file, vector or log line is missing or unparsed: the run fails."""
+
+
+# ---------------------------------------------------------------- reading
+
+
+def read_log(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.exists(path):
+        raise Unreadable(f"{path} is missing")
+    with open(path, errors="replace") as f:
+        text = f.read()
+    if "Transient op" in text:
+        raise NoValue("the operating point came from ngspice's transient fallback")
+    return text
+
+
+def load(folder, name):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {vector name: array}."""
+    path = os.path.join(folder, name)
+    if not os.path.exists(path):
+        raise Unreadable(f"{path} is missing")
+    with open(path) as f:
+        head = f.readline().split()
+        rows = [line.split() for line in f if line.strip()]
+    if not head or not rows:
+        raise Unreadable(f"{path} is empty")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as e:
+        raise Unreadable(f"{path}: {e}") from None
+    if data.shape[1] != len(head):
+        raise Unreadable(f"{path}: {data.shape[1]} columns for {len(head)} names")
+    return {h: data[:, i] for i, h in enumerate(head)}
+
+
+def column(waves, name):
+    for key in waves:
+        if key.lower() == name.lower():
+            return waves[key]
+    raise Unreadable(f"vector {name} is missing (have {', '.join(waves)})")
+
+
+def hits(text):
+    """The hits a deck announces: lines 'hit Q C at T s' -> [(Q, T)]."""
+    found = re.findall(r"^hit\s+(\S+)\s+C\s+at\s+(\S+)\s+s\s*$", text, re.M)
+    try:
+        return [(float(q), float(t)) for q, t in found]
+    except ValueError:
+        raise Unreadable(f"an unreadable hit line among {found}") from None
+
+
+def scalars(text, prefix):
+    """Lines 'PREFIXname = number' that a deck printed: {name: value}."""
+    out = {}
+    for name, value in re.findall(rf"^{re.escape(prefix)}(\S+)\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            out[name] = float(value)
+        except ValueError:
+            raise Unreadable(f"{prefix}{name} = {value} is not a number") from None
+    return out
+
+
+# ---------------------------------------------------------------- pulse measurements
+
+
+def at(t, v, when):
+    if when < t[0] or when > t[-1]:
+        raise Unreadable(f"time {when:g} s is outside the run ({t[0]:g} to {t[-1]:g} s)")
+    return float(np.interp(when, t, v))
+
+
+def baseline(t, v, t0):
+    """OUT's level just before a hit at t0, and its drift over the 1.45 us before (mV/us)."""
+    base = at(t, v, t0 - 0.05e-6)
+    early = at(t, v, t0 - 1.5e-6)
+    drift = abs(base - early) * 1e3 / 1.45
+    return base, drift
+
+
+def extreme(t, v, t_from, t_to, sign=-1):
+    """The deepest point of sign*v's excursion in [t_from, t_to]: (value, time), refined by a parabola
+    through the three samples around it."""
+    sel = np.where((t >= t_from) & (t <= t_to))[0]
+    if len(sel) < 3:
+        raise Unreadable(f"fewer than three samples between {t_from:g} and {t_to:g} s")
+    i = sel[np.argmax(sign * v[sel])]
+    if i in (sel[0], sel[-1]):
+        return float(v[i]), float(t[i])
+    x = t[i - 1:i + 2]
+    y = v[i - 1:i + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    if a == 0 or not (x[0] - x[1] < -b / (2 * a) < x[2] - x[1]):
+        return float(v[i]), float(t[i])
+    tp = -b / (2 * a)
+    return float(c - b * b / (4 * a)), float(x[1] + tp)
+
+
+def charge_time(tq):
+    """The centroid of the 10 ns hit (1 ns edges) that starts at tq."""
+    return tq + 5.5e-9
+
+
+def fall(t, v, tq, window=4e-6):
+    """A falling pulse after a hit at tq: baseline, drift, amplitude (V, positive), peaking time (s)."""
+    base, drift = baseline(t, v, tq)
+    low, tpk = extreme(t, v, tq, tq + window, sign=-1)
+    return base, drift, base - low, tpk - charge_time(tq)
+
+
+def undershoot(t, v, base, tq, amp):
+    """Design review D1: the largest excursion of OUT above its baseline (opposite to the pulse) from
+    5 to 30 us after the hit, floored at 0, over the peak, in %; and the pulse's own same-side tail
+    at 5 us, in %, which no row judges."""
+    t0 = charge_time(tq)
+    sel = (t >= t0 + 5e-6) & (t <= t0 + 30e-6)
+    if sel.sum() < 3 or t[-1] < t0 + 30e-6:
+        raise Unreadable("the run does not reach 30 us after the hit")
+    over = max(0.0, float(np.max(v[sel] - base)))
+    tail = (base - at(t, v, t0 + 5e-6)) / amp
+    return 100 * over / amp, 100 * tail
+
+
+def linearity(q, amp):
+    """1 - the largest residual of a least-squares line over the output swing, in %."""
+    q = np.asarray(q, float)
+    amp = np.asarray(amp, float)
+    slope, icept = np.polyfit(q, amp, 1)
+    resid = amp - (slope * q + icept)
+    swing = np.max(amp) - np.min(amp)
+    if swing <= 0:
+        raise NoValue("the output does not move with the charge")
+    return 100 * (1 - np.max(np.abs(resid)) / swing), slope, icept
+
+
+# ---------------------------------------------------------------- small-signal measurements
+
+
+def phase_margin(f, t_re, t_im):
+    """Phase margin (deg) of a loop gain T(f) written so that T(0) > 0 for negative feedback (the
+    form of Tian's method): 180 + phase(T) where |T| falls through 1; the least over all such
+    crossings. Returns (pm, crossing frequency)."""
+    T = np.asarray(t_re) + 1j * np.asarray(t_im)
+    mag = np.abs(T)
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    if mag[0] <= 1:
+        raise NoValue(f"the loop gain is below 1 at the lowest frequency ({mag[0]:.3g})")
+    # phase(T) starts near 0 for a negative-feedback loop; remove whole turns left by the unwrap
+    ph -= 360 * np.round(ph[0] / 360)
+    found = []
+    for i in range(len(f) - 1):
+        if mag[i] >= 1 > mag[i + 1]:
+            x = (np.log(mag[i])) / (np.log(mag[i]) - np.log(mag[i + 1]))
+            lf = np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))
+            p = ph[i] + x * (ph[i + 1] - ph[i])
+            found.append((180 + p, float(np.exp(lf))))
+    if not found:
+        raise NoValue("the loop gain never falls through 1 in the swept band")
+    return min(found)
+
+
+def integrate(f, density):
+    """The integral of a spectral density over frequency (trapezoids on the given grid)."""
+    f = np.asarray(f, float)
+    d = np.asarray(density, float)
+    return float(np.sum(0.5 * (d[1:] + d[:-1]) * np.diff(f)))
+
+
+def enc(f, onoise, peak_per_electron):
+    """ENC in electrons: the rms output noise (from a density in V/sqrt(Hz)) over the peak that one
+    electron gives."""
+    vrms = np.sqrt(integrate(f, np.asarray(onoise) ** 2))
+    return vrms / peak_per_electron, vrms
+
+
+# ---------------------------------------------------------------- the benches
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def quiet_fall(folder, text, name, tq, q):
+    w = load(folder, name)
+    t = column(w, "time")
+    base, drift, amp, tpk = fall(t, column(w, "v(out)"), tq)
+    return w, t, base, drift, amp, tpk
+
+
+def bench_pulse(folder, text):
+    (q, tq), = hits(text)
+    _, _, base, drift, amp, tpk = quiet_fall(folder, text, "pulse.dat", tq, q)
+    emit("drift_mv_us", drift)
+    if drift > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drift:.3g} mV/us before the hit")
+    emit("baseline_v", base)
+    emit("gain_mv_fc", amp * 1e3 / (q / 1e-15))
+    emit("peaking_us", tpk * 1e6)
+
+
+def bench_linearity(folder, text):
+    qs, amps = [], []
+    for i, (q, tq) in enumerate(hits(text)):
+        _, _, base, drift, amp, _ = quiet_fall(folder, text, f"lin_{q / 1e-15:.0f}", tq, q)
+        emit(f"drift{i}_mv_us", drift)
+        if drift > DRIFT_LIMIT:
+            raise NoValue(f"OUT drifts {drift:.3g} mV/us before hit {i}")
+        emit(f"amp_{q / 1e-15:.0f}fc_mv", amp * 1e3)
+        qs.append(q / 1e-15)
+        amps.append(amp)
+    if len(qs) < 6:
+        raise Unreadable(f"only {len(qs)} hits; the bench runs 0, 10 ... 50 fC")
+    lin, slope, _ = linearity(qs, amps)
+    emit("slope_mv_fc", slope * 1e3)
+    emit("linearity_pct", lin)
+
+
+def bench_undershoot(folder, text):
+    (q, tq), = hits(text)
+    w, t, base, drift, amp, _ = quiet_fall(folder, text, "undershoot.dat", tq, q)
+    emit("drift_mv_us", drift)
+    if drift > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drift:.3g} mV/us before the hit")
+    under, tail = undershoot(t, column(w, "v(out)"), base, tq, amp)
+    # D3: Rp must carry N times Rf's current, and SUM1 must sit at CSAIN, at every instant
+    t0 = charge_time(tq)
+    ratio = column(w, "rp_over_nrf")
+    dsum = column(w, "sum1_minus_csain")
+    for us in (0.0, 1.0, 2.0, 5.0, 10.0):
+        emit(f"rp_over_nrf_{us:g}us", at(t, ratio, t0 + us * 1e-6))
+        emit(f"sum1_minus_csain_{us:g}us_mv", 1e3 * at(t, dsum, t0 + us * 1e-6))
+    emit("undershoot_pct", under)
+    emit("tail_pct", tail)
+
+
+def bench_enc(folder, text):
+    spec = load(folder, "enc_noise.dat")
+    f = column(spec, "frequency")
+    onoise = column(spec, "onoise_spectrum")
+    path = os.path.join(folder, "enc_parts.txt")
+    if not os.path.exists(path):
+        raise Unreadable(f"{path} is missing")
+    with open(path) as handle:
+        listing = handle.read()
+    parts = scalars(listing, "onoise_total_")
+    total = scalars(listing, "onoise_").get("total")
+    small, large = hits(text)
+    gains = {}
+    for name, (q, tq) in ((f"enc_{small[0] / 1e-15:.0f}", small), (f"enc_{large[0] / 1e-15:.0f}", large)):
+        _, _, base, drift, amp, _ = quiet_fall(folder, text, name, tq, q)
+        if drift > DRIFT_LIMIT:
+            raise NoValue(f"OUT drifts {drift:.3g} mV/us before the {q / 1e-15:g} fC hit")
+        gains[q] = amp / (q / Q_E)
+        emit(f"drift_{q / 1e-15:g}fc_mv_us", drift)
+    (q1, g1), (q2, g2) = sorted(gains.items())
+    emit(f"gain_{q1 / 1e-15:g}fc_mv_fc", g1 / Q_E * 1e-15 * 1e3)
+    emit(f"gain_{q2 / 1e-15:g}fc_mv_fc", g2 / Q_E * 1e-15 * 1e3)
+    e, vrms = enc(f, onoise, g1)
+    emit("out_noise_uv", vrms * 1e6)
+    if total is not None:
+        emit("out_noise_ngspice_uv", total * 1e6)
+    # The degenerated current sources of the CSA (ip/csa.spice): the M3 units xm3_* on their Rs
+    # xrs3_*, the reference xmr3 on xrr3_*, and the gate filter xmf3 with its bias twin xmd3, its sink
+    # xms3 and the filters' shared bias xmpb, xmnb.
+    pat = re.compile(r"^n\.xdut\.xcore\.xcsa\.(xm3_|xrs3_|xmr3|xrr3_|xmf3|xmd3|xms3|xmpb|xmnb)[^.]*"
+                     r"\.(nsg13_hv_nmos|nsg13_hv_pmos|nr1)$", re.I)
+    mine = [v for k, v in parts.items() if pat.match(k)]
+    if not mine:
+        raise Unreadable("no noise contribution of the CSA's degenerated sources was printed")
+    denom = total if total is not None else vrms
+    emit("csrc_noise_pct", 100 * sum(v * v for v in mine) / denom ** 2)
+    emit("enc_e", e)
+
+
+def bench_pedestal(folder, text):
+    (q, tq), = hits(text)
+    ped = load(folder, "pedestal.dat")
+    t = column(ped, "time")
+    v = column(ped, "v(out)")
+    marks = scalars(text, "mark_")
+    t_on, t_off = marks["ten_rise_s"], marks["ten_fall_s"]
+    base, drift = baseline(t, v, t_on)
+    emit("drift_mv_us", drift)
+    if drift > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drift:.3g} mV/us before TEST_EN rises")
+    # the reference hit, later in the same run
+    hbase, hdrift, amp, _ = fall(t, v, tq)
+    gain = amp / (q / 1e-15)                       # V per fC
+    # the larger excursion of OUT, either way, from TEST_EN's rise to just before the hit
+    sel = (t >= t_on) & (t <= tq - 0.05e-6)
+    dev = float(np.max(np.abs(v[sel] - base)))
+    emit("gain_mv_fc", gain * 1e3)
+    # the driver's break-before-make gap, at each edge (D13)
+    for k in ("gap_rise_ns", "gap_fall_ns"):
+        if k in marks:
+            emit(k, marks[k])
+    # second review, case 1: a 0.4 V tester step with TEST_EN = 1 must give the 40 fC pulse that the
+    # detector gives (within Cinj's tolerance), and with TEST_EN = 0 nothing.
+    inj = load(folder, "inject_on.dat")
+    ti, vi = column(inj, "time"), column(inj, "v(out)")
+    step_t = marks["tin_step_s"]
+    step_v = marks["tin_step_v"]
+    # each run starts from the operating point: its drift is judged before TEST_EN moves (run 2) or
+    # before the step (run 3); the step's pulse is taken from OUT just before the step
+    _, idrift = baseline(ti, vi, marks["inj_en_s"])
+    ibase = at(ti, vi, step_t - 0.05e-6)
+    ilow, _ = extreme(ti, vi, step_t, step_t + 4e-6, sign=-1)
+    iamp = ibase - ilow
+    off = load(folder, "inject_off.dat")
+    to, vo = column(off, "time"), column(off, "v(out)")
+    obase, odrift = baseline(to, vo, step_t)
+    osel = (to >= step_t) & (to <= step_t + 4e-6)
+    oamp = float(np.max(np.abs(vo[osel] - obase)))
+    if max(idrift, odrift) > DRIFT_LIMIT:
+        raise NoValue("OUT drifts before the tester runs' events")
+    expected = gain * (0.1e-12 * step_v / 1e-15)   # Cinj = 0.1 pF
+    emit("inject_ratio", iamp / expected)
+    emit("inject_off_pct", 100 * oamp / iamp)
+    emit("pedestal_fc", dev / gain)
+
+
+def bench_power(folder, text):
+    w = load(folder, "power.dat")
+    t = column(w, "time")
+    i = column(w, "i(vdd)")
+    vdd = scalars(text, "supply_").get("v")
+    if vdd is None:
+        raise Unreadable("the deck did not print supply_v")
+    # the mean over the whole quiet transient, by trapezoids on ngspice's own steps
+    mean = integrate(t, i) / (t[-1] - t[0])
+    base, drift = baseline(t, column(w, "v(out)"), t[-1])
+    emit("drift_mv_us", drift)
+    if drift > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drift:.3g} mV/us in the quiet run")
+    emit("supply_ua", abs(mean) * 1e6)
+    emit("power_mw", abs(mean) * vdd * 1e3)
+
+
+def bench_loop(folder, text, files):
+    w = load(folder, "quiet.dat")
+    _, drift = baseline(column(w, "time"), column(w, "v(out)"), 2.05e-6)
+    emit("drift_mv_us", drift)
+    if drift > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drift:.3g} mV/us at the operating point")
+    for name, fig in files:
+        w = load(folder, name)
+        pm, fc = phase_margin(column(w, "frequency"), column(w, "tr"), column(w, "ti"))
+        emit(fig.replace("pm", "fc").replace("_deg", "_mhz"), fc / 1e6)
+        emit(fig, pm)
+
+
+def bench_leak_sweep(folder, text):
+    """Design review D2: CSAIN - CSAOUT against the leakage (0 to 3 nA), and the time CSAOUT takes to
+    come back within 1 mV of its rest after 50 fC and 500 fC."""
+    for name in ("leak_down.dat", "leak_up.dat"):
+        w = load(folder, name)
+        scale = [k for k in w if k.lower() != "dv"]
+        if len(scale) != 1:
+            raise Unreadable(f"{name}: no sweep scale among {list(w)}")
+        leak = w[scale[0]]
+        dv = column(w, "dv")
+        for i in np.argsort(leak):
+            print(f"leak_{leak[i] * 1e12:.0f}pa_mv = {dv[i] * 1e3:.4g}")
+    for q in (50, 500):
+        w = load(folder, f"recover_{q}.dat")
+        t, v = column(w, "time"), column(w, "v(xdut.csaout)")
+        rest = at(t, v, 2e-6 - 0.05e-6)
+        away = np.where(np.abs(v - rest) > 1e-3)[0]
+        if len(away) == 0:
+            raise NoValue(f"CSAOUT never moved by 1 mV for {q} fC")
+        if away[-1] == len(t) - 1:
+            emit(f"recovery_{q}fc_us_more_than", (t[-1] - 2e-6) * 1e6)
+        else:
+            emit(f"recovery_{q}fc_us", (t[away[-1] + 1] - 2e-6) * 1e6)
+
+
+def bench_leakage_point(folder, text):
+    """One operating point at a given leakage (the deck prints it)."""
+    for key in ("leakage_na", "csain_minus_csaout_mv"):
+        value = scalars(text, "").get(key)
+        if value is None:
+            raise Unreadable(f"the deck printed no {key}")
+        emit(key, value)
+
+
+BENCHES = {
+    "leak_sweep": bench_leak_sweep,
+    "leakage_point": bench_leakage_point,
+    "pulse": bench_pulse,
+    "linearity": bench_linearity,
+    "undershoot": bench_undershoot,
+    "enc": bench_enc,
+    "pedestal": bench_pedestal,
+    "power": bench_power,
+    "csa_loop": lambda d, t: bench_loop(d, t, [("loop.dat", "pm_deg")]),
+    "shaper_loops": lambda d, t: bench_loop(d, t, [("loop1.dat", "pm1_deg"), ("loop2.dat", "pm2_deg")]),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (in the run folder, or with SIGNOFF_DIR set)")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        text = read_log(folder)
+        BENCHES[argv[1]](folder, text)
+    except NoValue as e:
+        print(f"no value: {e}")
+    except (Unreadable, KeyError, ValueError) as e:
+        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,116 @@
+"""The bench measurements (benches/measure.py) against the analytic CR-(RC)^2 pulse."""
+import numpy as np
+import pytest
+
+import measure
+from analytic import PEAK, crrc2, crrc2_power
+
+TQ = 2e-6
+
+
+def falling(tau, amp=1.0, base=1.4, dt=2e-9, stop=35e-6, drift=0.0):
+    t = np.arange(0, stop, dt)
+    v = base - crrc2(t, measure.charge_time(TQ), tau, amp / PEAK) + drift * t
+    return t, v
+
+
+@pytest.mark.parametrize("tau", [0.4e-6, 0.5e-6, 0.605e-6])
+def test_peak_finder_on_crrc2(tau):
+    t, v = falling(tau, amp=0.8)
+    base, drift, amp, tpk = measure.fall(t, v, TQ)
+    assert base == pytest.approx(1.4, abs=1e-12)
+    assert drift == pytest.approx(0, abs=1e-9)
+    assert amp == pytest.approx(0.8, rel=1e-6)
+    assert tpk == pytest.approx(2 * tau, rel=1e-3)
+
+
+def test_peak_finder_on_coarse_steps():
+    # ngspice's own steps near the peak are tens of ns; the parabola keeps the peak within 0.1%
+    t, v = falling(0.5e-6, dt=40e-9)
+    _, _, amp, tpk = measure.fall(t, v, TQ)
+    assert amp == pytest.approx(1.0, rel=1e-3)
+    assert tpk == pytest.approx(1e-6, rel=2e-2)
+
+
+def test_drift_is_seen():
+    t, v = falling(0.5e-6, drift=-100.0)          # -0.1 mV/us
+    _, drift, _, _ = measure.fall(t, v, TQ)
+    assert drift == pytest.approx(0.1, rel=1e-6)
+    assert drift > measure.DRIFT_LIMIT
+
+
+@pytest.mark.parametrize("tau,tail", [(0.5e-6, 0.84), (0.605e-6, 3.3)])
+def test_undershoot_of_a_perfect_crrc2_is_zero(tau, tail):
+    """Design review D1: a perfect CR-RC^2 has no undershoot; its same-side tail at 5 us is 0.84%
+    at tau = 0.5 us and 3.3% at 0.605 us."""
+    t, v = falling(tau)
+    base, _, amp, _ = measure.fall(t, v, TQ)
+    under, tail_pct = measure.undershoot(t, v, base, TQ, amp)
+    assert under == 0
+    assert tail_pct == pytest.approx(tail, rel=0.02)
+
+
+def test_undershoot_sees_the_opposite_excursion():
+    t, v = falling(0.5e-6)
+    x = t - measure.charge_time(TQ)
+    v = v + 0.01 * np.exp(-x / 8e-6) * (x > 0) * (1 - np.exp(-np.clip(x, 0, None) / 1e-6))
+    base, _, amp, _ = measure.fall(t, v, TQ)
+    under, _ = measure.undershoot(t, v, base, TQ, amp)
+    x5 = (x >= 5e-6) & (x <= 30e-6)
+    assert under == pytest.approx(100 * np.max(v[x5] - base) / amp, rel=1e-9)
+    assert 0.3 < under < 0.6
+
+
+def test_undershoot_needs_30_us():
+    t, v = falling(0.5e-6, stop=20e-6)
+    base, _, amp, _ = measure.fall(t, v, TQ)
+    with pytest.raises(measure.Unreadable):
+        measure.undershoot(t, v, base, TQ, amp)
+
+
+def test_linearity_fit():
+    q = np.array([0, 10, 20, 30, 40, 50.0])
+    assert measure.linearity(q, 0.02 * q)[0] == pytest.approx(100)
+    bent = 0.02 * q * (1 - 0.002 * q)                # 10% compression at 50 fC
+    lin, slope, _ = measure.linearity(q, bent)
+    assert 96 < lin < 99.5
+    with pytest.raises(measure.NoValue):
+        measure.linearity(q, 0 * q)
+
+
+def test_enc_integrator_on_crrc2():
+    """A white density through H(s) = s tau/(1+s tau)^3 integrates to 1/(32 tau)."""
+    tau = 0.5e-6
+    f = np.logspace(0, 8, 8 * 20 + 1)                # the enc bench's grid: 1 Hz to 100 MHz, 20 a decade
+    s = 1e-8 * np.sqrt(crrc2_power(f, tau))          # V/sqrt(Hz)
+    assert measure.integrate(f, s ** 2) == pytest.approx(1e-16 / (32 * tau), rel=5e-3)
+    e, vrms = measure.enc(f, s, 1e-6)
+    assert e == pytest.approx(np.sqrt(1e-16 / (32 * tau)) / 1e-6, rel=3e-3)
+
+
+def test_phase_margin_of_two_pole_loops():
+    f = np.logspace(0, 9, 181)
+    s = 2j * np.pi * f
+    for p2, expect in ((1e8, 90 - np.degrees(np.arctan(1e5 / 1e8))), (2e5, None)):
+        T = 1e3 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * p2)))
+        pm, fc = measure.phase_margin(f, T.real, T.imag)
+        if expect is not None:
+            assert pm == pytest.approx(expect, abs=0.3)
+            assert fc == pytest.approx(1e5, rel=0.02)
+        else:
+            # crossover near sqrt(1e5 * 2e5); margin 180 - 90 - atan(fc/p2)
+            exact = 180 - 90 - np.degrees(np.arctan(fc / 2e5)) - np.degrees(np.arctan(fc / 100)) + 90
+            assert pm == pytest.approx(exact, abs=0.5)
+
+
+def test_hits_and_scalars():
+    text = "hit 4e-14 C at 3e-06 s\nnoise\nmark_x = 2e-06\nmark_y = oops\n"
+    assert measure.hits(text) == [(4e-14, 3e-6)]
+    with pytest.raises(measure.Unreadable):
+        measure.scalars(text, "mark_")
+
+
+def test_fallback_gives_no_value(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(measure.NoValue):
+        measure.read_log(str(tmp_path))

@@ -1,0 +1,84 @@
+# gadrix design failures
+
+Each failure met while designing, with its cause and fix. Figures are from schematic simulation
+unless a line says otherwise. A row of the specification is left pending only after three recorded
+attempts at it; none is so far.
+
+## The whole channel (lead, first integration)
+
+1. **No DC operating point from the plan's levels.** The channel's first operating points, with
+   `.nodeset` from the levels of the plan, fell back to ngspice's transient operating point, or its DC
+   iteration ended in NaN. Cause: a high-gain CSA whose only DC feedback is a nanoampere Rf, six
+   low-pass filters behind gigaohm MOS pseudo-resistors that charge at picoamperes, and nested loops
+   (replica, shaper) leave Newton a small basin; a nodeset off by a few mV at one node was enough to
+   lose it. Fix: `benches/run.py` settles the same circuit first (supply and bias ramped in 20 us, 0.2
+   s of transient; each filter's output then set to its input, as at DC; 1.5 s more), and seeds the
+   deck's `.nodeset` with that state at 10 digits. The deck's DC iteration then converges (directly
+   or by gmin stepping) in most runs; for the rest `run.py` tries a bounded list of solver settings
+   (gmin 1e-13 or 1e-14 S, rshunt 1e16 or 1e17 ohm) and reports which one served. A run whose
+   operating point still came from the transient fallback gives no value (design review D10).
+2. **Nodesets at 6 digits.** Some runs failed from the settled state all the same. Cause: 10 uV of
+   rounding at CSAIN is 0.1 V at CSAOUT through the CSA's loop gain. Fix: 10 significant digits.
+3. **The replica's w = 0.5 um rppd chains.** With them the DC iteration of the replica failed
+   (singular inner nodes of the r3_cmc model); with ideal resistors of the same values it converged.
+   Fix: w = 1 um, length doubled (same resistance).
+4. **Power-up of the gate filters takes seconds.** After a supply ramp the CSA's gate filters (D8)
+   charge at about 1 pA into 2 pF: M3's gate was still 0.6 V low after 3 s at tt. Cause: a
+   pseudo-resistor held at a fixed Vsg passes at most its saturation current however far its ends
+   are apart. Fix for the benches: the mend step of item 1. The chip's own power-up time is a real
+   figure of the design and is not yet measured (signoff/pending, `power_up`).
+5. **The gain and the peaking time of the first cut.** First integration at tt: 18.5 mV/fC and
+   1.049 us (the plan: 19.6 mV/fC and 0.99 us). Cause: the follower's gain is 0.83, not 0.85, and the
+   CSA's rise and the otas add to the peaking. Fix: G2 from 7.31 to 7.757 (the replica's VREF2
+   divider with it) and tau from 0.454 to 0.4285 us: 19.51 mV/fC and 0.999 us (pulse bench, tt,
+   schematic).
+6. **Bench faults found on the way.** The charge source carried an AC magnitude of 1, which the
+   loop benches' AC runs then injected at CSAIN (now 0). Tian's probe of the first ota loop stayed
+   on during the second loop's runs, which then read T = -1 (tian.ctl now silences both probes).
+   Vectors made with `let` before an analysis are not seen after it (the loops use `set`).
+
+## CSA (first cut)
+
+1. **VB4 gate unfiltered.** The cascode bias branch's current noise across its 250 kohm chain put
+   ~150 nV/rtHz on M4's gate, which reached CSAOUT through the fold-node capacitance: 88% of the output
+   noise (806 uV rms at CSAOUT). Fix: a pseudo-resistor and 2 pF on VB4 as well (330 uV rms).
+2. **Pseudo-resistor at Vsg = 0.** About 1e11 ohm at tt, over 1e13 ohm cold; the DC iteration fell
+   back to a transient operating point with CSAIN at 0.6 V. Fix: bias it at Vsg ~0.3 V from a
+   resistor drop, L = 12 um (a 0.25 V bias at L = 4 um still failed at ss_cold; 0.3 V at L = 4 um broke
+   the 100 Hz corner at ff_hot).
+3. **Logic nodes without nodesets.** The test driver's nodes, one of them between two off PMOS in a
+   NOR, sent runs into gmin stepping or the transient fallback. Fix in the stand-alone bench:
+   nodesets for them (the channel's benches now take every node from the settled state).
+4. **Break-before-make gap too short.** Minimum-length delay inverters gave 0.2 ns. Fix: L = 3 um
+   delay inverters, 2.5 ns (pedestal bench, tt).
+5. **First Cc too large.** 0.87 pF gave a 149 ns rise at 30 pF. Fix: 0.44 pF, 94 ns with 81 deg.
+6. **alterparam and reset in one deck.** Looping Cd inside one deck lost the operating point.
+   Fix: one run per Cd (the csa_loop bench takes {cdet} from signoff's `at`).
+
+## ota and shaper (first cut)
+
+1. **Peaking too long.** The first ota (10 uA tail, 1.5 pF Cc) gave 1.18 us and -5.6% gain. Cause:
+   finite GBW, with ota #2 at a noise gain of 1 + G2. Fix: 20 uA tail, 1 pF Cc, then tau trimmed.
+2. **Offset sigma 0.77 mV.** Cause: the pair's difference is sqrt(2) times the per-device A_vt, and a
+   moderate-inversion mirror added as much. Fix: a long-L, strong-inversion mirror with the R1/R2
+   level shift and a bigger pair: 0.56 mV.
+3. **Level-shift pole.** The 42 kohm level-shift resistors made a pole with the pair's drain
+   capacitance: 61 and 58 deg. Fix: 1 pF across each, and Rz from 4 to 10 kohm.
+4. **Gain falls with charge.** 24.9 mV/fC at 1 fC, 23.5 at 50 fC at SH2 with an ideal CSA. Cause: the
+   saturating Rf (second review, case 3): while Rf is linear, Rp adds (1 + Rin1/Rp) to the CR's
+   charge; once Rf saturates, only N*(Isat - Ileak). It leaves 99.3% linearity at tt in the channel.
+
+## bias, replica and buffer (first cut)
+
+1. **Zero-Vgs pseudo-resistor.** 1.2 Gohm at ff_hot to ~4 Tohm at ss_cold; no DC point at ss_cold,
+   and a gmin-dependent 0.7 mV offset at tt. Fix: weak-inversion pseudo-resistors biased from the Rf
+   bank.
+2. **Stacks of 24 series devices.** Their floating inner nodes stopped the DC solution. Fix: one
+   long-L device.
+3. **No room below VGF.** It sits only 1.29 V above VSS at ss_cold, so no PMOS copy of the bank fits
+   under it. Fix: an NMOS filter biased by an NMOS diode standing on that node.
+4. **Folded copy needed.** An NMOS cascode cannot feed the M1 copy's drain alone. Fix: a sink at D
+   for the copy's current plus the fold current, and a PMOS source at G, as in the CSA.
+5. **VREF1 against CSAIN.** 1.15 mV sigma over 40 seeds in the stand-alone bench, so the plan's
+   2 mV at 3 sigma is not met by the replica alone; more fingers bring only its own part to ~0.7 mV.
+   Its effect on the channel is judged by undershoot_mismatch (see the review table).
