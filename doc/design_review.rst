@@ -15,8 +15,8 @@ better.
 
 *Fix.* The pedestal bench now also runs a 0.4 V tester step on TEST_IN with TEST_EN high and with it
 low, each from the same operating point as the toggle run. Two rows hold them:
-``test_injection`` (the step's pulse over the pulse of the same run's 40 fC detector hit, 0.85 to
-1.15: Cinj's tolerance) and ``test_isolation`` (the step with TEST_EN low, at most 2% of the pulse
+``test_injection`` (the step's pulse over the pulse that the same deck's 40 fC detector hit gives,
+0.85 to 1.15: Cinj's tolerance) and ``test_isolation`` (the step with TEST_EN low, at most 2% of the pulse
 with it high).
 
 2. The CSA loop could not be opened at CSAOUT
@@ -37,7 +37,7 @@ schematic or extracted.
 *Held, in part.* The channel's gain falls from 19.8 mV/fC at 1 fC to 18.5 mV/fC at 40 fC (enc bench,
 tt, schematic, before G2 was retuned): once Rf saturates, Rp adds only N(Isat - Ileak) to the CR's
 charge. Most of the bend lies below 10 fC, so the linearity over 0, 10 ... 50 fC still reads 99.3% at
-tt; it depends on Isat - Ileak as the case says.
+tt (99.14% at worst, ss_hot, in CI's run); it depends on Isat - Ileak as the case says.
 
 *Fix.* The replica sets Isat near 2 nA (Isat - Ileak near 1 nA) at every corner, from a current and
 not from a voltage, instead of the first plan's floor of 2 Ileak at -3 sigma; the replica's own

@@ -22,8 +22,8 @@ inject a voltage step through a 0.1 pF capacitor on the input.
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/gadrix.toml` (the run that ended
-2026-12-23 06:33 UTC), **on the schematics**: no block is drawn yet, so nothing here comes from an
+Every row of the specification, from `signoff run signoff/gadrix.toml` in CI's run (`.ci/run` on a
+clean clone, ended 2026-12-23 06:48 UTC), **on the schematics**: no block is drawn yet, so nothing here comes from an
 extracted layout, and the model does not exist yet. "Worst" is over the five corners (and the three
 detector capacitances of the CSA loop); the mismatch rows are over 10 fixed seeds at tt. The whole
 table, with each row's least and greatest value, is docs/results.md (generated).
@@ -51,8 +51,9 @@ table, with each row's least and greatest value, is docs/results.md (generated).
 | project: tester step with TEST_EN = 0 | at most 2% | 1.5e-5 % | ff_cold | schematic |
 | project: linearity over mismatch | at least 99% | 99.23% | tt sample 2 | schematic |
 
-The verdict of that run is SIGNOFF OPEN at best: the model row is open, and the parts not built yet
-(the model, the drawn CSA, the datasheet and the planted faults) stand in `signoff/pending`.
+That run's last line was `SIGNOFF OPEN gadrix (not signed off)`: everything that failed, the model
+row, stands in `signoff/pending`, with the parts not built yet (the model, the drawn CSA, the
+datasheet, the planted faults). This is not a sign-off; only SIGNOFF PASS is.
 
 ## Two commands
 

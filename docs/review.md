@@ -1,9 +1,9 @@
 # gadrix: the design review's findings and what covers each
 
 One row for each finding D1 to D13 of the design review of the plan: the test or bench that covers
-it and its latest result, or "not yet" and the issue that brings it. Results are from the run of
-`signoff run signoff/gadrix.toml` that ended 2026-12-23 06:33 UTC, on the schematics, unless a row
-names another run. The second review's cases are in doc/design_review.rst.
+it and its latest result, or "not yet" and the issue that brings it. Results are from CI's run of
+`signoff run signoff/gadrix.toml` (`.ci/run` on a clean clone, ended 2026-12-23 06:48 UTC), on the
+schematics, unless a row names another run. The second review's cases are in doc/design_review.rst.
 
 | # | finding | test or bench | latest result |
 |---|---|---|---|
@@ -15,8 +15,8 @@ names another run. The second review's cases are in doc/design_review.rst.
 | D6 | peaking closed with 1% at ss_hot | the pulse bench at every corner | typical 1.000 us; 1.211 us at ss_hot, 0.818 us at ff_cold |
 | D7 | SH1's peak and SH2's rest are tightest at ff_hot | a 50 fC transient at ff_hot printing Vsd - Vdsat of both otas' output devices; linearity at ff_hot | linearity at ff_hot 99.33%. The Vsd - Vdsat prints: not yet (the corners' issue); the first cut's stand-alone shaper run gave 0.12 V at SH1's 50 fC peak at ff_hot |
 | D8 | gate filters with a 10 kHz corner undo the degeneration | the enc bench's share of the degenerated sources (M3, Rs, the reference, the gate filter and its bias) in the output noise power; enc with the filter capacitors x10 | share 1.9% at tt (csrc_noise, stretch limit 10%). Filters: corner ~40 Hz by design (13 pA pseudo-resistors, 2 pF). The x10 run: not yet (the corners' issue) |
-| D9 | CI time did not fit, and linearity hits piled up | each bench's wall time in CI's output (tools/ci_signoff.py); linearity as separate short runs | the whole spec check took 164 s of wall time on this machine; the linearity bench runs 0 to 50 fC as six separate transients. Each transient spans at most 20 us except the undershoot bench's, 33 us, which the row's 5 to 30 us window needs |
-| D10 | a failed operating point would be silently replaced by a transient | every bench prints the baseline drift of OUT; benches/run.py seeds .nodeset from a settled state and checks the operating point; benches/measure.py gives no value for a run whose log shows ngspice's transient fallback or whose OUT drifts more than 0.05 mV/us; tests/test_measure.py checks both | no run of the last sign-off fell back; drift below 0.001 mV/us at tt |
+| D9 | CI time did not fit, and linearity hits piled up | each bench's wall time in CI's output (tools/ci_signoff.py); linearity as separate short runs | the whole spec check took 191 s of wall time in CI (1376 s of runs side by side; the whole of .ci/run 3 min 34 s); the linearity bench runs 0 to 50 fC as six separate transients. Each transient spans at most 20 us except the undershoot bench's, 33 us, which the row's 5 to 30 us window needs |
+| D10 | a failed operating point would be silently replaced by a transient | every bench prints the baseline drift of OUT; benches/run.py seeds .nodeset from a settled state and checks the operating point; benches/measure.py gives no value for a run whose log shows ngspice's transient fallback or whose OUT drifts more than 0.05 mV/us; tests/test_measure.py checks both | in CI's run no operating point came from the fallback; 5 of the 86 runs needed a second or third try of the solver settings (gmin 1e-13 S, rshunt 1e16 ohm), which their logs report; drift below 0.001 mV/us at tt |
 | D11 | the enc bench took its gain from the wrong signal | the enc bench takes the signal per electron from a 1 fC transient in the same deck, and prints the 40 fC gain beside it | tt: 20.94 mV/fC at 1 fC, 19.52 mV/fC at 40 fC; ENC 344 e |
 | D12 | IBIAS sets two limits that no bench moves | a make target sweeping IBIAS +-30%, results under runs/ | not yet (the corners' issue) |
 | D13 | the pedestal is set by the far plate's float time and coupling | the pedestal bench, which prints the driver's gap; on the extracted core | schematic: 0.011 fC at worst (ff_hot), gap 2.5 ns at each edge (tt). On the extracted core: not yet (the layout issue) |
