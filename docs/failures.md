@@ -1,22 +1,30 @@
 # gadrix design failures
 
-Each failure met while designing, with its cause and fix. Figures are from schematic simulation
-unless a line says otherwise. A row of the specification is left pending only after three recorded
-attempts at it; none is so far.
+Each failure met while designing, with its cause and fix. Each was fixed at the first attempt unless
+it counts its attempts. Figures are from schematic simulation unless a line says otherwise. A row of
+the specification is left pending only after three recorded attempts at it; none is so far (the one
+open row, model_peak, has no model yet).
 
 ## The whole channel (lead, first integration)
 
 1. **No DC operating point from the plan's levels.** The channel's first operating points, with
-   `.nodeset` from the levels of the plan, fell back to ngspice's transient operating point, or its DC
-   iteration ended in NaN. Cause: a high-gain CSA whose only DC feedback is a nanoampere Rf, six
-   low-pass filters behind gigaohm MOS pseudo-resistors that charge at picoamperes, and nested loops
-   (replica, shaper) leave Newton a small basin; a nodeset off by a few mV at one node was enough to
-   lose it. Fix: `benches/run.py` settles the same circuit first (supply and bias ramped in 20 us, 0.2
-   s of transient; each filter's output then set to its input, as at DC; 1.5 s more), and seeds the
-   deck's `.nodeset` with that state at 10 digits. The deck's DC iteration then converges (directly
-   or by gmin stepping) in most runs; for the rest `run.py` tries a bounded list of solver settings
-   (gmin 1e-13 or 1e-14 S, rshunt 1e16 or 1e17 ohm) and reports which one served. A run whose
-   operating point still came from the transient fallback gives no value (design review D10).
+   `.nodeset` from the levels of the plan, fell back to ngspice's transient operating point. Cause: a
+   high-gain CSA whose only DC feedback is a nanoampere Rf, six low-pass filters behind gigaohm MOS
+   pseudo-resistors that charge at picoamperes, and nested loops (replica, shaper) leave Newton a
+   small basin; a nodeset a few mV off at one node was enough to lose it. Five attempts: (1) nodesets
+   from the plan's levels: fallback; (2) nodesets from a 3 s power-up transient: the filters were
+   still far from their level; (3) the filters' outputs set to their inputs after the transient and a
+   second transient from there: most runs converged, but the second transient's start kicked the
+   VREF filters off in some; (4) the filters' capacitors shrunk for the settling run: no help, since
+   the otas' and sources' gate capacitance (1 to 2 pF) loads the same nodes; (5), kept:
+   `benches/run.py` settles the deck's own circuit with a 1 kohm resistor across each pseudo-resistor
+   (no DC current flows through them, so the DC state is the same), 0.1 s after a ramped power-up,
+   and seeds the deck's `.nodeset` with that state at 10 digits. The DC iteration then converges in
+   most runs; for the rest `run.py` tries, on the operating point alone, the same state with the
+   filters' outputs set exactly to their inputs, without the CSAIN and CSAOUT nodesets, and with
+   gmin 1e-13 or 1e-14 S or rshunt 1e16 or 1e17 ohm, and reports which served (5 of CI's 86 runs
+   needed it). A run whose operating point still came from the transient fallback, or converged to a
+   latched CSA (CSAIN not within -20 to +100 mV of CSAOUT), gives no value (design review D10).
 2. **Nodesets at 6 digits.** Some runs failed from the settled state all the same. Cause: 10 uV of
    rounding at CSAIN is 0.1 V at CSAOUT through the CSA's loop gain. Fix: 10 significant digits.
 3. **The replica's w = 0.5 um rppd chains.** With them the DC iteration of the replica failed
@@ -25,8 +33,11 @@ attempts at it; none is so far.
 4. **Power-up of the gate filters takes seconds.** After a supply ramp the CSA's gate filters (D8)
    charge at about 1 pA into 2 pF: M3's gate was still 0.6 V low after 3 s at tt. Cause: a
    pseudo-resistor held at a fixed Vsg passes at most its saturation current however far its ends
-   are apart. Fix for the benches: the mend step of item 1. The chip's own power-up time is a real
-   figure of the design and is not yet measured (signoff/pending, `power_up`).
+   are apart (a fixed 0.3 V gave 3e11 ohm at ss_cold, where the filter nodes sagged by 0.17 to 0.36 V
+   and no DC point was found). Fix: each pseudo-resistor takes its Vsg from a diode-connected twin
+   at 20 nA, so it passes 13 pA (about 2 Gohm) at every corner; the benches settle with the filters
+   bypassed (item 1). The chip's own power-up time is a real figure of the design and is not yet
+   measured (signoff/pending, `power_up`).
 5. **The gain and the peaking time of the first cut.** First integration at tt: 18.5 mV/fC and
    1.049 us (the plan: 19.6 mV/fC and 0.99 us). Cause: the follower's gain is 0.83, not 0.85, and the
    CSA's rise and the otas add to the peaking. Fix: G2 from 7.31 to 7.757 (the replica's VREF2
