@@ -34,13 +34,13 @@ schematic or extracted.
 3. A saturating Rf bends the gain, and Isat had no upper limit
 ----------------------------------------------------------------
 
-*Held, in part.* The channel's gain falls from 19.8 mV/fC at 1 fC to 18.5 mV/fC at 40 fC (enc bench,
-tt, schematic, before G2 was retuned): once Rf saturates, Rp adds only N(Isat - Ileak) to the CR's
+*Held, in part.* The channel's gain falls from 20.94 mV/fC at 1 fC to 19.52 mV/fC at 40 fC (enc bench,
+tt, schematic, CI's run of 2026-12-23 06:48 UTC): once Rf saturates, Rp adds only N(Isat - Ileak) to the CR's
 charge. Most of the bend lies below 10 fC, so the linearity over 0, 10 ... 50 fC still reads 99.3% at
 tt (99.14% at worst, ss_hot, in CI's run); it depends on Isat - Ileak as the case says.
 
 *Fix.* The replica sets Isat near 2 nA (Isat - Ileak near 1 nA) at every corner, from a current and
-not from a voltage, instead of the first plan's floor of 2 Ileak at -3 sigma; the replica's own
-estimate is 1.7 to 2.2 nA over 3 sigma at tt. The row ``linearity_mismatch`` holds the linearity over
+not from a voltage, instead of the first plan's floor of 2 Ileak at -3 sigma; the replica's first
+cut gave 1.7 to 2.2 nA over 3 sigma at tt (its stand-alone mismatch run, schematic, not kept). The row ``linearity_mismatch`` holds the linearity over
 ten mismatch samples. The conflict with the first review's D2 test (a leakage sweep to 3 nA, which an
 Isat of 2 nA cannot carry) is recorded in ``docs/review.md``.

@@ -2,8 +2,8 @@
 * The fold current sink (M3) and its mirror reference are NMOS unit cells, each on its own rppd
 * source-degeneration resistor Rs (drop ~0.8 V): a unit's drain noise is its device noise over
 * (1+(gm+gmb)Rs)^2 plus Rs's own 4kT/Rs. The gates of M3 and of the PMOS load are low-pass filtered
-* through MOS pseudo-resistors (design review D8): 2 pF each, R = 2e9 (ff_hot), 3e10 (tt), 3e11 ohm (ss_cold),
-* so the corner is 43 Hz at most.
+* through MOS pseudo-resistors (design review D8): 2 pF each, and a pseudo-resistor that passes 13 pA
+* (R ~2 Gohm, corner ~40 Hz) at every corner, its bias set by a current (see the filters below).
 * Levels at tt (3.3 V, 27 C): CSAIN = VDD - Vsg(M1) ~ 2.67 V, fold node FOLD ~ 1.25 V, CSAOUT ~ CSAIN - 20 mV.
 * Currents: M3 240 uA (12 units x 20 uA), M1 200 uA (= I3 - Iload), fold/load 40 uA, bias branches 20 uA.
 * gm/ID points are read from tools/gmid/tables/{nmos,pmos}_L*.txt (|Vds| = 1 V, Vsb = 0, tt, 27 C).
@@ -11,7 +11,8 @@
 *
 * Ports: CSAIN CSAOUT CSAFB TEST_EN TEST_IN VGF IB_CSA IB_LOAD VDD VSS
 *   IB_CSA : the bias block sources 5 uA into the NMOS reference diode (port at 1.73 V tt, 1.89 V ss_cold,
-*            1.57 V ff_hot: above the ~1.6 V compliance the lead gave; it is Rs drop 0.8 V + one Vgs)
+*            1.57 V ff_hot: the Rs drop 0.8 V + one Vgs, above the plan's ~1.6 V; the bias block's
+*            PMOS outputs hold their current to within 0.6% up to 2.4 V)
 *   IB_LOAD: the bias block sinks 5 uA out of the PMOS reference diode (port at VDD - 0.91 V tt, VDD - 0.98 V ss_cold)
 *   CSAFB  : output-side end of Cf and Rf; joined to CSAOUT at the top level
 *   VGF    : gate of Rf, from the replica (Rf's Isat ~ 2 nA)

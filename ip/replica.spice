@@ -8,7 +8,8 @@
 * (the CSA's ratio: M3 240 uA, fold 40 uA, M1 200 uA) and G = VDD - Vsg(M1 at its density and Vsd).
 * Matching (A_vt(hv pmos) = 4.5 mV*um): 4 fingers, 50 um^2 -> sigma 0.64 mV; the mirrors that set
 * IS - IL ~0.5 % -> 0.3 mV; M1 itself (one instance: the kit's 3 nm dl draw is 0.6 % of L) ~0.4 mV.
-* A mismatch run (tt, 40 seeds) gives sigma(VREF1 - M1's gate) ~1.0 mV: 2 mV at 3 sigma is NOT met
+* The first cut's stand-alone mismatch run (tt, 40 seeds, not kept) gave sigma(VREF1 - M1's gate)
+* ~1.0 to 1.15 mV: 2 mV at 3 sigma is NOT met
 * (the undershoot_mismatch row carries its effect); to add fingers, copy XMC4 and scale XMS (5/3 uA a unit) and XML.
 * VREF1 moves -4 mV per V of fold level (the fingers' Vsd): 0.4 mV per 0.1 V of fold mismatch.
 * The fold level: VFOLD = IX*RFOLD, set by the diode XMKD (same density as XMK, same body bias)
@@ -19,7 +20,7 @@
 * reference) sinks that plus IND (~1 nA, the VGF filter's bias, see below). The bank is in
 * weak-inversion saturation (Vsd = Vsg ~0.86 V >> 4 Ut), so an Rf device with the same Vsg has
 * Isat = I(bank)/10 at every corner: Isat follows IB_REP only (1.86 / 1.98 / 2.18 nA at
-* ss_cold / tt / ff_hot in the stand-alone bench).
+* ss_cold / tt / ff_hot in the first cut's stand-alone bench, not kept).
 *
 * VREF2 = (V_T + G2*VREF1)/(1 + G2). V_T = 0.8*VDD from RT (1 Mohm) over RBT (4 Mohm): Thevenin
 * 0.8*VDD behind 0.8 Mohm. RA (V_T to VREF2) + 0.8 Mohm = G2 * RB (RB = VREF2 to G, 1 Mohm). G2 is

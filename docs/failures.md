@@ -5,7 +5,7 @@ it counts its attempts. Figures are from schematic simulation unless a line says
 the specification is left pending only after three recorded attempts at it; none is so far (the one
 open row, model_peak, has no model yet).
 
-## The whole channel (lead, first integration)
+## The whole channel (first integration)
 
 1. **No DC operating point from the plan's levels.** The channel's first operating points, with
    `.nodeset` from the levels of the plan, fell back to ngspice's transient operating point. Cause: a
@@ -50,6 +50,9 @@ open row, model_peak, has no model yet).
 
 ## CSA (first cut)
 
+Figures here are from the block's own stand-alone runs of the first cut (schematic, tt unless
+said; those decks are not kept in the repository).
+
 1. **VB4 gate unfiltered.** The cascode bias branch's current noise across its 250 kohm chain put
    ~150 nV/rtHz on M4's gate, which reached CSAOUT through the fold-node capacitance: 88% of the output
    noise (806 uV rms at CSAOUT). Fix: a pseudo-resistor and 2 pF on VB4 as well (330 uV rms).
@@ -61,12 +64,15 @@ open row, model_peak, has no model yet).
    NOR, sent runs into gmin stepping or the transient fallback. Fix in the stand-alone bench:
    nodesets for them (the channel's benches now take every node from the settled state).
 4. **Break-before-make gap too short.** Minimum-length delay inverters gave 0.2 ns. Fix: L = 3 um
-   delay inverters, 2.5 ns (pedestal bench, tt).
+   delay inverters, 2.5 ns (the channel's pedestal bench at tt in CI's run).
 5. **First Cc too large.** 0.87 pF gave a 149 ns rise at 30 pF. Fix: 0.44 pF, 94 ns with 81 deg.
 6. **alterparam and reset in one deck.** Looping Cd inside one deck lost the operating point.
    Fix: one run per Cd (the csa_loop bench takes {cdet} from signoff's `at`).
 
 ## ota and shaper (first cut)
+
+Figures here are from the block's own stand-alone runs of the first cut (schematic, tt unless
+said; those decks are not kept in the repository).
 
 1. **Peaking too long.** The first ota (10 uA tail, 1.5 pF Cc) gave 1.18 us and -5.6% gain. Cause:
    finite GBW, with ota #2 at a noise gain of 1 + G2. Fix: 20 uA tail, 1 pF Cc, then tau trimmed.
@@ -77,9 +83,13 @@ open row, model_peak, has no model yet).
    capacitance: 61 and 58 deg. Fix: 1 pF across each, and Rz from 4 to 10 kohm.
 4. **Gain falls with charge.** 24.9 mV/fC at 1 fC, 23.5 at 50 fC at SH2 with an ideal CSA. Cause: the
    saturating Rf (second review, case 3): while Rf is linear, Rp adds (1 + Rin1/Rp) to the CR's
-   charge; once Rf saturates, only N*(Isat - Ileak). It leaves 99.3% linearity at tt in the channel.
+   charge; once Rf saturates, only N*(Isat - Ileak). In the channel it leaves 99.30% linearity at tt
+   (CI's run of 2026-12-23 06:48 UTC, schematic).
 
 ## bias, replica and buffer (first cut)
+
+Figures here are from the block's own stand-alone runs of the first cut (schematic, tt unless
+said; those decks are not kept in the repository).
 
 1. **Zero-Vgs pseudo-resistor.** 1.2 Gohm at ff_hot to ~4 Tohm at ss_cold; no DC point at ss_cold,
    and a gmin-dependent 0.7 mV offset at tt. Fix: weak-inversion pseudo-resistors biased from the Rf
