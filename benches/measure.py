@@ -289,7 +289,7 @@ def bench_enc(folder, text):
     # The degenerated current sources of the CSA (ip/csa.spice): the M3 units xm3_* on their Rs
     # xrs3_*, the reference xmr3 on xrr3_*, and the gate filter xmf3 with its bias twin xmd3, its sink
     # xms3 and the filters' shared bias xmpb, xmnb.
-    pat = re.compile(r"^n\.xdut\.xcore\.xcsa\.(xm3_|xrs3_|xmr3|xrr3_|xmf3|xmd3|xms3|xmpb|xmnb)[^.]*"
+    pat = re.compile(r"^n\.xdut\.xcore\.xcsa\.(xcore\.(xm3_|xrs3_|xmr3|xrr3_)|xbias\.(xmf3|xmd3|xms3|xmpb|xmnb))[^.]*"
                      r"\.(nsg13_hv_nmos|nsg13_hv_pmos|nr1)$", re.I)
     mine = [v for k, v in parts.items() if pat.match(k)]
     if not mine:

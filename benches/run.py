@@ -44,9 +44,9 @@ SETTLE_TRIES = [(20e-6, 1e-3), (1e-3, 1e-3), (100e-6, 1e-3), (1e-3, 1e-4)]
 # block's parent).
 # The same filters by cell and local net, for the bypass of pass 1.
 BYPASS = [
-    ("csa", "ng3", "ib_csa"),
-    ("csa", "pg5", "ib_load"),
-    ("csa", "vb4", "vb4r"),
+    ("csa_bias", "ng3", "ib_csa"),
+    ("csa_bias", "pg5", "ib_load"),
+    ("csa_bias", "vb4", "vb4r"),
     ("replica", "vref1", "g"),
     ("replica", "vref2", "v2u"),
     ("replica", "vgf", "vgfu"),

@@ -1,0 +1,98 @@
+* ==================================================================================================
+* csa_bias.spice: cascode, load, biases and switch drivers of the CSA
+* ==================================================================================================
+* Levels at tt: FOLD ~1.25 V, CSAOUT ~CSAIN - 20 mV ~2.65 V, IB_LOAD ~VDD - 0.91 V.
+
+.subckt csa_bias CSAOUT FOLD NG3 IB_CSA IB_LOAD TEST_EN GQ GT VDD VSS
+
+*** NMOS cascode M4
+* 40 uA, W=24u L=0.5u ng=4 at gm/ID ~14: gm4 ~0.55 mS against the fold node sets the second pole
+XM4 CSAOUT VB4 FOLD VSS sg13_hv_nmos w=24u l=0.5u ng=4
+
+*** PMOS load
+* 8 units of 5 uA, W=10u L=2u ng=2 at gm/ID ~7 (vdsat ~0.2 V): gm 0.28 mS, ~7% of the output
+* noise at tt. Not degenerated: CSAOUT leaves only VDD - 0.64 V (0.5 V at ff_hot)
+XM5_1 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_2 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_3 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_4 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_5 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_6 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_7 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_8 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+* cascode M6: W=64u L=0.5u ng=8 at gm/ID ~12, vdsat ~0.15 V; Vsd 0.32 V at tt, 0.21 V at ff_hot
+XM6 CSAOUT VB6 LS VDD sg13_hv_pmos w=64u l=0.5u ng=8
+* load reference: one M5 unit (ratio 8)
+XMR5 IB_LOAD IB_LOAD VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+
+*** cascode biases
+* VB4: an M5 unit sources 5 uA into a 1/8 diode copy of M4 over four unit Rs plus RB4X (89.7 kohm
+* = Vds3), so FOLD tracks the Rs drop at ~1.25 V; RB4T keeps MB4 saturated (Vds = Vgs - 0.3 V)
+XMB4P VB4R IB_LOAD VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XRB4T VB4R VB4T VSS rppd w=1u l=233u b=0
+XMB4 VB4T VB4R SB4 VSS sg13_hv_nmos w=3u l=0.5u ng=1
+XRB4X SB4   SB4_a VSS rppd w=1u l=349u b=0
+XRB4_1 SB4_a SB4_b VSS rppd w=1u l=155u b=0
+XRB4_2 SB4_b SB4_c VSS rppd w=1u l=155u b=0
+XRB4_3 SB4_c SB4_d VSS rppd w=1u l=155u b=0
+XRB4_4 SB4_d VSS   VSS rppd w=1u l=155u b=0
+* VB6: an M3 reference copy sinks 5 uA out of an M5 diode copy under RB6 (59.9 kohm, 0.3 V), so
+* M6 holds M5's drain 0.33 V below VDD (M5 vdsat 0.21 V)
+XRB6 VDD SB6 VSS rppd w=1u l=233u b=0
+XMB6 VB6 VB6 SB6 SB6 sg13_hv_pmos w=10u l=2u ng=2
+XMB6N VB6 IB_CSA SN6 VSS sg13_hv_nmos w=5u l=1u ng=1
+XRN6_1 SN6   SN6_a VSS rppd w=1u l=155u b=0
+XRN6_2 SN6_a SN6_b VSS rppd w=1u l=155u b=0
+XRN6_3 SN6_b SN6_c VSS rppd w=1u l=155u b=0
+XRN6_4 SN6_c VSS   VSS rppd w=1u l=155u b=0
+
+*** gate filters (design review D8)
+* pseudo-resistors XMF3, XMF5, XMF4 (W=0.3u L=45u, weak inversion) on bias twins XMD3, XMD5, XMD4
+* at 20 nA: Isat 13 pA, R ~2 Gohm, 2 pF each
+XMPB NB IB_LOAD VDD VDD sg13_hv_pmos w=0.3u l=15u ng=1
+XMNB NB NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMD3 Q3 Q3 IB_CSA IB_CSA sg13_hv_pmos w=10u l=1u ng=1
+XMS3 Q3 NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMF3 NG3 Q3 IB_CSA IB_CSA sg13_hv_pmos w=0.3u l=45u ng=1
+XCF3 NG3 VSS cap_cmim w=36.5u l=36.5u
+XMD5 Q5 Q5 IB_LOAD IB_LOAD sg13_hv_pmos w=10u l=1u ng=1
+XMS5 Q5 NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMF5 PG5 Q5 IB_LOAD IB_LOAD sg13_hv_pmos w=0.3u l=45u ng=1
+XCF5 PG5 VDD cap_cmim w=36.5u l=36.5u
+XMD4 Q4 Q4 VB4R VB4R sg13_hv_pmos w=10u l=1u ng=1
+XMS4 Q4 NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
+XMF4 VB4 Q4 VB4R VB4R sg13_hv_pmos w=0.3u l=45u ng=1
+XCF4 VB4 VSS cap_cmim w=36.5u l=36.5u
+
+*** compensation
+* Cc = 0.44 pF at CSAOUT: loop crossover 53 MHz at Cd = 0; a larger Cc slows the 30 pF rise
+XCC CSAOUT VSS cap_cmim w=17u l=17u
+
+*** break-before-make driver
+* GQ = NOR(END, GTD) and GT = NOR(ENB, GQD): a switch closes only after the other's gate has
+* passed through two long-L inverters, a gap of ~2.8 ns at tt
+XI1P ENB TEST_EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XI1N ENB TEST_EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XI2P END ENB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XI2N END ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNQP1 NQ END VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XNQP2 GQ GTD NQ VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XNQN1 GQ END VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNQN2 GQ GTD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNTP1 NT ENB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XNTP2 GT GQD NT VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XNTN1 GT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XNTN2 GT GQD VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XDQ1P GQB GQ VDD VDD sg13_hv_pmos w=1u l=3u ng=1
+XDQ1N GQB GQ VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1
+XDQ2P GQD GQB VDD VDD sg13_hv_pmos w=1u l=3u ng=1
+XDQ2N GQD GQB VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1
+XDT1P GTB GT VDD VDD sg13_hv_pmos w=1u l=3u ng=1
+XDT1N GTB GT VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1
+XDT2P GTD GTB VDD VDD sg13_hv_pmos w=1u l=3u ng=1
+XDT2N GTD GTB VSS VSS sg13_hv_nmos w=0.5u l=3u ng=1
+
+*** estimated wire load
+XCW3 CSAOUT VSS cparasitic c=30f
+
+.ends csa_bias
