@@ -4,6 +4,7 @@
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
+.include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice
 XDUT csain out test_en test_in ibias vdd 0 csaout csafb gadrix_core

@@ -5,6 +5,7 @@
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=1f tq=2u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
+.include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice
 .include benches/lib/channel.spice

@@ -1,8 +1,9 @@
-* gadrix linearity bench: 0, 10 ... 50 fC as separate short runs (hits 5 tau_f apart would pile up,
+* gadrix linearity bench: 0, 1, 2, 5, 10 ... 50 fC as separate short runs (hits 5 tau_f apart would pile up,
 * design review D9); 1 - the largest residual of a linear fit over the swing (benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=2u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
+.include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice
 .include benches/lib/channel.spice
@@ -11,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 set tq_s = 2e-6
-foreach q 0 10 20 30 40 50
+foreach q 0 1 2 5 10 20 30 40 50
   let ii = $q * 1e-15 / 10e-9
   alter @iq[pulse] = [ 0 $&ii $tq_s 1n 1n 9n 1 ]
   tran 2n 6u 0 2n

@@ -18,6 +18,7 @@ import numpy as np
 
 Q_E = 1.602176634e-19          # C
 DRIFT_LIMIT = 0.05             # mV/us, before the hit (D10)
+LINEARITY_FC = [0, 1, 2, 5, 10, 20, 30, 40, 50]
 
 
 class NoValue(Exception):
@@ -235,8 +236,8 @@ def bench_linearity(folder, text):
         emit(f"amp_{q / 1e-15:.0f}fc_mv", amp * 1e3)
         qs.append(q / 1e-15)
         amps.append(amp)
-    if len(qs) < 6:
-        raise Unreadable(f"only {len(qs)} hits; the bench runs 0, 10 ... 50 fC")
+    if sorted(round(q, 3) for q in qs) != LINEARITY_FC:
+        raise Unreadable(f"hits of {qs} fC; the bench runs {LINEARITY_FC} fC")
     lin, slope, _ = linearity(qs, amps)
     emit("slope_mv_fc", slope * 1e3)
     emit("linearity_pct", lin)
@@ -260,6 +261,55 @@ def bench_undershoot(folder, text):
     emit("tail_pct", tail)
 
 
+def noise_powers(listing):
+    """ngspice's integrated output noise by source (print all of the noise2 plot, V rms): the total,
+    and {device: V^2}. A device's own line is the sum of its parts for built-in elements but not for
+    the kit's OSDI devices, so a device with parts gets the sum of its parts' squares."""
+    total = None
+    lines = []
+    for name, value in re.findall(r"^onoise_total(?:_(.*?))?\s*=\s*(\S+)\s*$", listing, re.M):
+        try:
+            number = float(value)
+        except ValueError:
+            raise Unreadable(f"onoise_total_{name} = {value} is not a number") from None
+        if name:
+            lines.append((name, number))
+        else:
+            total = number
+    if total is None or not lines:
+        raise Unreadable("the noise listing has no onoise_total lines")
+    names = {name for name, _ in lines}
+    owners = {}
+    for name in names:
+        cut = [len(name)] + [m.start() for m in re.finditer(r"[_ ]", name)]
+        owners[name] = next((name[:i] for i in sorted(cut) if name[:i] in names and name[:i] != name), None)
+    has_parts = {owner for owner in owners.values() if owner}
+    power = {}
+    for name, value in lines:
+        if name in has_parts:
+            continue
+        device = owners[name] or name
+        power[device] = power.get(device, 0.0) + value * value
+    return total, power
+
+
+def share(power, total, pattern):
+    """The share of the devices whose names match, of the output noise power, in %."""
+    chosen = [v for k, v in power.items() if re.search(pattern, k, re.I)]
+    if not chosen:
+        raise Unreadable(f"no noise source matches {pattern}")
+    return 100 * sum(chosen) / total ** 2
+
+
+# the CSA's degenerated sources: the M3 units on their Rs and the reference on its own
+CSRC = r"\.xcsa\.xcore\.(xm3_|xrs3_|xmr3|xrr3_)"
+# the low-pass filters' resistors, and the references behind them: the replica (VREF1, VREF2, VGF),
+# the load reference and the VB4 branch, and the bias block's outputs that feed them
+FILTERS = r"\.(xcsa\.xbias\.xrf\d|xrep\.xrf\d)\."
+REFERENCES = (r"\.(xrep\.(?!xrf\d\.)|xcsa\.xbias\.(xmr5|xmb4p|xrb4t|xmb4|xrb4x|xrb4_)|"
+              r"xbias\.(xmp1|xmn1|xmp2)\.)")
+
+
 def bench_enc(folder, text):
     spec = load(folder, "enc_noise.dat")
     f = column(spec, "frequency")
@@ -268,9 +318,7 @@ def bench_enc(folder, text):
     if not os.path.exists(path):
         raise Unreadable(f"{path} is missing")
     with open(path) as handle:
-        listing = handle.read()
-    parts = scalars(listing, "onoise_total_")
-    total = scalars(listing, "onoise_").get("total")
+        total, power = noise_powers(handle.read())
     small, large = hits(text)
     gains = {}
     for name, (q, tq) in ((f"enc_{small[0] / 1e-15:.0f}", small), (f"enc_{large[0] / 1e-15:.0f}", large)):
@@ -284,18 +332,13 @@ def bench_enc(folder, text):
     emit(f"gain_{q2 / 1e-15:g}fc_mv_fc", g2 / Q_E * 1e-15 * 1e3)
     e, vrms = enc(f, onoise, g1)
     emit("out_noise_uv", vrms * 1e6)
-    if total is not None:
-        emit("out_noise_ngspice_uv", total * 1e6)
-    # The degenerated current sources of the CSA (ip/csa.spice): the M3 units xm3_* on their Rs
-    # xrs3_*, the reference xmr3 on xrr3_*, and the gate filter xmf3 with its bias twin xmd3, its sink
-    # xms3 and the filters' shared bias xmpb, xmnb.
-    pat = re.compile(r"^n\.xdut\.xcore\.xcsa\.(xcore\.(xm3_|xrs3_|xmr3|xrr3_)|xbias\.(xmf3|xmd3|xms3|xmpb|xmnb))[^.]*"
-                     r"\.(nsg13_hv_nmos|nsg13_hv_pmos|nr1)$", re.I)
-    mine = [v for k, v in parts.items() if pat.match(k)]
-    if not mine:
-        raise Unreadable("no noise contribution of the CSA's degenerated sources was printed")
-    denom = total if total is not None else vrms
-    emit("csrc_noise_pct", 100 * sum(v * v for v in mine) / denom ** 2)
+    emit("out_noise_ngspice_uv", total * 1e6)
+    if abs(sum(power.values()) ** 0.5 / total - 1) > 0.01:
+        raise Unreadable("the noise sources do not add up to ngspice's total")
+    resistors = share(power, total, FILTERS)
+    emit("filter_r_noise_pct", resistors)
+    emit("filter_noise_pct", resistors + share(power, total, REFERENCES))
+    emit("csrc_noise_pct", share(power, total, CSRC))
     emit("enc_e", e)
 
 

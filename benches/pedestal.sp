@@ -8,6 +8,7 @@
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=40f tq=12u
 .param ten_on=2u ten_off=7u tin_t=2u tin_v=0.4
 .include benches/lib/fixture.spice
+.include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice
 .include benches/lib/channel.spice

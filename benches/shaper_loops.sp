@@ -4,6 +4,7 @@
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
+.include ip/csa.spice
 .include ip/shaper.spice
 * the channel as in ip/gadrix.spice, with the shaper's two loops each opened by a probe
 xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf vdd 0 bias

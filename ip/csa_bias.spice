@@ -47,22 +47,21 @@ XRN6_3 SN6_b SN6_c VSS rppd w=1u l=155u b=0
 XRN6_4 SN6_c VSS   VSS rppd w=1u l=155u b=0
 
 *** gate filters (design review D8)
-* pseudo-resistors XMF3, XMF5, XMF4 (W=0.3u L=45u, weak inversion) on bias twins XMD3, XMD5, XMD4
-* at 20 nA: Isat 13 pA, R ~2 Gohm, 2 pF each
-XMPB NB IB_LOAD VDD VDD sg13_hv_pmos w=0.3u l=15u ng=1
-XMNB NB NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMD3 Q3 Q3 IB_CSA IB_CSA sg13_hv_pmos w=10u l=1u ng=1
-XMS3 Q3 NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMF3 NG3 Q3 IB_CSA IB_CSA sg13_hv_pmos w=0.3u l=45u ng=1
-XCF3 NG3 VSS cap_cmim w=36.5u l=36.5u
-XMD5 Q5 Q5 IB_LOAD IB_LOAD sg13_hv_pmos w=10u l=1u ng=1
-XMS5 Q5 NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMF5 PG5 Q5 IB_LOAD IB_LOAD sg13_hv_pmos w=0.3u l=45u ng=1
-XCF5 PG5 VDD cap_cmim w=36.5u l=36.5u
-XMD4 Q4 Q4 VB4R VB4R sg13_hv_pmos w=10u l=1u ng=1
-XMS4 Q4 NB VSS VSS sg13_hv_nmos w=1u l=10u ng=1
-XMF4 VB4 Q4 VB4R VB4R sg13_hv_pmos w=0.3u l=45u ng=1
-XCF4 VB4 VSS cap_cmim w=36.5u l=36.5u
+* rhigh, 10 Mohm each (w=0.5u l=3382u, drawn as a serpentine): a linear element, so the DC
+* iteration sees an ordinary conductance; no DC current flows through them.
+* NG3: 10 pF, corner 1.6 kHz; its 4kT/R reaches FOLD as sqrt(4kT/R)/(2 pi f C) times the
+* array's 0.27 mS, ~0.9 pA/rtHz at 200 kHz against the Rs floor of 2.2 pA/rtHz
+XRF3 NG3 IB_CSA VSS rhigh w=0.5u l=3382u b=0
+XCF3_1 NG3 VSS cap_cmim w=57.74u l=57.74u
+XCF3_2 NG3 VSS cap_cmim w=57.74u l=57.74u
+* PG5: 15 pF to VDD, corner 1.1 kHz; M5 is not degenerated, so its gate needs the larger C
+XRF5 PG5 IB_LOAD VSS rhigh w=0.5u l=3382u b=0
+XCF5_1 PG5 VDD cap_cmim w=57.74u l=57.74u
+XCF5_2 PG5 VDD cap_cmim w=57.74u l=57.74u
+XCF5_3 PG5 VDD cap_cmim w=57.74u l=57.74u
+* VB4: 5 pF; the cascode's gate noise reaches CSAOUT only through the fold node's capacitance
+XRF4 VB4 VB4R VSS rhigh w=0.5u l=3382u b=0
+XCF4 VB4 VSS cap_cmim w=57.74u l=57.74u
 
 *** compensation
 * Cc = 0.44 pF at CSAOUT: loop crossover 53 MHz at Cd = 0; a larger Cc slows the 30 pF rise

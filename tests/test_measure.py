@@ -114,3 +114,35 @@ def test_fallback_gives_no_value(tmp_path):
     (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
     with pytest.raises(measure.NoValue):
         measure.read_log(str(tmp_path))
+
+
+LISTING = """onoise_total = 5.0e-4
+onoise_total_n.x1.xm1.nsg13_hv_nmos = 9.9e-3
+onoise_total_n.x1.xm1.nsg13_hv_nmos_flicker = 0.0
+onoise_total_n.x1.xm1.nsg13_hv_nmos_flicker = 3.0e-4
+onoise_total_n.x1.xm1.nsg13_hv_nmos_idid = 0.0
+onoise_total_n.x1.xrf1.nr1 = 4.0e-4
+onoise_total_n.x1.xrf1.nr1_body thermal noise = 4.0e-4
+onoise_total_rshot = 0.0
+onoise_total_rshot_thermal = 0.0
+"""
+
+
+def test_noise_powers_add_the_parts_not_the_device_line():
+    total, power = measure.noise_powers(LISTING)
+    assert total == 5.0e-4
+    assert power["n.x1.xm1.nsg13_hv_nmos"] == pytest.approx(9e-8)      # 3e-4 squared, not 9.9e-3
+    assert power["n.x1.xrf1.nr1"] == pytest.approx(1.6e-7)
+    assert sum(power.values()) == pytest.approx(total ** 2)
+    assert measure.share(power, total, r"xrf1") == pytest.approx(64.0)
+    assert measure.share(power, total, r"xm1") == pytest.approx(36.0)
+
+
+def test_noise_powers_fail_on_a_garbled_listing():
+    with pytest.raises(measure.Unreadable):
+        measure.noise_powers("onoise_total = 1e-3\n")
+    with pytest.raises(measure.Unreadable):
+        measure.noise_powers(LISTING.replace("= 3.0e-4", "= x"))
+    total, power = measure.noise_powers(LISTING)
+    with pytest.raises(measure.Unreadable):
+        measure.share(power, total, r"nothing_here")

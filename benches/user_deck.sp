@@ -1,0 +1,36 @@
+* gadrix in a user's deck: supply, bias current, detector, load and one 10 fC hit
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ip/bias.spice
+.include ip/csa_core.spice
+.include ip/csa_bias.spice
+.include ip/csa.spice
+.include ip/replica.spice
+.include ip/ota.spice
+.include ip/shaper.spice
+.include ip/buffer.spice
+.include ip/gadrix.spice
+.options method=gear reltol=1e-4 gshunt=1e-15
+.param vdd=3.3
+
+VDD   vdd    0      {vdd}
+IBIAS vdd    ibias  10u
+CDET  csain  0      10p
+ILEAK 0      csain  1n
+IHIT  0      csain  pulse(0 1u 2u 1n 1n 9n 1)
+VTEN  test_en 0     0
+VTIN  test_in 0     0
+COUT  out    0      10p
+XDUT  csain out test_en test_in ibias vdd 0 gadrix
+
+.control
+* no silent transient-op fallback: a failed operating point then leaves the circuit unsettled
+optran 1 1 1 10p 20p 0
+tran 5n 5u
+meas tran out_rest_v find v(out) at=1.9u
+meas tran out_low_v min v(out) from=2u to=5u
+let gain_mv_fc = (out_rest_v - out_low_v) * 1e3 / 10
+print gain_mv_fc
+.endc
+.end

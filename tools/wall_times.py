@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# wall_times.py: each bench's wall time from signoff's run folders
+# ==================================================================================================
+"""Usage: wall_times.py BUILD_SIGNOFF_DIR...  (for example build/signoff/gadrix)
+
+A run folder holds run.log.cmd, written when ngspice starts, and run.log, written until it ends; the
+difference of their times is the run's wall time. Prints, for each bench, the number of runs, their
+sum and the longest, and the sum over all benches. Exits 1 when a folder holds no run."""
+import glob
+import os
+import sys
+
+
+def bench_times(folder):
+    times = {}
+    for cmd in glob.glob(os.path.join(folder, "spec", "*", "*", "run.log.cmd")):
+        log = cmd[: -len(".cmd")]
+        if not os.path.exists(log):
+            continue
+        bench = os.path.basename(os.path.dirname(os.path.dirname(cmd)))
+        took = os.path.getmtime(log) - os.path.getmtime(cmd)
+        runs, total, longest = times.get(bench, (0, 0.0, 0.0))
+        times[bench] = (runs + 1, total + took, max(longest, took))
+    return times
+
+
+def main(folders):
+    if not folders:
+        sys.exit("usage: wall_times.py BUILD_SIGNOFF_DIR...")
+    for folder in folders:
+        times = bench_times(folder)
+        if not times:
+            sys.exit(f"wall_times.py: no run in {folder}")
+        print(f"== wall time of each bench in {folder} (runs, sum, longest)")
+        for bench, (runs, total, longest) in sorted(times.items()):
+            print(f"   {bench:16s} {runs:4d} runs {total:9.1f} s {longest:8.1f} s")
+        print(f"   {'all':16s}           {sum(t[1] for t in times.values()):9.1f} s")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
