@@ -342,6 +342,50 @@ def bench_enc(folder, text):
     emit("enc_e", e)
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def spice_number(word):
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[afpnum])?\w*", word.lower())
+    if not m:
+        raise Unreadable(f"{word} is not a SPICE number")
+    return float(m.group(1)) * (1e6 if m.group(2) == "meg" else SUFFIX.get(m.group(2), 1.0))
+
+
+def coupling(netlist, cell, a, b):
+    """The capacitance (F) between nets a and b of a cell's extracted netlist: the sum of its C cards
+    that join the two. None where the cell holds no C card at all (a schematic)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise Unreadable(f"the netlist has no cell {cell}")
+    cards = [line.split() for line in m.group(0).split("\n") if re.match(r"\s*c", line, re.I)]
+    if not cards:
+        return None
+    total = 0.0
+    for card in cards:
+        if len(card) < 4:
+            raise Unreadable(f"an unreadable capacitor card: {' '.join(card)}")
+        if {card[1].lower(), card[2].lower()} == {a.lower(), b.lower()}:
+            total += spice_number(card[3].split("=")[-1])
+    return total
+
+
+def bench_pedestal_couplings(folder):
+    """D13 and F1: the extracted core's coupling of the switch gates to CSAIN and NG3, in fF."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.exists(path):
+        raise Unreadable(f"{path} is missing")
+    with open(path) as handle:
+        netlist = handle.read()
+    for gate in ("GQ", "GT"):
+        for net in ("CSAIN", "NG3"):
+            c = coupling(netlist, "csa_core", gate, net)
+            if c is None:
+                print("pedestal: csa_core is a schematic here, so no extracted coupling is printed", file=sys.stderr)
+                return
+            emit(f"c_{gate.lower()}_{net.lower()}_ff", c * 1e15)
+
+
 def bench_pedestal(folder, text):
     (q, tq), = hits(text)
     ped = load(folder, "pedestal.dat")
@@ -385,8 +429,9 @@ def bench_pedestal(folder, text):
         raise NoValue("OUT drifts before the tester runs' events")
     expected = gain * (0.1e-12 * step_v / 1e-15)   # Cinj = 0.1 pF
     emit("inject_ratio", iamp / expected)
-    emit("inject_off_pct", 100 * oamp / iamp)
+    emit("inject_off_pct", 100 * oamp / expected)
     emit("pedestal_fc", dev / gain)
+    bench_pedestal_couplings(folder)
 
 
 def bench_power(folder, text):

@@ -146,3 +146,28 @@ def test_noise_powers_fail_on_a_garbled_listing():
     total, power = measure.noise_powers(LISTING)
     with pytest.raises(measure.Unreadable):
         measure.share(power, total, r"nothing_here")
+
+
+EXTRACTED = """.subckt csa_core CSAIN CSAFB FOLD NG3 IB_CSA VGF GQ GT TEST_IN VDD VSS
+C1 CSAIN GQ 0.12f
+C2 GQ CSAIN 3e-17
+C3 NG3 GT 0.4f
+C4 CSAIN VSS 1.5p
+.ends csa_core
+"""
+
+
+def test_coupling_sums_the_cards_between_two_nets():
+    assert measure.coupling(EXTRACTED, "csa_core", "GQ", "CSAIN") == pytest.approx(0.15e-15)
+    assert measure.coupling(EXTRACTED, "csa_core", "csain", "gq") == pytest.approx(0.15e-15)
+    assert measure.coupling(EXTRACTED, "csa_core", "GT", "NG3") == pytest.approx(0.4e-15)
+    assert measure.coupling(EXTRACTED, "csa_core", "GT", "CSAIN") == 0.0
+
+
+def test_coupling_of_a_schematic_and_of_garbled_cards():
+    schematic = ".subckt csa_core CSAIN GQ\nXM1 a b c d sg13_hv_pmos w=1u l=1u\n.ends\n"
+    assert measure.coupling(schematic, "csa_core", "GQ", "CSAIN") is None
+    with pytest.raises(measure.Unreadable):
+        measure.coupling(EXTRACTED, "other", "GQ", "CSAIN")
+    with pytest.raises(measure.Unreadable):
+        measure.coupling(EXTRACTED.replace("0.12f", "lots"), "csa_core", "GQ", "CSAIN")
