@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops user_deck
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gmid-build typical test pytest signoff leak-sweep clean
+.PHONY: all deps gmid gmid-build layout layout-png typical test pytest signoff leak-sweep clean
 
 all: typical
 
@@ -29,8 +29,16 @@ gmid: deps
 gmid-build: deps
 	$(PY) tools/gmid/sweep.py build/gmid
 
+# the drawn CSA core: the kit's PCells (layout/pcells.py in KLayout) placed and wired by gdstk into
+# build/gds/csa_core.gds, which is never committed; layout-png redraws the committed picture
+layout: deps
+	$(PY) layout/csa_core.py
+
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/csa_core_layout.png
+
 # the main job: every bench of the channel at the typical corner
-typical: deps
+typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/gadrix.toml $$bench --corner tt || exit 1; done
 
 # what CI runs
@@ -38,7 +46,7 @@ pytest: deps
 	$(PY) -m pytest -q tests
 
 # Each configuration's own exit status stands: OPEN and PASS exit 0, FAIL 1, ERROR 2.
-signoff: deps gmid-build
+signoff: gmid-build layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=$$?; \

@@ -250,12 +250,10 @@ def bench_undershoot(folder, text):
     if drift > DRIFT_LIMIT:
         raise NoValue(f"OUT drifts {drift:.3g} mV/us before the hit")
     under, tail = undershoot(t, column(w, "v(out)"), base, tq, amp)
-    # D3: Rp must carry N times Rf's current, and SUM1 must sit at CSAIN, at every instant
+    # D3: SUM1 must sit at CSAIN at every instant
     t0 = charge_time(tq)
-    ratio = column(w, "rp_over_nrf")
     dsum = column(w, "sum1_minus_csain")
     for us in (0.0, 1.0, 2.0, 5.0, 10.0):
-        emit(f"rp_over_nrf_{us:g}us", at(t, ratio, t0 + us * 1e-6))
         emit(f"sum1_minus_csain_{us:g}us_mv", 1e3 * at(t, dsum, t0 + us * 1e-6))
     emit("undershoot_pct", under)
     emit("tail_pct", tail)
@@ -301,8 +299,24 @@ def share(power, total, pattern):
     return 100 * sum(chosen) / total ** 2
 
 
-# the CSA's degenerated sources: the M3 units on their Rs and the reference on its own
-CSRC = r"\.xcsa\.xcore\.(xm3_|xrs3_|xmr3|xrr3_)"
+def core_sources(netlist):
+    """The CSA's degenerated sources in csa_core, schematic or extracted (whose devices are
+    renumbered): every rppd (the Rs bars) and every NMOS whose gate is NG3 (the M3 units) or IB_CSA
+    (their reference). Returns their instance names, lower case."""
+    m = re.search(r"^\.subckt\s+csa_core\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise Unreadable("the netlist has no cell csa_core")
+    names = set()
+    for line in m.group(0).split("\n"):
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) < 4 or not words[0].lower().startswith("x"):
+            continue
+        model = words[-1].lower()
+        if model == "rppd" or (model == "sg13_hv_nmos" and words[2].lower() in ("ng3", "ib_csa")):
+            names.add(words[0].lower())
+    if not names:
+        raise Unreadable("csa_core holds no degenerated source")
+    return names
 # the low-pass filters' resistors, and the references behind them: the replica (VREF1, VREF2, VGF),
 # the load reference and the VB4 branch, and the bias block's outputs that feed them
 FILTERS = r"\.(xcsa\.xbias\.xrf\d|xrep\.xrf\d)\."
@@ -338,7 +352,9 @@ def bench_enc(folder, text):
     resistors = share(power, total, FILTERS)
     emit("filter_r_noise_pct", resistors)
     emit("filter_noise_pct", resistors + share(power, total, REFERENCES))
-    emit("csrc_noise_pct", share(power, total, CSRC))
+    with open(os.path.join(folder, "cells.spice")) as handle:
+        sources = core_sources(handle.read())
+    emit("csrc_noise_pct", share(power, total, r"\.xcsa\.xcore\.(" + "|".join(sorted(sources)) + r")\."))
     emit("enc_e", e)
 
 
@@ -521,7 +537,7 @@ def main(argv):
         BENCHES[argv[1]](folder, text)
     except NoValue as e:
         print(f"no value: {e}")
-    except (Unreadable, KeyError, ValueError) as e:
+    except (Unreadable, KeyError, ValueError, OSError) as e:
         print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
         sys.exit(1)
 

@@ -65,8 +65,4 @@ XCINJ CSAIN FP cap_cmim w=8.11u l=8.11u
 XSWQ FP GQ VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XSWT FP GT TEST_IN VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 
-*** estimated wire loads (removed once drawn)
-XCW1 CSAIN VSS cparasitic c=50f
-XCW2 FOLD VSS cparasitic c=40f
-
 .ends csa_core

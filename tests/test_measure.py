@@ -1,9 +1,13 @@
 """The bench measurements (benches/measure.py) against the analytic CR-(RC)^2 pulse."""
+import os
+
 import numpy as np
 import pytest
 
 import measure
 from analytic import PEAK, crrc2, crrc2_power
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 TQ = 2e-6
 
@@ -171,3 +175,18 @@ def test_coupling_of_a_schematic_and_of_garbled_cards():
         measure.coupling(EXTRACTED, "other", "GQ", "CSAIN")
     with pytest.raises(measure.Unreadable):
         measure.coupling(EXTRACTED.replace("0.12f", "lots"), "csa_core", "GQ", "CSAIN")
+
+
+def test_core_sources_in_the_schematic_and_the_extracted_core():
+    schematic = open(os.path.join(ROOT, "ip", "csa_core.spice")).read()
+    found = measure.core_sources(schematic)
+    assert {f"xm3_{k}" for k in range(1, 13)} <= found
+    assert {f"xrs3_{k}" for k in range(1, 13)} <= found and "xmr3" in found and "xrr3_4" in found
+    assert not found & {"xm1a", "xswq", "xswt", "xmrf", "xcfb"}
+    extracted = (".subckt csa_core CSAIN CSAFB FOLD NG3 IB_CSA VGF GQ GT TEST_IN VDD VSS\n"
+                 "X3 n1 NG3 FOLD VSS sg13_hv_nmos w=5u l=1u\nX2 n1 VSS VSS rppd l=155u w=1u b=0\n"
+                 "X7 IB_CSA IB_CSA sr3 VSS sg13_hv_nmos w=5u l=1u\nX9 fp GQ VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n"
+                 "X0 VDD CSAIN FOLD VDD sg13_hv_pmos w=25u l=0.5u\nC1 NG3 VSS 1f\n.ends csa_core\n")
+    assert measure.core_sources(extracted) == {"x3", "x2", "x7"}
+    with pytest.raises(measure.Unreadable):
+        measure.core_sources(".subckt other A\n.ends\n")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Copy signoff's table of rows from the last `signoff run signoff/gadrix.toml` into docs/results.md.
+"""Copy signoff's table of rows from the last `signoff run signoff/gadrix.toml` into doc/results.md.
 
 Usage: results.py [NOTE]. NOTE says which run made it (date, and schematic or extracted); the table
 itself is signoff's, from build/signoff/gadrix/spec/table.md. Fails if that table is missing.
@@ -9,7 +9,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "build", "signoff", "gadrix", "spec", "table.md")
-OUT = os.path.join(ROOT, "docs", "results.md")
+OUT = os.path.join(ROOT, "doc", "results.md")
 
 
 def main():

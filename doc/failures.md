@@ -2,10 +2,11 @@
 
 Each failure met while designing, with its cause and fix. Each was fixed at the first attempt unless
 it counts its attempts. Figures are from schematic simulation unless a line says otherwise. A row of
-the specification is left pending only after three recorded attempts at it; none is so far (the one
-open row, model_peak, has no model yet).
+the specification is left pending only after three recorded attempts at it; none is so far.
+Sections 1 to 4 are the first cut's; the operating-point method of 1.1 and the gigaohm filters of
+1.4 and 3.2 were replaced in the second cut (section 5).
 
-## The whole channel (first integration)
+## 1. The whole channel (first integration)
 
 1. **No DC operating point from the plan's levels.** The channel's first operating points, with
    `.nodeset` from the levels of the plan, fell back to ngspice's transient operating point. Cause: a
@@ -48,7 +49,7 @@ open row, model_peak, has no model yet).
    on during the second loop's runs, which then read T = -1 (tian.ctl now silences both probes).
    Vectors made with `let` before an analysis are not seen after it (the loops use `set`).
 
-## CSA (first cut)
+## 2. CSA (first cut)
 
 Figures here are from the block's own stand-alone runs of the first cut (schematic, tt unless
 said; those decks are not kept in the repository).
@@ -69,7 +70,7 @@ said; those decks are not kept in the repository).
 6. **alterparam and reset in one deck.** Looping Cd inside one deck lost the operating point.
    Fix: one run per Cd (the csa_loop bench takes {cdet} from signoff's `at`).
 
-## ota and shaper (first cut)
+## 3. ota and shaper (first cut)
 
 Figures here are from the block's own stand-alone runs of the first cut (schematic, tt unless
 said; those decks are not kept in the repository).
@@ -86,7 +87,7 @@ said; those decks are not kept in the repository).
    charge; once Rf saturates, only N*(Isat - Ileak). In the channel it leaves 99.30% linearity at tt
    (CI's run of 2026-12-23 06:48 UTC, schematic).
 
-## bias, replica and buffer (first cut)
+## 4. bias, replica and buffer (first cut)
 
 Figures here are from the block's own stand-alone runs of the first cut (schematic, tt unless
 said; those decks are not kept in the repository).
@@ -103,3 +104,41 @@ said; those decks are not kept in the repository).
 5. **VREF1 against CSAIN.** 1.15 mV sigma over 40 seeds in the stand-alone bench, so the plan's
    2 mV at 3 sigma is not met by the replica alone; more fingers bring only its own part to ~0.7 mV.
    Its effect on the channel is judged by undershoot_mismatch (see the review table).
+
+## 5. Plain decks and the filters (second cut)
+
+Figures are from scratch runs of the plain decks (schematic), unless a line names a bench run.
+
+1. **No DC operating point without a wrapper (design review R1).** Four attempts:
+   (1) the six gigaohm pseudo-resistor filters as they were: ngspice's transient fallback at all
+   five corners; (2) the filters as linear 10 Mohm resistors, reltol 1e-4: four of five corners,
+   and no option of gminsteps, srcsteps, itl1 or gmin changed that; (3) rhigh 10 Mohm with the
+   default reltol: an `op` converged at five corners and ten seeds, but the pulse deck's own
+   transient operating point still fell back at tt and at 7 of 10 seeds: the success was erratic;
+   (4), kept: ngspice's dynamic gmin stepping reached its target of 1e-12 S in every failing run
+   and failed only in its last Newton solve, with no conductance left on the diagonal. A 1e13 ohm
+   shunt on any one of several unrelated nodes (an ota's inverting input, the driver NOR's inner
+   node between two off PMOS, a VB4 chain node) rescued it, so the matrix is near-singular, not one
+   node floating. `gshunt=1e-15` (1e15 ohm from every node, 3.3 fA at 3.3 V against the 1 nA
+   leakage) lets dynamic gmin stepping complete in every run of every bench at the five corners and
+   ten seeds. The filters stay rhigh (linear, 10 Mohm); the benches and the user's deck carry
+   `.options gshunt=1e-15` and reach their operating point by ngspice's own DC iteration.
+2. **Filter noise of the first sizes.** With 20 pF on VREF1 and VREF2 and 2 pF on VB4, their
+   resistors alone gave 1.45%, 0.86% and 0.32% of the output noise power at tt (2.99% for the six
+   resistors), against the 3% that the filters and their references may take. Cause: their noise
+   reaches OUT below the CR as kT/C times the gain to OUT, whatever R is (design review F4). Fix:
+   VREF1 40 pF, VREF2 30 pF, VB4 5 pF: 1.75% for the resistors and 0.18% for their references
+   (enc bench, tt).
+3. **The noise listing's device lines.** ngspice's per-device line of integrated noise is the sum of
+   its parts for built-in elements but not for the kit's OSDI devices: the PSP lines of ota #2 added
+   up to 83% of the output noise power, and the device lines together to 2.4 times the total. The
+   parts alone add up to ngspice's total exactly. Fix: the enc bench sums the squares of each
+   device's parts (benches/measure.py `noise_powers`), and fails when they do not add up to the
+   total within 1%. Design review R4's 21% for the follower's flicker came from those device lines;
+   from the parts the buffer takes 0.09% at tt.
+4. **The Rf bank's current.** The VGF filter's bias (about 1.1 nA) left with the pseudo-resistors,
+   which raised each Rf device's Isat from 2.008 to 2.117 nA. Fix: XMB's length from 45 to 47.4 um
+   (2.005 nA, the replica's stand-alone op at tt).
+5. **A measure that divided by a missing pulse.** With the drivers on the wrong phase (the planted
+   fault), test_isolation divided the TEST_EN = 0 excursion by a pulse of nearly zero and printed
+   -1e9 %. Fix: the excursion is taken over the pulse that 0.1 pF and the measured gain give.
