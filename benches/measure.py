@@ -161,6 +161,50 @@ def linearity(q, amp):
     return 100 * (1 - np.max(np.abs(resid)) / swing), slope, icept
 
 
+def excursion(t, v, tq, sign, window=4e-6):
+    """A pulse of either polarity after a hit at tq (sign -1 falls, +1 rises): baseline, drift,
+    amplitude (V, positive in the pulse's direction) and the time of its peak after the charge."""
+    base, drift = baseline(t, v, tq)
+    peak, tpk = extreme(t, v, tq, tq + window, sign=sign)
+    return base, drift, sign * (peak - base), tpk - charge_time(tq)
+
+
+def settling_time(t, v, final, tolerance):
+    """The time from which v stays within tolerance of final, interpolated between samples. A v
+    still outside at the end of the run has no such time: NoValue."""
+    t = np.asarray(t, float)
+    off = np.abs(np.asarray(v, float) - final) - tolerance
+    if len(t) < 2 or len(off) != len(t):
+        raise Unreadable(f"{len(t)} times for {len(off)} values")
+    outside = np.nonzero(off > 0)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    i = outside[-1]
+    if i == len(t) - 1:
+        raise NoValue(f"still {(off[-1] + tolerance) * 1e3:.4g} mV from the final level at the end of "
+                      f"the run ({t[-1] * 1e3:.4g} ms): not settled")
+    return float(t[i] + (t[i + 1] - t[i]) * off[i] / (off[i] - off[i + 1]))
+
+
+def leak_window(leak, dv, limit, sweep_end):
+    """The largest leakage (A) up to which dv stays below limit, interpolated where it first
+    crosses; where the sweep stopped short of sweep_end without crossing, the last point it reached.
+    Returns (window, how): how is 'crossing', 'sweep_stopped' or 'beyond_sweep'."""
+    leak = np.asarray(leak, float)
+    dv = np.asarray(dv, float)
+    if len(leak) < 2 or len(dv) != len(leak) or np.any(np.diff(leak) <= 0):
+        raise Unreadable("the leakage sweep is not a rising scale with one value a point")
+    over = np.nonzero(dv >= limit)[0]
+    if len(over) and over[0] == 0:
+        raise NoValue(f"CSAIN - CSAOUT is {dv[0] * 1e3:.4g} mV already at the sweep's start")
+    if len(over):
+        i = over[0]
+        return float(leak[i - 1] + (leak[i] - leak[i - 1]) * (limit - dv[i - 1]) / (dv[i] - dv[i - 1])), "crossing"
+    if leak[-1] < sweep_end * (1 - 1e-6):
+        return float(leak[-1]), "sweep_stopped"
+    return float(leak[-1]), "beyond_sweep"
+
+
 # ---------------------------------------------------------------- small-signal measurements
 
 
@@ -257,6 +301,17 @@ def bench_undershoot(folder, text):
         emit(f"sum1_minus_csain_{us:g}us_mv", 1e3 * at(t, dsum, t0 + us * 1e-6))
     emit("undershoot_pct", under)
     emit("tail_pct", tail)
+
+
+def bench_pole_zero(folder, text):
+    """The undershoot bench's figures, and D3's I(Rp)/(8 I(Rf)) after the hit (the schematic's
+    devices: run with signoff sim --schematic)."""
+    bench_undershoot(folder, text)
+    (q, tq), = hits(text)
+    w = load(folder, "undershoot.dat")
+    t, ratio = column(w, "time"), column(w, "rp_over_nrf")
+    for us in (0.0, 1.0, 2.0, 5.0, 10.0):
+        emit(f"rp_over_nrf_{us:g}us", at(t, ratio, charge_time(tq) + us * 1e-6))
 
 
 def noise_powers(listing):
@@ -505,21 +560,127 @@ def bench_leak_sweep(folder, text):
             emit(f"recovery_{q}fc_us", (t[away[-1] + 1] - 2e-6) * 1e6)
 
 
-def bench_leakage_point(folder, text):
-    """One operating point at a given leakage (the deck prints it)."""
-    for key in ("leakage_na", "csain_minus_csaout_mv"):
-        value = scalars(text, "").get(key)
-        if value is None:
+def bench_printed(folder, text, keys):
+    """Figures that the deck printed itself at its operating point."""
+    printed = scalars(text, "")
+    for key in keys:
+        if key not in printed:
             raise Unreadable(f"the deck printed no {key}")
-        emit(key, value)
+        emit(key, printed[key])
+
+
+def bench_power_up(folder, text):
+    """The time from the start of the supply ramp until OUT stays within 1 mV of the level of the
+    deck's own DC operating point."""
+    printed = scalars(text, "")
+    for key in ("final_out_v", "run_end_s"):
+        if key not in printed:
+            raise Unreadable(f"the deck printed no {key}")
+    w = load(folder, "power_up.dat")
+    t, v, supply = column(w, "time"), column(w, "v(out)"), column(w, "v(vdd)")
+    if t[-1] < printed["run_end_s"] * (1 - 1e-6):
+        raise Unreadable(f"the transient stopped at {t[-1]:g} s of {printed['run_end_s']:g} s")
+    # the first sample is ngspice's first step, already on the ramp
+    if abs(supply[0]) > 0.01 * abs(supply[-1]):
+        raise NoValue(f"VDD starts at {supply[0]:.4g} V of {supply[-1]:.4g} V, not from zero")
+    emit("supply_start_v", supply[0])
+    emit("final_out_v", printed["final_out_v"])
+    emit("run_end_ms", printed["run_end_s"] * 1e3)
+    emit("power_up_ms", settling_time(t, v, printed["final_out_v"], 1e-3) * 1e3)
+
+
+def bench_linearity_nodes(folder, text):
+    """The peak excursion of CSAOUT, SH1, SH2 and OUT at each charge of the linearity bench, each
+    node's linearity and its gain per fC at each charge (design review R3)."""
+    nodes = (("csaout", "csaout", -1), ("sh1", "sh1", +1), ("sh2", "sh2", -1), ("out", "v(out)", -1))
+    qs, amps = [], {name: [] for name, _, _ in nodes}
+    for q, tq in hits(text):
+        fc = round(q / 1e-15, 6)
+        w = load(folder, f"nodes_{fc:.0f}")
+        t = column(w, "time")
+        for name, vector, sign in nodes:
+            _, drift, amp, _ = excursion(t, column(w, vector), tq, sign)
+            if drift > DRIFT_LIMIT and name == "out":
+                raise NoValue(f"OUT drifts {drift:.3g} mV/us before the {fc:g} fC hit")
+            amps[name].append(amp)
+            emit(f"{name}_{fc:.0f}fc_mv", amp * 1e3)
+            if fc > 0:
+                emit(f"{name}_gain_{fc:.0f}fc_mv_fc", amp * 1e3 / fc)
+        qs.append(fc)
+    if sorted(qs) != LINEARITY_FC:
+        raise Unreadable(f"hits of {qs} fC; the bench runs {LINEARITY_FC} fC")
+    # the fall of each node's gain from 1 to 40 fC, and of each stage's own (this node's over the
+    # node before it)
+    kept = {}
+    for name, _, _ in nodes:
+        lin, slope, _ = linearity(qs, amps[name])
+        emit(f"{name}_slope_mv_fc", slope * 1e3)
+        emit(f"{name}_linearity_pct", lin)
+        gain = {q: a / q for q, a in zip(qs, amps[name]) if q in (1, 40)}
+        if len(gain) != 2 or gain[1] <= 0:
+            raise NoValue(f"{name} does not move at 1 fC")
+        kept[name] = gain[40] / gain[1]
+        emit(f"{name}_compression_40fc_pct", 100 * (1 - kept[name]))
+    for (before, _, _), (name, _, _) in zip(nodes, nodes[1:]):
+        emit(f"{name}_stage_compression_40fc_pct", 100 * (1 - kept[name] / kept[before]))
+
+
+def bench_leak_window(folder, text):
+    """Design review D2: the largest leakage up to which CSAIN - CSAOUT stays below 60 mV on the
+    DC continuation from 1 nA."""
+    printed = scalars(text, "")
+    for key in ("rest_csain_minus_csaout_mv", "sweep_end_na"):
+        if key not in printed:
+            raise Unreadable(f"the deck printed no {key}")
+    w = load(folder, "leak_window.dat")
+    scale = [k for k in w if k.lower() != "dv"]
+    if len(scale) != 1:
+        raise Unreadable(f"leak_window.dat: no sweep scale among {list(w)}")
+    leak, dv = w[scale[0]], column(w, "dv")
+    emit("rest_csain_minus_csaout_mv", printed["rest_csain_minus_csaout_mv"])
+    emit("sweep_last_na", leak[-1] * 1e9)
+    window, how = leak_window(leak, dv, 60e-3, printed["sweep_end_na"] * 1e-9)
+    if how == "beyond_sweep":
+        emit("leak_window_na_more_than", window * 1e9)
+    elif how == "sweep_stopped":
+        emit("leak_window_na_dc_limit", window * 1e9)
+    else:
+        emit("leak_window_na", window * 1e9)
+
+
+def bench_ota_headroom(folder, text):
+    """Design review D7: Vsd - Vdsat (PSP's vsat) and Vdsat (vdss) of each ota's output PMOS at
+    SH1's peak after the hit and at SH2's rest before it."""
+    (q, tq), = hits(text)
+    w = load(folder, "ota_headroom.dat")
+    t = column(w, "time")
+    base, drift = baseline(t, column(w, "v(out)"), tq)
+    emit("drift_mv_us", drift)
+    if drift > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drift:.3g} mV/us before the hit")
+    sh1_peak, t_peak = extreme(t, column(w, "sh1"), tq, tq + 4e-6, sign=+1)
+    t_rest = tq - 0.05e-6
+    emit("sh1_peak_v", sh1_peak)
+    emit("sh2_rest_v", at(t, column(w, "sh2"), t_rest))
+    for label, when in (("sh1_peak", t_peak), ("sh2_rest", t_rest)):
+        for ota in ("ota1", "ota2"):
+            emit(f"{ota}_vsd_minus_vdsat_at_{label}_v", at(t, column(w, f"{ota}_vsat"), when))
+            emit(f"{ota}_vdsat_at_{label}_v", at(t, column(w, f"{ota}_vdss"), when))
 
 
 BENCHES = {
     "leak_sweep": bench_leak_sweep,
-    "leakage_point": bench_leakage_point,
+    "leakage_point": lambda d, t: bench_printed(d, t, ("leakage_na", "csain_minus_csaout_mv")),
+    "leak_window": bench_leak_window,
+    "power_up": bench_power_up,
+    "linearity_nodes": bench_linearity_nodes,
+    "ota_headroom": bench_ota_headroom,
+    "vref1_level": lambda d, t: bench_printed(d, t, ("vref1_minus_csain_mv", "sum1_minus_csain_mv",
+                                                      "csain_minus_csaout_mv")),
     "pulse": bench_pulse,
     "linearity": bench_linearity,
     "undershoot": bench_undershoot,
+    "pole_zero": bench_pole_zero,
     "enc": bench_enc,
     "pedestal": bench_pedestal,
     "power": bench_power,
