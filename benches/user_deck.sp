@@ -1,4 +1,4 @@
-* gadrix in a user's deck: supply, bias current, detector, load and one 10 fC hit
+* gadrix in a user's deck: supply, bias current, detector, load and one 40 fC hit
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -18,7 +18,7 @@ VDD   vdd    0      {vdd}
 IBIAS vdd    ibias  10u
 CDET  csain  0      10p
 ILEAK 0      csain  1n
-IHIT  0      csain  pulse(0 1u 2u 1n 1n 9n 1)
+IHIT  0      csain  pulse(0 4u 2u 1n 1n 9n 1)
 VTEN  test_en 0     0
 VTIN  test_in 0     0
 COUT  out    0      10p
@@ -30,7 +30,7 @@ optran 1 1 1 10p 20p 0
 tran 5n 5u
 meas tran out_rest_v find v(out) at=1.9u
 meas tran out_low_v min v(out) from=2u to=5u
-let gain_mv_fc = (out_rest_v - out_low_v) * 1e3 / 10
+let gain_mv_fc = (out_rest_v - out_low_v) * 1e3 / 40
 print gain_mv_fc
 .endc
 .end

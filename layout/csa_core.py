@@ -63,21 +63,22 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((grid(x0), grid(y0)), (grid(x1), grid(y1)), layer=layer[0], datatype=layer[1]))
 
 
+def spaced(start, end, size, pitch):
+    """Centres of as many cuts of a size at a pitch as fit from start to end, centred."""
+    count = max(1, int((end - start - size) / pitch) + 1)
+    first = (start + end) / 2 - (count - 1) * pitch / 2
+    return [first + k * pitch for k in range(count)]
+
+
 def cuts(cell, layer, x, y0, y1, size=0.19, pitch=0.48):
     """A column of square cuts centred on x, filling y0..y1."""
-    count = max(1, int((y1 - y0 - size) / pitch) + 1)
-    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        y = start + k * pitch
+    for y in spaced(y0, y1, size, pitch):
         rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def cut_row(cell, layer, y, x0, x1, size=0.19, pitch=0.48):
     """A row of square cuts centred on y, filling x0..x1."""
-    count = max(1, int((x1 - x0 - size) / pitch) + 1)
-    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-    for k in range(count):
-        x = start + k * pitch
+    for x in spaced(x0, x1, size, pitch):
         rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 

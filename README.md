@@ -6,13 +6,14 @@ leakage) goes through a degenerated folded-cascode CSA, a pole-zero network, a C
 an NMOS source follower, and comes out as a semi-Gaussian pulse of 20 mV/fC peaking at 1 us, with at
 most 650 electrons of noise. The CSA's NMOS current sources stand on rppd source-degeneration
 resistors, which divide the devices' own noise by (1+(gm+gmb)Rs)^2. A TEST_EN pin lets a tester
-inject a voltage step through a 0.1 pF capacitor on the input.
+inject a voltage step through a 0.1 pF capacitor on the input. The CSA's core is drawn and every
+bench of the channel simulates its extracted netlist.
 
 ```
- TEST_IN ─── SWT ─┐          (SWQ to VSS while TEST_EN = 0; break-before-make drivers)
+ TEST_IN ─── SWT ─┐          (SWQ to VSS while TEST_EN = 0; break-before-make drivers in csa_bias)
                   FP ══ Cinj 0.1 pF
- detector ──► CSAIN ──[ csa: M1 PMOS input, M3 + Rs degenerated NMOS sources, M4 cascode,
- (Q, 10 pF, 1 nA)          cascoded PMOS load, Cf 0.25 pF ∥ Rf (PMOS on VGF) ]──► CSAOUT
+ detector ──► CSAIN ──[ csa_core (drawn): M1 PMOS input, 12 M3 units on their Rs, Cf 0.25 pF ∥ Rf ]
+ (Q, 10 pF, 1 nA)      [ csa_bias: M4 cascode, cascoded PMOS load, biases, gate filters, Cc ]──► CSAOUT
  CSAOUT ─[ Cp ]─[ Rin1 ]─┬─ SUM1 ─[ ota #1 on VREF1, Rsh1 ∥ Csh1 ]─► SH1      (CR-RC, G1 = 3)
  CSAOUT ─[ Rp: 8 copies of Rf on VGF ]─┘
  SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.76)
@@ -20,70 +21,141 @@ inject a voltage step through a 0.1 pF capacitor on the input.
  IBIAS (10 uA) ─[ bias ]─► 5 uA to each block     [ replica ] ─► VGF, VREF1 (copy of CSAIN), VREF2
 ```
 
-## Results
+## 1. Results
 
-Every row of the specification, from `signoff run signoff/gadrix.toml` in CI's run (`.ci/run` on a
-clean clone, ended 2026-12-23 06:48 UTC), **on the schematics**: no block is drawn yet, so nothing here comes from an
-extracted layout, and the model does not exist yet. "Worst" is over the five corners (and the three
-detector capacitances of the CSA loop); the mismatch rows are over 10 fixed seeds at tt. The whole
-table, with each row's least and greatest value, is docs/results.md (generated).
+The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
+with an empty HOME (ended 2026-12-23 09:14 UTC, 9 min on five cores). Every bench simulated the
+extracted netlist of the drawn core `csa_core` and the schematics of the other blocks, which are not
+drawn. Nothing comes from a model, because the model does not exist yet. "Worst" is taken over the
+five corners, and for the CSA loop over three detector capacitances. The mismatch rows use 10 fixed
+seeds at tt. doc/results.md (generated) holds the whole table with each row's least and greatest
+value.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
-| function_tt: gain at tt | 17 to 23 mV/fC | 19.52 mV/fC | tt | schematic |
-| gain at 40 fC | 17 to 23 mV/fC | 17.63 to 21.73 mV/fC | ss_hot, ff_cold | schematic |
-| peaking time | 0.75 to 1.3 us | 0.818 to 1.211 us | ff_cold, ss_hot | schematic |
-| linearity, 0 to 50 fC | at least 99% | 99.14% | ss_hot | schematic |
-| undershoot, 5 to 30 us after 50 fC | at most 1% | 0% | all | schematic |
-| ENC at 10 pF | at most 650 e | 380 e | ss_hot | schematic |
-| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.011 fC | ff_hot | schematic, no wire coupling yet |
-| power | at most 1.6 mW | 1.471 mW | tt | schematic |
-| CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 80.4 deg | ss_cold, Cd = 0 | schematic |
-| shaper ota #1 phase margin | at least 60 deg | 77.3 deg | ff_hot | schematic |
-| shaper ota #2 phase margin | at least 60 deg | 79.3 deg | ff_hot | schematic |
+| function_tt: gain at tt | 17 to 23 mV/fC | 19.91 mV/fC | tt | extracted core |
+| gain at 40 fC | 17 to 23 mV/fC | 17.93 to 22.25 mV/fC | ss_hot, ff_cold | extracted core |
+| peaking time | 0.75 to 1.3 us | 0.797 to 1.189 us | ff_cold, ss_hot | extracted core |
+| linearity, 0 to 50 fC | at least 99% | 99.25% | ss_hot | extracted core |
+| undershoot, 5 to 30 us after 50 fC | at most 1% | 0% | all | extracted core |
+| ENC at 10 pF | at most 650 e | 339.5 e | ss_hot | extracted core |
+| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0105 fC | ff_hot | extracted core |
+| power | at most 1.6 mW | 1.474 mW | tt | extracted core |
+| CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 74.4 deg | ss_cold, Cd = 0 | extracted core |
+| shaper ota #1 phase margin | at least 60 deg | 73.1 deg | ff_hot | extracted core |
+| shaper ota #2 phase margin | at least 60 deg | 73.4 deg | ff_hot | extracted core |
 | model against transistors, peak at 40 fC | at most 3% | **not measured**: no model yet | | pending |
-| gain over mismatch | 17 to 23 mV/fC | 19.47 mV/fC | tt sample 3 | schematic |
-| undershoot over mismatch | at most 1% | 0% | all samples | schematic |
-| pedestal over mismatch | at most 0.5 fC | 0.0087 fC | tt sample 1 | schematic |
-| stretch: ENC at 10 pF | at most 450 e | 380 e | ss_hot | schematic |
-| stretch: share of the degenerated sources in the output noise | at most 10% | 1.9% | tt | schematic |
-| project: tester step against the detector hit | 0.85 to 1.15 | 0.903 to 1.095 | ff_cold, ss_cold | schematic |
-| project: tester step with TEST_EN = 0 | at most 2% | 1.5e-5 % | ff_cold | schematic |
-| project: linearity over mismatch | at least 99% | 99.23% | tt sample 2 | schematic |
+| gain over mismatch | 17 to 23 mV/fC | 19.85 mV/fC | tt sample 7 | extracted core |
+| undershoot over mismatch | at most 1% | 0% | all samples | extracted core |
+| pedestal over mismatch | at most 0.5 fC | 0.0080 fC | tt sample 1 | extracted core |
+| stretch: ENC at 10 pF | at most 450 e | 339.5 e | ss_hot | extracted core |
+| stretch: share of the degenerated sources in the output noise | at most 10% | 2.09% | tt | extracted core |
+| csa_core: fold-sink noise over the 4kT/Rs floor of its Rs | 0.85 to 1.2 | 1.040 to 1.052 | ff_hot, ss_cold | extracted core alone |
+| project: tester step against the detector hit | 0.85 to 1.15 | 0.910 to 1.102 | ff_cold, ss_cold | extracted core |
+| project: tester step with TEST_EN = 0 | at most 2% | 0.0028% | ss_hot | extracted core |
+| project: linearity over mismatch | at least 99% | 99.37% | tt sample 4 | extracted core |
+| project: filters and their references in the output noise | at most 3% | 1.86% | tt | extracted core |
+| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.91 to 22.23 mV/fC | ss_hot, ff_cold | extracted core (a later run, see below) |
 
-That run's last line was `SIGNOFF OPEN gadrix (not signed off)`: everything that failed, the model
-row, stands in `signoff/pending`, with the parts not built yet (the model, the drawn CSA, the
-datasheet, the planted faults). This is not a sign-off; only SIGNOFF PASS is.
+The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 11 ports)
+and its row, and the two planted faults (the switch drivers on the wrong phase, and a shorted
+reference resistor in the layout) are each caught. The run's last lines were `SIGNOFF PASS csa_core`
+and `SIGNOFF OPEN gadrix (not signed off)`. Everything that failed, the model row, stands in
+`signoff/pending`, together with the parts that are not built yet (the model, its fault and the
+datasheet). This is not a sign-off, because only SIGNOFF PASS is. The user's deck measured 10 fC in
+that run (22.94 mV/fC at ff_cold); its row now takes 40 fC like the gain row, and the figures above
+are from `signoff sim signoff/gadrix.toml user_deck` on the committed deck.
 
-## Two commands
+## 2. Two commands
 
-On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff` on the PATH:
+On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45, KLayout, Magic, netgen and
+`signoff` on the PATH:
 
-    make typical     # runs every bench of the channel at the typical corner and prints its figures
+    make typical     # draws the core and runs every bench of the channel at the typical corner
     make test        # what CI runs (.ci/run): installs, builds, tests, and `signoff run` on signoff/*
 
 `make test` installs numpy, scipy, matplotlib, gdstk and pytest into build/venv from PyPI, rebuilds
-the gm/ID tables from the kit, runs pytest, runs `signoff run` on each configuration in signoff/,
-prints signoff/pending and each bench's wall time from signoff's logs, and exits non-zero on SIGNOFF
-FAIL. `make leak-sweep` records design review D2's leakage sweep in runs/.
+the gm/ID tables from the kit, runs pytest, draws the core into build/gds (never committed), runs
+`signoff run` on each configuration in signoff/ and keeps each one's own exit status. It then
+prints signoff/pending and each bench's wall time from signoff's logs. It exits non-zero on
+SIGNOFF FAIL or ERROR.
 
-## The sign-off tool
+## 3. The sign-off tool
 
-The project needs `signoff`, the machine's sign-off command: it runs the benches at the corners of
-signoff/corners.toml and over mismatch, holds each figure to the rows in signoff/gadrix.limits.toml
-(copied unchanged from the lock) and the project's own rows in signoff/gadrix.toml, and ends with
-one verdict line. **Only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything that failed
-is on signoff/pending; SIGNOFF FAIL fails CI.
+The project needs `signoff`, the machine's sign-off command. It runs the benches at the corners of
+signoff/corners.toml and over mismatch, and holds each figure to the rows in
+signoff/gadrix.limits.toml (copied unchanged from the lock) and to the project's own rows. For the
+drawn core (signoff/csa_core.toml, of kind analog) it also runs DRC, LVS and extraction. It ends
+with one verdict line, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything
+that failed is on signoff/pending. SIGNOFF FAIL fails CI.
 
-## What is where
+## 4. Using gadrix in a deck
+
+The deck below is the whole of what a user's simulation needs, and it runs in CI as the bench
+`user_deck` (benches/user_deck.sp). It reaches its operating point by ngspice's own DC iteration.
+It needs the kit's `.spiceinit` (libs.tech/ngspice, which loads the OSDI models and finds the
+corner libraries) and `.options gshunt=1e-15`. Without that option, ngspice's gmin stepping can fail
+in its last Newton solve on this circuit (doc/failures.md, section 5). The option adds 1e15 ohm from
+every node to ground, 3.3 fA at 3.3 V, which is noiseless and 3 ppm of the detector's leakage. A
+failed operating point must never be used, because the channel settles over milliseconds (section 5).
+
+```
+* gadrix in a user's deck: supply, bias current, detector, load and one 40 fC hit
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ip/bias.spice
+.include ip/csa_core.spice
+.include ip/csa_bias.spice
+.include ip/csa.spice
+.include ip/replica.spice
+.include ip/ota.spice
+.include ip/shaper.spice
+.include ip/buffer.spice
+.include ip/gadrix.spice
+.options method=gear reltol=1e-4 gshunt=1e-15
+.param vdd=3.3
+
+VDD   vdd    0      {vdd}
+IBIAS vdd    ibias  10u
+CDET  csain  0      10p
+ILEAK 0      csain  1n
+IHIT  0      csain  pulse(0 4u 2u 1n 1n 9n 1)
+VTEN  test_en 0     0
+VTIN  test_in 0     0
+COUT  out    0      10p
+XDUT  csain out test_en test_in ibias vdd 0 gadrix
+```
+
+The pins are CSAIN (the detector), OUT (the pulse, falling from about 1.6 V at tt), TEST_EN (high
+connects the injection capacitor's far plate to TEST_IN), TEST_IN (the tester's step, 0 V when
+idle), IBIAS (10 uA sourced into the pin), VDD and VSS.
+
+## 5. Windows and records
+
+The longer runs are make targets. Each one records its output under runs/, with its generator and
+date, and keeps its failures. The figures below come from the records of 2026-12-23, on the
+extracted core.
+
+| target | what | result |
+|---|---|---|
+| `make power-up` | VDD and IBIAS ramped from 0 in 10 us until OUT is within 1 mV of its final level | 4.50 ms at tt, 6.48 ms at ss_cold, 2.78 ms at ff_hot |
+| `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.66 to 1.96 nA over 10 seeds at tt |
+| `make d12-ibias` | pulse, undershoot and linearity with IBIAS at -30% and +30%, and linearity at +10% and +20% at ss_hot | every row holds from 7 to 12 uA; at 13 uA linearity reads 98.99% at ss_hot (the target keeps that miss and exits 1) |
+| `make crossings` | pulse, undershoot, pedestal, csa_loop, shaper_loops, linearity and enc at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | all 60 row verdicts met: gain 18.30 to 21.75 mV/fC, peaking 0.823 to 1.156 us, linearity 99.28% at worst, ENC 331.8 e at worst, phase margins 72.7 deg at worst |
+| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | doc/design_review.rst |
+
+## 6. What is where
+
+The repository is laid out as follows.
 
 | path | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: bias, csa, replica, ota, buffer (the leaves), shaper and gadrix (the levels above) |
-| benches/ | the plain ngspice decks, one a bench; run.py (settles the circuit and seeds the operating point), measure.py (the figures) |
-| signoff/ | gadrix.toml (cells, benches, project rows), the locked limits and corners, and pending |
-| tools/gmid/ | the gm/ID sweep of the kit's hv devices and its generated tables, which the devices' comments cite |
-| tests/ | pytest: the measurements against analytic CR-RC^2 pulses; decks in tests/cases/ (an ideal CR-RC^2, the shot-noise density) |
-| runs/ | the records of make targets (runs/sweeps.toml configures them) |
-| docs/ | review.md (design review D1 to D13), failures.md, results.md |
-| doc/ | design_review.rst (the second review's cases) |
+| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer (the leaves), csa, shaper and gadrix (the levels above) |
+| layout/ | csa_core.py (gdstk, places and wires the kit's PCells that pcells.py draws in KLayout), plot.py (doc/csa_core_layout.png) |
+| benches/ | the plain ngspice decks, one a bench, and measure.py (the figures from their waveforms and spectra) |
+| signoff/ | gadrix.toml (cells, benches, project rows, the circuit fault), csa_core.toml (the drawn core), the locked limits and corners, and pending |
+| runs/ | the records of the make targets, and review.toml and sweeps.toml, which configure them |
+| tools/ | gmid/ (the gm/ID sweep of the kit's hv devices and its tables), results.py, wall_times.py, filter_caps.py |
+| tests/ | pytest on the measurements; decks in tests/cases/; the planted faults in tests/faults/ |
+| doc/ | design_review.rst (every finding and its test), failures.md, results.md (generated), csa_core_layout.png |

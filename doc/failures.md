@@ -142,3 +142,36 @@ Figures are from scratch runs of the plain decks (schematic), unless a line name
 5. **A measure that divided by a missing pulse.** With the drivers on the wrong phase (the planted
    fault), test_isolation divided the TEST_EN = 0 excursion by a pulse of nearly zero and printed
    -1e9 %. Fix: the excursion is taken over the pulse that 0.1 pF and the measured gain give.
+6. **The gain falls with charge (design review R3).** The gain at OUT falls 6.7% from 1 fC to 40 fC
+   at tt (21.21 to 19.79 mV/fC; `make linearity-nodes`, schematic). By node: CSAOUT's peak per fC
+   rises 2.4%, SH1's falls 5.5%, SH2's 5.6% and OUT's 6.7%, so the CSA and pole-zero stage into SH1
+   takes 7.7%, ota #2 0.1% and the follower 1.2%. Cause: Rf and its eight Rp copies saturate near
+   Isat (about 2 nA) once a hit puts more than a few Ut across them (150 mV at 40 fC), so Rp's share
+   of SUM1's current in the peaking window stops growing with the charge; for a small hit it adds
+   about tau/tau_f = 7% of the CR's charge. That share is tau/tau_f whatever N and Cp are, so only a
+   longer tau_f reduces it: a larger Cf with G1 raised to match (SH1's swing unchanged), which
+   raises the shaper's noise referred to the input and the CSA loop's feedback factor at Cd = 0.
+   Not done in this cut: every row is met, the thinnest margin is linearity at ss_hot (99.25% in
+   the channel's linearity bench), and with IBIAS at +30% linearity reads 98.99% at ss_hot (99.08% at
+   +20%; `make d12-ibias`, extracted core), which sets the IBIAS window at 7 to 12 uA.
+
+## 6. The drawn core (first layout)
+
+Figures are from the layout's own runs (`signoff run signoff/csa_core.toml`, extracted), unless a
+line says otherwise.
+
+1. **Placement from a PCell's first Activ piece.** The PCells split Activ by finger, so Rf was
+   placed from the wrong width and LVS found CSAIN shorted to CSAFB. Fix: place each device from the
+   extent of all its shapes.
+2. **Ideal wire loads in the schematic.** LVS refused the estimated wire loads (cparasitic) of
+   csa_core. Fix: they left the cell once it was drawn; the channel's benches run its extracted
+   netlist.
+3. **The fold-noise bench's own gate filter.** With the channel's 10 Mohm and 10 pF on NG3 the
+   filter resistor added about 30% to the sink's noise power at 100 kHz and the ratio read 1.20.
+   Fix: the bench's filter (not the product's) takes 100 pF, so the row holds the sink alone; in the
+   channel the NG3 filter takes 0.18% of the output noise power (enc bench, tt).
+4. **M1's noise in the fold current.** With CSAIN at its level, M1's channel noise flows into FOLD
+   (8.9 pA/rtHz against the sink's 2.3). Fix: the ratio is taken from a second run with M1 off.
+5. **A current source straight into a series rppd, and rhigh's body on VSS.** The first gave a
+   singular inner node at the start of the iteration, the second vmax warnings and gmin stepping.
+   Fix: the resistor on the VDD side of the source, and the bench's rhigh body on IB_CSA.
