@@ -24,7 +24,7 @@ bench of the channel simulates its extracted netlist.
 ## 1. Results
 
 The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
-with an empty HOME (ended 2026-12-23 09:14 UTC, 9 min on five cores). Every bench simulated the
+with an empty HOME (ended 2026-12-23 09:33 UTC, 5 min 44 s on eight cores). Every bench simulated the
 extracted netlist of the drawn core `csa_core` and the schematics of the other blocks, which are not
 drawn. Nothing comes from a model, because the model does not exist yet. "Worst" is taken over the
 five corners, and for the CSA loop over three detector capacitances. The mismatch rows use 10 fixed
@@ -55,16 +55,14 @@ value.
 | project: tester step with TEST_EN = 0 | at most 2% | 0.0028% | ss_hot | extracted core |
 | project: linearity over mismatch | at least 99% | 99.37% | tt sample 4 | extracted core |
 | project: filters and their references in the output noise | at most 3% | 1.86% | tt | extracted core |
-| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.91 to 22.23 mV/fC | ss_hot, ff_cold | extracted core (a later run, see below) |
+| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.91 to 22.23 mV/fC | ss_hot, ff_cold | extracted core |
 
 The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 11 ports)
 and its row, and the two planted faults (the switch drivers on the wrong phase, and a shorted
 reference resistor in the layout) are each caught. The run's last lines were `SIGNOFF PASS csa_core`
 and `SIGNOFF OPEN gadrix (not signed off)`. Everything that failed, the model row, stands in
 `signoff/pending`, together with the parts that are not built yet (the model, its fault and the
-datasheet). This is not a sign-off, because only SIGNOFF PASS is. The user's deck measured 10 fC in
-that run (22.94 mV/fC at ff_cold); its row now takes 40 fC like the gain row, and the figures above
-are from `signoff sim signoff/gadrix.toml user_deck` on the committed deck.
+datasheet). This is not a sign-off, because only SIGNOFF PASS is.
 
 ## 2. Two commands
 
