@@ -1,4 +1,7 @@
 * gadrix csa_loop bench: the CSA's loop opened only at the joint of CSAOUT and CSAFB (the output-side
+* ==================================================================================================
+* csa_loop.sp: the CSA's loop gain by Tian's method
+* ==================================================================================================
 * end of Cf and Rf), with the shaper attached as its load, at Cd = {cdet}; phase margin from Tian's
 * method (benches/lib/tian.ctl, figures from benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1

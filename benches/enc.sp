@@ -1,4 +1,7 @@
 * gadrix enc bench: .noise at OUT from 1 Hz to 100 MHz with the leakage's shot noise, over the peak per
+* ==================================================================================================
+* enc.sp: ENC from .noise through the shaper
+* ==================================================================================================
 * electron of a 1 fC transient in the same deck (design review D11; a 40 fC one is printed beside it);
 * and the share of the CSA's degenerated sources in the output noise power (figures from
 * benches/measure.py)

@@ -1,4 +1,7 @@
 * gadrix leak_sweep (design review D2; a make target, not a row): the recovery of CSAOUT after a
+* ==================================================================================================
+* leak_sweep.sp: leakage sweep and recoveries after large hits
+* ==================================================================================================
 * 50 fC and a 500 fC hit, then the detector leakage swept from 1 nA down to 0 and up to 2 nA by DC
 * continuation from the operating point, CSAIN - CSAOUT at each point (figures from
 * benches/measure.py). Above 2 nA the leakage_point bench takes one point a run.

@@ -1,4 +1,7 @@
 * gadrix leakage_point (design review D2; a make target, not a row): the operating point at one
+* ==================================================================================================
+* leakage_point.sp: the operating point at one leakage
+* ==================================================================================================
 * leakage, given by signoff's --at ileak=...; CSAIN - CSAOUT, or no value where the channel has no
 * DC operating point (the leakage above Rf's saturation current)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=2u

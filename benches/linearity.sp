@@ -1,4 +1,7 @@
 * gadrix linearity bench: 0, 1, 2, 5, 10 ... 50 fC as separate short runs (hits 5 tau_f apart would pile up,
+* ==================================================================================================
+* linearity.sp: linearity over 0 to 50 fC
+* ==================================================================================================
 * design review D9); 1 - the largest residual of a linear fit over the swing (benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=2u
 .include benches/lib/fixture.spice

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# measure.py: the benches' figures from waveforms and spectra
+# ==================================================================================================
 """Measurements of the gadrix benches.
 
 Each deck in benches/ simulates and writes its waveforms or spectra with ngspice's wrdata into its run

@@ -1,4 +1,7 @@
 * gadrix pedestal bench (figures from benches/measure.py)
+* ==================================================================================================
+* pedestal.sp: pedestal of a TEST_EN toggle and the tester step
+* ==================================================================================================
 * Run 1: TEST_EN 0 -> 1 -> 0 with TEST_IN at 0 V; the larger excursion of OUT, over the gain that a
 *        40 fC detector hit later in the same run measures: the pedestal in fC. The driver's
 *        break-before-make gap at each edge is printed (design review D13).

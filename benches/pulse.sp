@@ -1,4 +1,7 @@
 * gadrix pulse bench: gain at 40 fC and peaking time, Cd = 10 pF (figures from benches/measure.py)
+* ==================================================================================================
+* pulse.sp: gain and peaking time at 40 fC
+* ==================================================================================================
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=40f tq=3u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice

@@ -1,4 +1,7 @@
 * gadrix shaper_loops bench: each ota's loop in its integrator, opened between the ota's output and its
+* ==================================================================================================
+* shaper_loops.sp: the otas' loop gains in their integrators
+* ==================================================================================================
 * network (the shaper's own shnet1 and shnet2), each loaded by its next stage; phase margins from
 * Tian's method (benches/lib/tian.ctl, figures from benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1

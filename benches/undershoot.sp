@@ -1,4 +1,7 @@
 * gadrix undershoot bench: 50 fC; the largest excursion of OUT above its baseline from 5 to 30 us after
+* ==================================================================================================
+* undershoot.sp: undershoot after a 50 fC hit
+* ==================================================================================================
 * the hit, over the peak (design review D1), the same-side tail at 5 us, and D3's V(SUM1) - V(CSAIN)
 * (figures from benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=50f tq=2u

@@ -1,4 +1,7 @@
 * gadrix in a user's deck: supply, bias current, detector, load and one 40 fC hit
+* ==================================================================================================
+* user_deck.sp: gadrix in a user's deck
+* ==================================================================================================
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -163,7 +163,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - medium
      - Points at 0, 1, 2, 5, 10 ... 50 fC; the compression is attributed by node (the failure log).
      - The linearity bench at every corner and seed (CI); ``make linearity-nodes``.
-     - CI: 99.25% at ss_hot. ``make linearity-nodes`` (tt): the CSA and pole-zero stage takes 7.7% of the gain from 1 to 40 fC, the follower 1.2%, ota #2 0.1%. The margin was not raised (the failure log, section 5, item 6).
+     - CI: 99.25% at ss_hot. ``make linearity-nodes`` (tt): the CSA and pole-zero stage takes 7.7% of the gain from 1 to 40 fC, the follower 1.2%, ota #2 0.1%. The margin was not raised (the failure log, section 5, item 8).
    * - R4
      - A third of the output noise was called low-frequency wander after the CR.
      - The follower's flicker was read as 21% of the output noise power.

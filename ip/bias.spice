@@ -1,4 +1,6 @@
-* gadrix bias: one reference current in, one 5 uA current out to each block.
+* ==================================================================================================
+* bias.spice: one reference current in, 5 uA per block out
+* ==================================================================================================
 * IBIAS: the bench sources 10 uA into the NMOS diode MN0A/MN0B (two unit devices).
 * IB_LOAD: an NMOS unit sinks 5 uA out of the csa's PMOS diode (port at VDD - Vsg, ~2.2-2.8 V).
 * IB_CSA, IB_REP, IB_OTA1, IB_OTA2, IB_BUF: PMOS units source 5 uA into each block's NMOS diode

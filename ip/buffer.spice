@@ -1,4 +1,6 @@
-* gadrix buffer: NMOS source follower with an NMOS sink, driving the 10 pF output load.
+* ==================================================================================================
+* buffer.spice: NMOS source follower driving the output
+* ==================================================================================================
 * IN (SH2) rests at V_T = 0.8*VDD and falls by up to ~1.2 V at 50 fC; OUT follows one Vgs lower.
 * Current: 5 uA (IB, the bias block's) into the diode XMD + 30 uA sink = 35 uA.
 *

@@ -1,4 +1,6 @@
-* gadrix: the charge readout channel, top level.
+* ==================================================================================================
+* gadrix.spice: the charge readout channel, top level
+* ==================================================================================================
 * Ports: CSAIN (detector), OUT (shaped pulse, falls from its baseline by 20 mV/fC), TEST_EN (tester
 * injection enable), TEST_IN (tester step, 0 V when idle), IBIAS (10 uA sourced in by the bench),
 * VDD (3.0 to 3.6 V), VSS.

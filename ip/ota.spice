@@ -1,4 +1,6 @@
-* ota: two-stage Miller OTA for the shaper's integrators (gadrix)
+* ==================================================================================================
+* ota.spice: two-stage Miller OTA for the shaper
+* ==================================================================================================
 * Ports: INP INN OUT IB VDD VSS
 *   IB: the bias block sources 5 uA into MB (NMOS diode); the port sits at one Vgs (0.79 V at tt,
 *   0.86 V ss_cold, 0.72 V ff_hot).

@@ -1,4 +1,6 @@
-* shaper: pole-zero network and CR-(RC)^2 shaper on two ota integrators (gadrix)
+* ==================================================================================================
+* shaper.spice: pole-zero network and CR-(RC)^2 shaper
+* ==================================================================================================
 * Three subckts, so that a loop bench can open each ota's loop between its output and its network
 * without a copy of the network (benches/shaper_loops.sp):
 *   shnet1  CSAOUT SUM1 SH1 VGF VDD VSS   pole-zero network, Cp-Rin1 (the CR), Rsh1 || Csh1

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# analytic.py: the analytic CR-(RC)^2 pulse for the tests
+# ==================================================================================================
 """The analytic CR-(RC)^2 pulse that the tests hold the measurements to.
 
 A charge step through a CR-(RC)^2 shaper of equal time constants tau gives

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_measure.py: the bench measurements against analytic pulses
+# ==================================================================================================
 """The bench measurements (benches/measure.py) against the analytic CR-(RC)^2 pulse."""
 import os
 

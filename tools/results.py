@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# results.py: the rows' table into doc/results.md
+# ==================================================================================================
 """Copy signoff's table of rows from the last `signoff run signoff/gadrix.toml` into doc/results.md.
 
 Usage: results.py [NOTE]. NOTE says which run made it (date, and schematic or extracted); the table

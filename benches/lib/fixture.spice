@@ -1,3 +1,6 @@
+* ==================================================================================================
+* fixture.spice: supply, bias, detector and load of the benches
+* ==================================================================================================
 * The bench around the channel, shared by the decks: supply, bias current, detector, output load.
 * A deck sets these .params before including it (signoff's own last .param vdd wins):
 *   vdd   supply [V]             cdet  detector capacitance [F]     ileak  detector leakage [A]

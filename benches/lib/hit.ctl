@@ -1,3 +1,6 @@
+* ==================================================================================================
+* hit.ctl: announces the hit for the measurements
+* ==================================================================================================
 * Announce the hit that IQ carries, for benches/measure.py: 'hit Q C at T s'.
 .control
 let hit_pp = @iq[pulse]

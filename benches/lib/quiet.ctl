@@ -1,3 +1,6 @@
+* ==================================================================================================
+* quiet.ctl: a quiet transient for the baseline drift
+* ==================================================================================================
 * A short quiet transient from the operating point, for the baseline drift of OUT (design review
 * D10) in the benches whose own analyses are AC: writes quiet.dat.
 .control

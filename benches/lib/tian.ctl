@@ -1,3 +1,6 @@
+* ==================================================================================================
+* tian.ctl: Tian's loop gain from two AC runs
+* ==================================================================================================
 * Tian's loop gain from two AC runs, for a loop opened by VPRB (in series, + on the network side) and
 * IPRB (into the network side): T(0) > 0 for negative feedback. Needs VPRB, IPRB and the net named by
 * the variable prb_node; writes the file named by the variable prb_file (frequency, tr, ti), and

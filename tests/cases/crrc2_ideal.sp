@@ -1,4 +1,7 @@
 * An ideal CR-(RC)^2 source for the undershoot bench's measurement (design review D1): a 10 ns charge
+* ==================================================================================================
+* crrc2_ideal.sp: an ideal CR-(RC)^2 source for the undershoot test
+* ==================================================================================================
 * of 50 fC at tq = 2 us into 0.25 pF, shaped by a CR and two RCs of equal tau, buffered by ideal
 * VCVSs, falling 1 V from a 1.4 V baseline like OUT. Two shapers: tau = 0.5 us (typical) and
 * 0.605 us (the ss corners' rppd and cmim both +10%). tests/test_cases.py runs it and measures it.

@@ -1,4 +1,7 @@
 * The bench fixture's shot noise: its leakage must make 2qI of current noise into CSAIN at every
+* ==================================================================================================
+* shot_density.sp: the fixture's shot-noise density at three temperatures
+* ==================================================================================================
 * temperature. CSAIN goes to ground through a noiseless 1 Mohm, so the output density is sqrt(2qI)*1 Mohm.
 * tests/test_cases.py runs it and checks the density at 0, 27 and 70 C.
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1u

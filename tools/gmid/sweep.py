@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# sweep.py: gm/ID tables of the kit's hv devices
+# ==================================================================================================
 """gm/ID tables of the kit's sg13_hv_nmos and sg13_hv_pmos, swept in ngspice.
 
 For each device and length, a 10 um wide transistor with |Vds| = 1.0 V and its source on its body

@@ -128,7 +128,8 @@ Figures are from scratch runs of the plain decks (schematic), unless a line name
    resistors), against the 3% that the filters and their references may take. Cause: their noise
    reaches OUT below the CR as kT/C times the gain to OUT, whatever R is (design review F4). Fix:
    VREF1 40 pF, VREF2 30 pF, VB4 5 pF: 1.75% for the resistors and 0.18% for their references
-   (enc bench, tt).
+   (`signoff sim` of the enc bench, tt, schematic before the core was drawn; 1.86% together in
+   CI's run on the extracted core).
 3. **The noise listing's device lines.** ngspice's per-device line of integrated noise is the sum of
    its parts for built-in elements but not for the kit's OSDI devices: the PSP lines of ota #2 added
    up to 83% of the output noise power, and the device lines together to 2.4 times the total. The
@@ -142,7 +143,16 @@ Figures are from scratch runs of the plain decks (schematic), unless a line name
 5. **A measure that divided by a missing pulse.** With the drivers on the wrong phase (the planted
    fault), test_isolation divided the TEST_EN = 0 excursion by a pulse of nearly zero and printed
    -1e9 %. Fix: the excursion is taken over the pulse that 0.1 pF and the measured gain give.
-6. **The gain falls with charge (design review R3).** The gain at OUT falls 6.7% from 1 fC to 40 fC
+6. **Benches that named devices of the drawn core.** Once the channel's benches took the extracted
+   core, the undershoot bench's probe of Rf (`xcsa.xcore.xmrf`) and the enc bench's list of the
+   degenerated sources by name found nothing, because extraction renumbers the devices. Fix: the
+   enc bench finds the sources by connection in the netlist that it ran (every rppd, and every NMOS
+   gated by NG3 or IB_CSA, in csa_core); D3's I(Rp)/(8 I(Rf)) moved to `make d3-runs` on the
+   schematic, and the undershoot bench keeps V(SUM1) - V(CSAIN).
+7. **The user's deck at 10 fC.** Its first row held the gain window to a 10 fC hit, where the gain
+   is highest by design (the bend of item 8): 22.94 mV/fC at ff_cold against 23, in CI's first run.
+   Fix: the deck takes 40 fC like the gain row (22.23 mV/fC at ff_cold).
+8. **The gain falls with charge (design review R3).** The gain at OUT falls 6.7% from 1 fC to 40 fC
    at tt (21.21 to 19.79 mV/fC; `make linearity-nodes`, schematic). By node: CSAOUT's peak per fC
    rises 2.4%, SH1's falls 5.5%, SH2's 5.6% and OUT's 6.7%, so the CSA and pole-zero stage into SH1
    takes 7.7%, ota #2 0.1% and the follower 1.2%. Cause: Rf and its eight Rp copies saturate near
