@@ -89,7 +89,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Transients of at most 20 us (the undershoot bench 33 us for its window), linearity as
        separate runs, long sweeps as make targets.
      - CI prints each bench's wall time (tools/wall_times.py).
-     - CI: the whole of .ci/run took 5 min 44 s on eight cores; gadrix's spec check 288 s of wall time, 1928 s of runs side by side, the longest run 73 s (linearity, nine hits).
+     - CI: the whole of .ci/run took 6 min 12 s on eight cores; gadrix's spec check 312 s of wall time, 2104 s of runs side by side, the longest run 83 s (linearity, nine hits).
    * - D10
      - A failed operating point would be silently replaced by a transient.
      - The 10 us transient from zero leaves ms nodes unsettled: power reads low, .noise is wrong.

@@ -24,7 +24,7 @@ bench of the channel simulates its extracted netlist.
 ## 1. Results
 
 The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
-with an empty HOME (ended 2026-12-23 09:33 UTC, 5 min 44 s on eight cores). Every bench simulated the
+with an empty HOME (ended 2026-12-23 09:46 UTC, 6 min 12 s on eight cores). Every bench simulated the
 extracted netlist of the drawn core `csa_core` and the schematics of the other blocks, which are not
 drawn. Nothing comes from a model, because the model does not exist yet. "Worst" is taken over the
 five corners, and for the CSA loop over three detector capacitances. The mismatch rows use 10 fixed
