@@ -6,10 +6,10 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops user_deck
+BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops user_deck model
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gmid-build layout layout-png typical test pytest signoff leak-sweep clean
+.PHONY: all deps gmid gmid-build layout layout-png plots typical test pytest signoff leak-sweep clean
 
 all: typical
 
@@ -36,6 +36,13 @@ layout: deps
 
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/csa_core_layout.png
+
+# the datasheet's plots of the transistor runs at tt (doc/pulse_charges.png, linearity_residuals.png,
+# noise_by_block.png)
+plots: layout
+	signoff sim signoff/gadrix.toml linearity --corner tt --samples 0
+	signoff sim signoff/gadrix.toml enc --corner tt --samples 0
+	$(PY) tools/plots.py
 
 # the main job: every bench of the channel at the typical corner
 typical: layout
@@ -83,6 +90,8 @@ D3_OFFSETS       := vref1_offset=-5e-3,0,5e-3
 D12_IBIAS        := ibias=7e-6,13e-6
 D12_IBIAS_HOT    := ibias=1.1e-5,1.2e-5
 D2_LEAKAGES      := ileak=1.5e-9,1.8e-9,2e-9,2.5e-9
+D4_CDETS         := cdet=0,1e-11,3e-11
+ENC_CDETS        := cdet=0,3e-11
 comma            := ,
 
 # one signoff sim of runs/$(1).toml, bench $(2), options $(3), then each run's post.log
@@ -109,6 +118,50 @@ enc_change = drawn=$$(sed -n 's/^enc_e = //p' build/signoff/review.sim.enc/spec/
   else echo "\# ENC change not computed: an ENC is missing"; status=1; fi;
 
 .PHONY: power-up crossings leak-window d3-runs d7-headroom d8-caps d12-ibias f2-vref1 linearity-nodes
+.PHONY: model-linearity model-whatif d4-model enc-cd
+
+# one signoff sim of signoff/gadrix.toml, bench $(1), options $(2), then the file $(3) of each run
+gsim = echo "\#\# signoff sim signoff/gadrix.toml $(1) $(2)"; started=$$SECONDS; \
+  signoff sim signoff/gadrix.toml $(1) $(2) 2>&1 || { echo "\#\# exit status $$?"; status=1; }; \
+  echo "\#\# wall time $$((SECONDS - started)) s"; \
+  for log in build/signoff/gadrix.sim.$(1)/spec/$(1)/*/$(3); do \
+    if [ -f "$$log" ]; then echo "\#\#\# $$log"; cat "$$log"; \
+    else echo "\#\#\# no run of $(1) left its $(3)"; status=1; fi; \
+  done;
+
+# the model's and the enc bench's ENC side by side at each Cd of $(1)
+enc_pairs = for cd in $(1); do \
+    bench=$$(sed -n 's/^enc_e = //p' build/signoff/gadrix.sim.enc/spec/enc/tt_cdet_$$cd*/post.log 2>/dev/null); \
+    model=$$(sed -n 's/^model_enc_e = //p' build/signoff/gadrix.sim.model/spec/model/tt_cdet_$$cd*/command.log 2>/dev/null); \
+    if [ -n "$$bench" ] && [ -n "$$model" ]; then \
+      awk -v c="$$cd" -v a="$$bench" -v b="$$model" 'BEGIN { printf "\# ENC at Cd = %s F: %s e from the enc bench, %s e from the model, difference %+.2f %%\n", c, a, b, 100 * (b - a) / a }'; \
+    else echo "\# ENC at Cd = $$cd F: a figure is missing"; status=1; fi; \
+  done;
+
+# the model's linearity over 0 to 50 fC in 1 fC steps, at the five corners
+model-linearity: layout
+	$(call record,$(call gsim,model,--corner $(CORNERS) --samples 0,{command.log$(comma)model_linearity.txt}))
+
+# the model's linearity at tt and ss_hot with one design parameter changed, from the runs of
+# model-linearity
+model-whatif: model-linearity
+	$(call record,echo "## $(PY) model/whatif.py (model runs of make model-linearity)"; \
+	  $(PY) model/whatif.py build/signoff/gadrix.sim.model/spec/model/tt \
+	    build/signoff/gadrix.sim.model/spec/model/ss_hot 2>&1 || status=1;)
+
+# design review D4: the pulse bench and the model (with its own transistor run and CSAOUT/Iin
+# with and without the shaper) at Cd = 0, 10 and 30 pF, at tt
+d4-model: layout
+	$(call record,$(call gsim,pulse,--corner tt --samples 0 --at $(D4_CDETS),post.log) \
+	  $(call gsim,model,--corner tt --samples 0 --at $(D4_CDETS),command.log))
+
+# ENC against Cd: the model's a + b Cd against the enc bench at 0 and 30 pF, at tt, and its plot
+# (doc/enc_cd.png)
+enc-cd: layout
+	$(call record,$(call gsim,enc,--corner tt --samples 0 --at $(ENC_CDETS),post.log) \
+	  $(call gsim,model,--corner tt --samples 0 --at $(ENC_CDETS),command.log) \
+	  $(call enc_pairs,$(subst $(comma), ,$(patsubst cdet=%,%,$(ENC_CDETS)))))
+	$(PY) model/plot_enc.py
 
 # power-up from zero: OUT within 1 mV of its operating point
 power-up: layout

@@ -1,35 +1,32 @@
+* gadrix csa_core_noise bench
 * ==================================================================================================
 * csa_core_noise.sp: noise current of the fold sink at FOLD
 * ==================================================================================================
-* The twelve degenerated M3 units sink their noise into FOLD, held at 1.25 V by VFOLD; HSENSE turns
-* VFOLD's current into volts (1 ohm), so .noise at v(sense) reads A/sqrt(Hz). The figure is that
-* density at 100 kHz over the floor of the twelve Rs alone, sqrt(12*4kT/Rs), with Rs read from a
-* copy of the unit resistor carrying the unit's 20 uA.
-* Two runs: the core at its levels (CSAIN at VDD - 0.63 V), whose FOLD current also holds M1's
-* channel noise, printed only; then CSAIN at VDD, M1 off, which leaves the sink alone for the ratio.
 .param vdd=3.3 vsg1=0.63 vfold=1.25 iref=5u iunit=20u
 
 * supply and the core
 VDD vdd 0 {vdd}
 XDUT csain csain fold ng3 ib_csa vdd vdd 0 0 vdd 0 csa_core
 
-* CSAIN and CSAFB together below VDD; Rf off (VGF at VDD); SWQ on, SWT off, TEST_IN at 0
+* CSAIN and CSAFB together below VDD, Rf off (VGF at VDD), SWQ on, SWT off
 VCSAIN vdd csain dc {vsg1}
 
-* FOLD held, and its current sensed
+* FOLD held at 1.25 V. HSENSE turns VFOLD's current into volts (1 ohm), so .noise at v(sense)
+* reads A/sqrt(Hz)
 VFOLD fold 0 dc {vfold} ac 1
 HSENSE sense 0 VFOLD 1
 
-* reference current from VDD, and NG3's filter: 10 Mohm of rhigh, 100 pF (160 Hz). With 10 pF the
-* filter resistor's own noise, 0.41 uV/sqrt(Hz) over 60 at 100 kHz, adds 30% to the sink's power.
+* reference current from VDD
 XRIB vdd ibs 0 rppd w=1u l=39u b=0
 IREF ibs ib_csa dc {iref}
-* rhigh's body sits on IB_CSA: on VSS its model warns (V(i2,c) > vmax) and the operating point
-* needs gmin stepping.
+* NG3's filter is 10 Mohm of rhigh and 100 pF (160 Hz). With 10 pF the filter resistor's own noise
+* (0.41 uV/sqrt(Hz) over 60 at 100 kHz) adds 30% to the sink's power.
+* rhigh's body is tied to IB_CSA, because on VSS its model warns (V(i2,c) > vmax) and the operating
+* point needs gmin stepping.
 XRNG ib_csa ng3 ib_csa rhigh w=1u l=7000u b=0
 XCNG ng3 0 cap_cmim w=258.2u l=258.2u
 
-* a copy of the unit Rs at the unit current, for its resistance at this corner
+* unit Rs copy at the unit current
 IRS 0 rs_copy dc {iunit}
 XRS rs_copy 0 0 rppd w=1u l=155u b=0
 
@@ -37,7 +34,7 @@ XRS rs_copy 0 0 rppd w=1u l=155u b=0
 BTEMP kelvin 0 v=temper+273.15
 
 .control
-* An operating point that only the transient fallback would find gives an error, not a value.
+* An operating point that only the transient fallback would find must give an error, not a value.
 optran 1 1 1 10p 20p 0
 
 * the unit Rs at this corner, and the floor of twelve
@@ -47,7 +44,7 @@ let floor = sqrt(12 * 4 * 1.380649e-23 * v(kelvin) / rs)
 set rs_ohm = "$&rs"
 set floor_a = "$&floor"
 
-* the core at its levels: FOLD's noise holds M1's too
+* core at its levels, M1's noise included and only printed
 noise v(sense) vfold dec 10 10k 1meg
 setplot noise1
 let core = onoise_spectrum[10]
@@ -55,7 +52,7 @@ let core_hz = frequency[10]
 set core_a = "$&core"
 set core_hz = "$&core_hz"
 
-* M1 off: the sink alone
+* M1 off, the sink alone for the ratio
 alter vcsain dc = 0
 op
 let sink_dc = -i(vfold)

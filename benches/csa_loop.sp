@@ -1,9 +1,7 @@
-* gadrix csa_loop bench: the CSA's loop opened only at the joint of CSAOUT and CSAFB (the output-side
+* gadrix csa_loop bench
 * ==================================================================================================
 * csa_loop.sp: the CSA's loop gain by Tian's method
 * ==================================================================================================
-* end of Cf and Rf), with the shaper attached as its load, at Cd = {cdet}; phase margin from Tian's
-* method (benches/lib/tian.ctl, figures from benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
@@ -11,7 +9,8 @@
 .include ip/shaper.spice
 .include ip/gadrix.spice
 XDUT csain out test_en test_in ibias vdd 0 csaout csafb gadrix_core
-* the probe: in series from CSAOUT (amplifier side) to CSAFB (feedback side); zero volts at DC
+* The loop is opened only at the joint of CSAOUT and CSAFB, so the shaper stays on as the load.
+* The probe is in series from CSAOUT (amplifier side) to CSAFB (feedback side), zero volts at DC
 VPRB csafb csaout dc 0 ac 0
 IPRB 0 csafb dc 0 ac 0
 .control

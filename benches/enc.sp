@@ -1,10 +1,7 @@
-* gadrix enc bench: .noise at OUT from 1 Hz to 100 MHz with the leakage's shot noise, over the peak per
+* gadrix enc bench
 * ==================================================================================================
 * enc.sp: ENC from .noise through the shaper
 * ==================================================================================================
-* electron of a 1 fC transient in the same deck (design review D11; a 40 fC one is printed beside it);
-* and the share of the CSA's degenerated sources in the output noise power (figures from
-* benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=1f tq=2u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
@@ -15,11 +12,13 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* output noise with the leakage's shot noise
 noise v(out) iq dec 20 1 100meg 1
 setplot noise2
 print all > enc_parts.txt
 setplot noise1
 wrdata enc_noise.dat onoise_spectrum
+* peak per electron from a 1 fC hit in the same deck (design review D11), 40 fC beside it
 save v(out)
 set tq_s = 2e-6
 foreach q 1 40

@@ -1,10 +1,7 @@
-* gadrix leak_sweep (design review D2; a make target, not a row): the recovery of CSAOUT after a
+* gadrix leak_sweep bench (design review D2)
 * ==================================================================================================
 * leak_sweep.sp: leakage sweep and recoveries after large hits
 * ==================================================================================================
-* 50 fC and a 500 fC hit, then the detector leakage swept from 1 nA down to 0 and up to 2 nA by DC
-* continuation from the operating point, CSAIN - CSAOUT at each point (figures from
-* benches/measure.py). Above 2 nA the leakage_point bench takes one point a run.
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=50f tq=2u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
@@ -15,12 +12,15 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* recoveries after 50 fC and 500 fC
 save v(csain) v(xdut.csaout) v(out)
 tran 20n 200u 0 50n
 wrdata recover_50.dat v(xdut.csaout) v(out)
 alter @iq[pulse] = [ 0 50u 2u 1n 1n 9n 1 ]
 tran 50n 1.5m 0 200n
 wrdata recover_500.dat v(xdut.csaout) v(out)
+* leakage down to 0 and up to 2 nA by DC continuation. Above 2 nA the leakage_point bench takes
+* one point a run
 dc ileak 1n 0 -0.05n
 let dv = v(csain) - v(xdut.csaout)
 wrdata leak_down.dat dv

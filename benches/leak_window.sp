@@ -1,4 +1,4 @@
-* gadrix leak_window bench: CSAIN - CSAOUT against the leakage by DC continuation
+* gadrix leak_window bench
 * ==================================================================================================
 * leak_window.sp: the leakage that the channel's DC point holds
 * ==================================================================================================
@@ -19,8 +19,8 @@ let rest_mv = (v(csain) - v(xdut.csaout)) * 1e3
 echo "rest_csain_minus_csaout_mv = $&rest_mv"
 
 *** leakage up from the rest
-* The sweep stops where the DC continuation finds no point; measure.py takes the last point it
-* reached as that limit, so the run's end of sweep is announced first.
+* The sweep stops where the DC continuation finds no point, and that last point is taken as the
+* limit. The planned end is echoed first, so that a stopped sweep can be told from a full one.
 echo "sweep_end_na = 3"
 dc ileak 1n 3n 10p
 let dv = v(csain) - v(xdut.csaout)

@@ -1,8 +1,7 @@
-* gadrix linearity bench: 0, 1, 2, 5, 10 ... 50 fC as separate short runs (hits 5 tau_f apart would pile up,
+* gadrix linearity bench
 * ==================================================================================================
 * linearity.sp: linearity over 0 to 50 fC
 * ==================================================================================================
-* design review D9); 1 - the largest residual of a linear fit over the swing (benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=2u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
@@ -13,6 +12,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* One short run a charge, because hits 5 tau_f apart would pile up (design review D9).
 save v(out)
 set tq_s = 2e-6
 foreach q 0 1 2 5 10 20 30 40 50

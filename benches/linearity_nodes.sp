@@ -1,4 +1,4 @@
-* gadrix linearity_nodes bench: peak excursion of CSAOUT, SH1, SH2 and OUT against the charge
+* gadrix linearity_nodes bench
 * ==================================================================================================
 * linearity_nodes.sp: where along the channel the gain compresses
 * ==================================================================================================
@@ -13,7 +13,7 @@
 set wr_singlescale
 set wr_vecnames
 
-*** one short run a charge, as the linearity bench runs them
+*** one short run a charge
 save v(out) v(xdut.csaout) v(xdut.xcore.xsh.sh1) v(xdut.xcore.sh2)
 set tq_s = 2e-6
 foreach q 0 1 2 5 10 20 30 40 50

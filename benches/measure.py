@@ -2,16 +2,9 @@
 # ==================================================================================================
 # measure.py: the benches' figures from waveforms and spectra
 # ==================================================================================================
-"""Measurements of the gadrix benches.
-
-Each deck in benches/ simulates and writes its waveforms or spectra with ngspice's wrdata into its run
-folder; signoff then runs `python3 benches/measure.py BENCH` there (the bench's `post`), and this
-prints the bench's figures as `name = number`. The functions below are the measurements; the tests in
-tests/ run them on analytic CR-RC^2 pulses and on an ideal CR-RC^2 deck.
-
-A run gives no value (prints no figure, says why, exits 0) when its operating point came from
-ngspice's transient fallback or when OUT drifts more than 0.05 mV/us before the hit (design review D10).
-A file or vector that is missing, or a log line that can't be read, is an error: exit 1.
+"""A run prints no figure, and exits 0, when its operating point came from ngspice's transient
+fallback or OUT drifts more than 0.05 mV/us before the hit (design review D10). A missing file or
+vector, or an unreadable line, exits 1.
 """
 import os
 import re
@@ -112,6 +105,8 @@ def baseline(t, v, t0):
 def extreme(t, v, t_from, t_to, sign=-1):
     """The deepest point of sign*v's excursion in [t_from, t_to]: (value, time), refined by a parabola
     through the three samples around it."""
+    if t_to > t[-1] + 1e-12:
+        raise Unreadable(f"the record ends at {t[-1]:g} s, before {t_to:g} s")
     sel = np.where((t >= t_from) & (t <= t_to))[0]
     if len(sel) < 3:
         raise Unreadable(f"fewer than three samples between {t_from:g} and {t_to:g} s")

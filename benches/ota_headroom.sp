@@ -1,4 +1,4 @@
-* gadrix ota_headroom bench: Vsd - Vdsat of both otas' output devices around a 50 fC hit
+* gadrix ota_headroom bench
 * ==================================================================================================
 * ota_headroom.sp: output headroom of the shaper otas
 * ==================================================================================================
@@ -15,7 +15,7 @@ set wr_vecnames
 
 *** output devices
 * PSP's vsat is Vds - vdss in the device's own frame, so for these PMOS it is Vsd - Vdsat at the
-* inner drain and source; vdss is its drain saturation voltage at the actual bias.
+* inner drain and source. vdss is the drain saturation voltage at the actual bias.
 save v(out) v(xdut.xcore.xsh.sh1) v(xdut.xcore.sh2)
 save @n.xdut.xcore.xsh.xa1.xm6.nsg13_hv_pmos[vsat] @n.xdut.xcore.xsh.xa1.xm6.nsg13_hv_pmos[vdss]
 save @n.xdut.xcore.xsh.xa2.xm6.nsg13_hv_pmos[vsat] @n.xdut.xcore.xsh.xa2.xm6.nsg13_hv_pmos[vdss]

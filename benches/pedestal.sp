@@ -1,13 +1,7 @@
-* gadrix pedestal bench (figures from benches/measure.py)
+* gadrix pedestal bench
 * ==================================================================================================
 * pedestal.sp: pedestal of a TEST_EN toggle and the tester step
 * ==================================================================================================
-* Run 1: TEST_EN 0 -> 1 -> 0 with TEST_IN at 0 V; the larger excursion of OUT, over the gain that a
-*        40 fC detector hit later in the same run measures: the pedestal in fC. The driver's
-*        break-before-make gap at each edge is printed (design review D13).
-* Runs 2 and 3 (second review, case 1): a 0.4 V tester step on TEST_IN with TEST_EN = 1 must give the
-*        pulse of 40 fC through Cinj = 0.1 pF, and with TEST_EN = 0 nothing. Each run starts from the
-*        operating point with TEST_EN = 0.
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=40f tq=12u
 .param ten_on=2u ten_off=7u tin_t=2u tin_v=0.4
 .include benches/lib/fixture.spice
@@ -23,6 +17,7 @@ RTIN tin_src test_in 50
 .control
 set wr_singlescale
 set wr_vecnames
+* run 1: TEST_EN toggled with TEST_IN at 0 V, then a 40 fC hit for the gain
 let vdd_v = @vdd[dc]
 let ten_pp = @vten[pwl]
 let t_on = ten_pp[2]
@@ -32,6 +27,7 @@ echo "mark_ten_fall_s = $&t_off"
 save v(out) v(xdut.xcore.xcsa.gq) v(xdut.xcore.xcsa.gt)
 tran 5n 16u 0 5n
 wrdata pedestal.dat v(out)
+* break-before-make gap at each edge (design review D13)
 meas tran gap_q_off when v(xdut.xcore.xcsa.gq)=0.5 fall=1
 meas tran gap_t_on when v(xdut.xcore.xcsa.gt)=0.5 rise=1
 meas tran gap_t_off when v(xdut.xcore.xcsa.gt)=0.5 fall=1
@@ -40,8 +36,8 @@ let gap_r = (gap_t_on - gap_q_off) * 1e9
 let gap_f = (gap_q_on - gap_t_off) * 1e9
 echo "mark_gap_rise_ns = $&gap_r"
 echo "mark_gap_fall_ns = $&gap_f"
-* run 2: TEST_EN rises at 2 us (as in run 1, from the same operating point), TEST_IN steps by tin_v
-* at 7 us, when the toggle's own pulse is over
+* run 2 (second review, case 1): TEST_EN rises at 2 us from the same operating point as in run 1,
+* and TEST_IN steps by tin_v at 7 us, after the toggle's own pulse
 let inj_en = 2u
 let tin_t = 7u
 let tin_v = 0.4

@@ -1,8 +1,7 @@
-* gadrix power bench: the mean supply current (IBIAS's included) times VDD over 20 us of quiet
+* gadrix power bench
 * ==================================================================================================
 * power.sp: supply power from a quiet transient
 * ==================================================================================================
-* transient from the operating point (figures from benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=30u
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice

@@ -1,12 +1,12 @@
-* gadrix power_up bench: OUT settling after VDD and IBIAS rise from zero
+* gadrix power_up bench
 * ==================================================================================================
 * power_up.sp: the channel's power-up time from zero
 * ==================================================================================================
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u
 
 *** supply and bias
-* The operating point takes the sources' DC values; the transient, from zero with uic, takes their
-* 10 us ramps. This deck alone starts from zero, because power-up from zero is what it measures.
+* The operating point uses the sources' DC values and the transient (from zero, with uic) their
+* 10 us ramps. Only this deck starts from zero, because power-up from zero is what it measures.
 VDD   vdd   0     dc {vdd}   pwl(0 0 10u {vdd})
 IBIAS vdd   ibias dc {ibias} pwl(0 0 10u {ibias})
 RIBIAS vdd  ibias 10meg
@@ -23,7 +23,7 @@ COUT  out   0     10p
 XDUT csain out test_en test_in ibias vdd 0 gadrix
 
 .control
-* no value from a transient fallback (as in benches/lib/fixture.spice)
+* no value from a transient fallback
 optran 1 1 1 10p 20p 0
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-* gadrix pulse bench: gain at 40 fC and peaking time, Cd = 10 pF (figures from benches/measure.py)
+* gadrix pulse bench
 * ==================================================================================================
 * pulse.sp: gain and peaking time at 40 fC
 * ==================================================================================================

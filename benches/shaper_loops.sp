@@ -1,15 +1,14 @@
-* gadrix shaper_loops bench: each ota's loop in its integrator, opened between the ota's output and its
+* gadrix shaper_loops bench
 * ==================================================================================================
 * shaper_loops.sp: the otas' loop gains in their integrators
 * ==================================================================================================
-* network (the shaper's own shnet1 and shnet2), each loaded by its next stage; phase margins from
-* Tian's method (benches/lib/tian.ctl, figures from benches/measure.py)
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
 .include ip/csa.spice
 .include ip/shaper.spice
-* the channel as in ip/gadrix.spice, with the shaper's two loops each opened by a probe
+* The channel is built here from the shaper's own shnet1 and shnet2, so that a probe can open each
+* ota's loop between its output and its network, with the next stage still as its load.
 xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf vdd 0 bias
 xcsa csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa
 xrep ib_rep vgf vref1 vref2 vdd 0 replica
@@ -25,6 +24,7 @@ xbuf sh2 out ib_buf vdd 0 buffer
 .control
 set wr_singlescale
 set wr_vecnames
+* ota #1
 set prb_v = vprb1
 set prb_i = iprb1
 set prb_node = sh1
@@ -32,6 +32,7 @@ set prb_file = loop1.dat
 .endc
 .include benches/lib/tian.ctl
 .control
+* ota #2
 set prb_v = vprb2
 set prb_i = iprb2
 set prb_node = sh2

@@ -1,4 +1,4 @@
-* gadrix undershoot_vref1 bench: the undershoot bench with VREF1 moved by a test offset
+* gadrix undershoot_vref1 bench
 * ==================================================================================================
 * undershoot_vref1.sp: undershoot with a test offset on VREF1
 * ==================================================================================================
@@ -8,7 +8,7 @@
 .include ip/csa.spice
 .include ip/shaper.spice
 
-*** the channel as in ip/gadrix.spice, with the offset between the replica and the shaper
+*** channel with an offset between the replica and the shaper
 xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf vdd 0 bias
 xcsa  csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa
 xrep  ib_rep vgf vref1_replica vref2 vdd 0 replica

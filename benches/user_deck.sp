@@ -1,4 +1,4 @@
-* gadrix in a user's deck: supply, bias current, detector, load and one 40 fC hit
+* gadrix in a user's deck
 * ==================================================================================================
 * user_deck.sp: gadrix in a user's deck
 * ==================================================================================================
@@ -17,6 +17,7 @@
 .options method=gear reltol=1e-4 gshunt=1e-15
 .param vdd=3.3
 
+* supply, bias, detector with a 40 fC hit, tester pins and load
 VDD   vdd    0      {vdd}
 IBIAS vdd    ibias  10u
 CDET  csain  0      10p
@@ -28,7 +29,7 @@ COUT  out    0      10p
 XDUT  csain out test_en test_in ibias vdd 0 gadrix
 
 .control
-* no silent transient-op fallback: a failed operating point then leaves the circuit unsettled
+* No silent transient-op fallback, so a failed operating point leaves the circuit unsettled.
 optran 1 1 1 10p 20p 0
 tran 5n 5u
 meas tran out_rest_v find v(out) at=1.9u

@@ -1,4 +1,4 @@
-* gadrix vref1_level bench: V(VREF1) - V(CSAIN) at the operating point
+* gadrix vref1_level bench
 * ==================================================================================================
 * vref1_level.sp: the replica's VREF1 against the CSA input level
 * ==================================================================================================

@@ -36,8 +36,8 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - The replica sets Isat near 2 nA from a current at every corner (Isat - Ileak near 1 nA, case
        S3). The test's "below 60 mV up to 3 nA" cannot hold with that Isat; the leakage window is
        measured and stated instead.
-     - ``make leak-window`` (runs/leak_window.txt); ``make leak-sweep`` (runs/leak_sweep.txt).
-     - Window (CSAIN - CSAOUT under 60 mV, extracted core): 1.79 nA at ff_cold to 2.00 nA at ss_hot, 1.88 nA at tt; 1.66 to 1.96 nA over 10 seeds at tt. Beyond it the DC continuation finds latched points. The 60 mV to 3 nA of the test is not met, as stated in the fix.
+     - ``make leak-window`` (runs/leak-window.txt); ``make leak-sweep`` (runs/leak_sweep.txt).
+     - Window (CSAIN - CSAOUT under 60 mV, extracted core): 1.79 nA at ff_cold to 2.00 nA at ss_hot, 1.88 nA at tt; 1.79 to 2.03 nA over 10 seeds at tt. Beyond it the DC continuation finds latched points. The 60 mV to 3 nA of the test is not met, as stated in the fix.
    * - D3
      - Rp's far end did not sit at the CSA input level.
      - 2.6% of charge lost at 40 fC, 4.2% at 10 fC, ~0.5% undershoot.
@@ -51,8 +51,13 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - K = 0.12 with Cp = 4 pF costs 3.7% of peak and a model without K misses its row.
      - high
      - Cp ~2 pF, Rin1 ~230 kohm; the model carries K.
-     - The pulse bench at Cd = 0, 10 and 30 pF against the model; an AC run of CSAOUT/Iin.
-     - Not run: it comes with the model.
+     - ``make d4-model`` (runs/d4-model.txt): the pulse bench and the model bench at Cd = 0, 10 and
+       30 pF, the model bench with its own transistor run and CSAOUT/Iin with and without the
+       shaper; the model_peak row in CI.
+     - Extracted core, tt, Cd = 0, 10, 30 pF: gain 20.31, 19.91, 19.12 mV/fC on the transistors
+       against 20.21, 19.80, 19.00 from the model (0.49, 0.54, 0.61%); CSAOUT/Iin lost to the
+       shaper at 1/(2 pi Rsh1 Csh1) 0.62, 3.29, 8.57% on the transistors against 0.58, 3.31, 8.64%
+       in the model; K = 1.0, 5.9, 15.6%. CI: MODEL-PEAK-CI.
    * - D5
      - The gain window was centred too high.
      - A typical of 20.4 mV/fC leaves under 1% at ff_cold.
@@ -72,7 +77,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - 0.2 to 0.3 V left for the otas' output devices at ff_hot.
      - high
      - VREF2 from a divider between VREF1 and 0.8 VDD; G1 = 3.
-     - ``make d7-headroom`` (runs/d7_headroom.txt); linearity at ff_hot (CI).
+     - ``make d7-headroom`` (runs/d7-headroom.txt); linearity at ff_hot (CI).
      - At ff_hot ota #1's output device keeps 0.127 V of Vsd - Vdsat at SH1's 50 fC peak (3.32 V) and ota #2's 0.608 V at SH2's rest (PSP's vsat quantity). CI: linearity at ff_hot 99.44%.
    * - D8
      - Gate filters with a 10 kHz corner undo the degeneration.
@@ -110,7 +115,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Isat follows IB_REP while the leakage is fixed; the Rs drop grows with IBIAS.
      - low
      - The IBIAS window is measured over +-30% and stated.
-     - ``make d12-ibias`` (runs/d12_ibias.txt).
+     - ``make d12-ibias`` (runs/d12-ibias.txt).
      - ``make d12-ibias`` (extracted core): at -30% (7 uA) gain, peaking, undershoot and linearity hold at all five corners (gain 17.58 mV/fC at worst); at +30% (13 uA) linearity misses at ss_hot, 98.99%, and holds at +20% (99.08%) and +10% (99.17%). The IBIAS window is 7 to 12 uA.
    * - D13
      - The pedestal is set by the far plate's float time and by coupling.
@@ -205,7 +210,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - A 1 Mohm-scale divider would shift VREF1 by 3.5 mV.
      - low
      - None needed: the divider is 8.2 Mohm, at most 15 nA.
-     - ``make f2-vref1`` (runs/f2_vref1.txt); undershoot at ss_cold (CI).
+     - ``make f2-vref1`` (runs/f2-vref1.txt); undershoot at ss_cold (CI).
      - ``make f2-vref1`` (extracted core): V(VREF1) - V(CSAIN) is -0.30 to -0.47 mV at the five corners; -2.13 to +1.20 mV over 10 seeds at tt (sigma 1.05 mV). CI: undershoot 0 at ss_cold.
    * - F3
      - The exact pole-zero option breaks the power row and SH2's levels.

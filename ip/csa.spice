@@ -1,8 +1,8 @@
 * ==================================================================================================
 * csa.spice: charge-sensitive amplifier, the drawn core and its biases
 * ==================================================================================================
-* CSAFB is the output-side end of Cf and Rf; the level above joins it to CSAOUT, and the loop bench
-* opens that joint.
+* CSAFB (the output-side end of Cf and Rf) is joined to CSAOUT one level up, so that the loop bench
+* can open that joint.
 
 .subckt csa CSAIN CSAOUT CSAFB TEST_EN TEST_IN VGF IB_CSA IB_LOAD VDD VSS
 xcore CSAIN CSAFB FOLD NG3 IB_CSA VGF GQ GT TEST_IN VDD VSS csa_core

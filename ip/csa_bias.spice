@@ -1,17 +1,17 @@
 * ==================================================================================================
 * csa_bias.spice: cascode, load, biases and switch drivers of the CSA
 * ==================================================================================================
-* Levels at tt: FOLD ~1.25 V, CSAOUT ~CSAIN - 20 mV ~2.65 V, IB_LOAD ~VDD - 0.91 V.
+* At tt FOLD rests at ~1.25 V, CSAOUT at ~2.65 V (CSAIN - 20 mV) and IB_LOAD at ~VDD - 0.91 V.
 
 .subckt csa_bias CSAOUT FOLD NG3 IB_CSA IB_LOAD TEST_EN GQ GT VDD VSS
 
 *** NMOS cascode M4
-* 40 uA, W=24u L=0.5u ng=4 at gm/ID ~14: gm4 ~0.55 mS against the fold node sets the second pole
+* 40 uA, W=24u L=0.5u at gm/ID ~14. gm4 ~0.55 mS against the fold node sets the second pole
 XM4 CSAOUT VB4 FOLD VSS sg13_hv_nmos w=24u l=0.5u ng=4
 
 *** PMOS load
-* 8 units of 5 uA, W=10u L=2u ng=2 at gm/ID ~7 (vdsat ~0.2 V): gm 0.28 mS, ~7% of the output
-* noise at tt. Not degenerated: CSAOUT leaves only VDD - 0.64 V (0.5 V at ff_hot)
+* 8 units of 5 uA, W=10u L=2u at gm/ID ~7 (vdsat ~0.2 V), gm 0.28 mS, ~7% of the output noise at
+* tt. No degeneration, because CSAOUT leaves only 0.64 V below VDD (0.5 V at ff_hot)
 XM5_1 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XM5_2 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XM5_3 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
@@ -20,14 +20,14 @@ XM5_5 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XM5_6 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XM5_7 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XM5_8 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-* cascode M6: W=64u L=0.5u ng=8 at gm/ID ~12, vdsat ~0.15 V; Vsd 0.32 V at tt, 0.21 V at ff_hot
+* cascode M6: W=64u L=0.5u at gm/ID ~12, vdsat ~0.15 V, Vsd 0.32 V at tt and 0.21 V at ff_hot
 XM6 CSAOUT VB6 LS VDD sg13_hv_pmos w=64u l=0.5u ng=8
-* load reference: one M5 unit (ratio 8)
+* load reference, one M5 unit (ratio 8)
 XMR5 IB_LOAD IB_LOAD VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 
 *** cascode biases
 * VB4: an M5 unit sources 5 uA into a 1/8 diode copy of M4 over four unit Rs plus RB4X (89.7 kohm
-* = Vds3), so FOLD tracks the Rs drop at ~1.25 V; RB4T keeps MB4 saturated (Vds = Vgs - 0.3 V)
+* = Vds3), so FOLD tracks the Rs drop at ~1.25 V. RB4T keeps MB4 saturated (Vds = Vgs - 0.3 V)
 XMB4P VB4R IB_LOAD VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XRB4T VB4R VB4T VSS rppd w=1u l=233u b=0
 XMB4 VB4T VB4R SB4 VSS sg13_hv_nmos w=3u l=0.5u ng=1
@@ -47,29 +47,29 @@ XRN6_3 SN6_b SN6_c VSS rppd w=1u l=155u b=0
 XRN6_4 SN6_c VSS   VSS rppd w=1u l=155u b=0
 
 *** gate filters (design review D8)
-* rhigh, 10 Mohm each (w=0.5u l=3382u, drawn as a serpentine): a linear element, so the DC
-* iteration sees an ordinary conductance; no DC current flows through them.
-* NG3: 10 pF, corner 1.6 kHz; its 4kT/R reaches FOLD as sqrt(4kT/R)/(2 pi f C) times the
-* array's 0.27 mS, ~0.9 pA/rtHz at 200 kHz against the Rs floor of 2.2 pA/rtHz
+* Each filter resistor is 10 Mohm of rhigh (w=0.5u l=3382u, drawn as a serpentine). It is linear,
+* so the DC iteration sees an ordinary conductance, and no DC current flows through it.
+* NG3: 10 pF, corner 1.6 kHz. Its 4kT/R reaches FOLD as sqrt(4kT/R)/(2 pi f C) times the array's
+* 0.27 mS, ~0.9 pA/rtHz at 200 kHz against the Rs floor of 2.2 pA/rtHz
 XRF3 NG3 IB_CSA VSS rhigh w=0.5u l=3382u b=0
 XCF3_1 NG3 VSS cap_cmim w=57.74u l=57.74u
 XCF3_2 NG3 VSS cap_cmim w=57.74u l=57.74u
-* PG5: 15 pF to VDD, corner 1.1 kHz; M5 is not degenerated, so its gate needs the larger C
+* PG5: 15 pF to VDD, corner 1.1 kHz. M5 is not degenerated, so its gate needs the larger C
 XRF5 PG5 IB_LOAD VSS rhigh w=0.5u l=3382u b=0
 XCF5_1 PG5 VDD cap_cmim w=57.74u l=57.74u
 XCF5_2 PG5 VDD cap_cmim w=57.74u l=57.74u
 XCF5_3 PG5 VDD cap_cmim w=57.74u l=57.74u
-* VB4: 5 pF; the cascode's gate noise reaches CSAOUT only through the fold node's capacitance
+* VB4: 5 pF. The cascode's gate noise reaches CSAOUT only through the fold node's capacitance
 XRF4 VB4 VB4R VSS rhigh w=0.5u l=3382u b=0
 XCF4 VB4 VSS cap_cmim w=57.74u l=57.74u
 
 *** compensation
-* Cc = 0.44 pF at CSAOUT: loop crossover 53 MHz at Cd = 0; a larger Cc slows the 30 pF rise
+* Cc = 0.44 pF at CSAOUT, loop crossover 53 MHz at Cd = 0. A larger Cc slows the 30 pF rise
 XCC CSAOUT VSS cap_cmim w=17u l=17u
 
 *** break-before-make driver
-* GQ = NOR(END, GTD) and GT = NOR(ENB, GQD): a switch closes only after the other's gate has
-* passed through two long-L inverters, a gap of ~2.8 ns at tt
+* GQ = NOR(END, GTD) and GT = NOR(ENB, GQD). A switch closes only after the other's gate has passed
+* through two long-L inverters, a gap of ~2.8 ns at tt
 XI1P ENB TEST_EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XI1N ENB TEST_EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XI2P END ENB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1

@@ -1,22 +1,23 @@
 * ==================================================================================================
 * csa_core.spice: the drawn core of the charge-sensitive amplifier
 * ==================================================================================================
-* Levels at tt: CSAIN = VDD - Vsg(M1) ~2.67 V, FOLD ~1.25 V, IB_CSA ~1.73 V (Rs drop + one Vgs).
-* gm/ID points from tools/gmid/tables (|Vds| = 1 V, Vsb = 0, tt, 27 C); rppd 260 ohm/sq.
+* At tt CSAIN rests at VDD - Vsg(M1) ~2.67 V, FOLD at ~1.25 V and IB_CSA at ~1.73 V (Rs drop plus
+* one Vgs). The gm/ID points are those of the gm/ID tables (|Vds| = 1 V, Vsb = 0, tt, 27 C), and
+* rppd is taken as 260 ohm/sq.
 
 .subckt csa_core CSAIN CSAFB FOLD NG3 IB_CSA VGF GQ GT TEST_IN VDD VSS
 
 *** input device M1
-* 200 uA in 48 fingers of 25u x 0.5u: gm/ID ~17 (moderate inversion), gm1 ~3.4 mS for the series
-* white noise, W*L = 600 um^2 for the flicker noise
+* 200 uA in 48 fingers of 25u x 0.5u at gm/ID ~17 (moderate inversion). gm1 ~3.4 mS sets the
+* series white noise and W*L = 600 um^2 the flicker noise
 XM1A FOLD CSAIN VDD VDD sg13_hv_pmos w=300u l=0.5u ng=12
 XM1B FOLD CSAIN VDD VDD sg13_hv_pmos w=300u l=0.5u ng=12
 XM1C FOLD CSAIN VDD VDD sg13_hv_pmos w=300u l=0.5u ng=12
 XM1D FOLD CSAIN VDD VDD sg13_hv_pmos w=300u l=0.5u ng=12
 
 *** degenerated fold sink M3
-* 12 units of 20 uA, W=20u L=1u ng=4 at gm/ID ~11, each on its own Rs = 39.9 kohm (155 squares,
-* 0.8 V): (gm+gmb)*Rs ~10, so a unit's device noise falls ~120x and 4kT/Rs remains
+* 12 units of 20 uA, W=20u L=1u at gm/ID ~11, each on its own Rs = 39.9 kohm (155 squares, 0.8 V).
+* (gm+gmb)*Rs ~10 lowers a unit's device noise ~120x, which leaves 4kT/Rs
 XM3_1  FOLD NG3 S3_1  VSS sg13_hv_nmos w=20u l=1u ng=4
 XM3_2  FOLD NG3 S3_2  VSS sg13_hv_nmos w=20u l=1u ng=4
 XM3_3  FOLD NG3 S3_3  VSS sg13_hv_nmos w=20u l=1u ng=4
@@ -43,8 +44,8 @@ XRS3_11 S3_11 VSS VSS rppd w=1u l=155u b=0
 XRS3_12 S3_12 VSS VSS rppd w=1u l=155u b=0
 
 *** M3 reference
-* one finger of a unit at the same density (5 uA) on four unit Rs in series: ratio 48, set mostly
-* by the resistors
+* one finger of a unit at the same density (5 uA) on four unit Rs in series, for a ratio of 48 set
+* mostly by the resistors
 XMR3 IB_CSA IB_CSA SR3 VSS sg13_hv_nmos w=5u l=1u ng=1
 XRR3_1 SR3   SR3_a VSS rppd w=1u l=155u b=0
 XRR3_2 SR3_a SR3_b VSS rppd w=1u l=155u b=0
@@ -54,14 +55,14 @@ XRR3_4 SR3_c VSS   VSS rppd w=1u l=155u b=0
 *** feedback
 * Cf = 0.25 pF, top plate on CSAIN
 XCFB CSAIN CSAFB cap_cmim w=12.85u l=12.85u
-* Rf: weak inversion, Isat ~2 nA from VGF; ~26 Mohm small-signal at 1 nA of leakage, tau_f ~6.5 us
+* Rf in weak inversion, Isat ~2 nA from VGF. ~26 Mohm small-signal at 1 nA of leakage, tau_f ~6.5 us
 XMRF CSAFB VGF CSAIN VDD sg13_hv_pmos w=2u l=10u ng=1
 
 *** test injection
-* Cinj = 0.1 pF, top plate on CSAIN; 40 fC is a 0.4 V step on FP
+* Cinj = 0.1 pF, top plate on CSAIN, so 40 fC is a 0.4 V step on FP
 XCINJ CSAIN FP cap_cmim w=8.11u l=8.11u
-* minimum hv NMOS: a few kohm against 0.1 pF settles in ~1 ns; FP ends at 0 V in either state,
-* so their charge cancels
+* Minimum hv NMOS switches. A few kohm against 0.1 pF settles in ~1 ns, and FP ends at 0 V in
+* either state, so their charge cancels
 XSWQ FP GQ VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XSWT FP GT TEST_IN VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 

@@ -1,15 +1,11 @@
 * ==================================================================================================
 * gadrix.spice: the charge readout channel, top level
 * ==================================================================================================
-* Ports: CSAIN (detector), OUT (shaped pulse, falls from its baseline by 20 mV/fC), TEST_EN (tester
-* injection enable), TEST_IN (tester step, 0 V when idle), IBIAS (10 uA sourced in by the bench),
-* VDD (3.0 to 3.6 V), VSS.
-* The leaves (bias, csa, replica, ota, buffer) come from their own files; shaper.spice is the level
-* between. A deck includes this file and ip/shaper.spice; signoff puts in the leaves.
+* A deck must include ip/shaper.spice along with this file. Signoff supplies only the leaf cells
+* (bias, csa, replica, ota, buffer).
 
 .subckt gadrix CSAIN OUT TEST_EN TEST_IN IBIAS VDD VSS
-* CSAFB, the output-side end of Cf and Rf, is joined to CSAOUT here: the one joint that the CSA
-* loop bench opens (gadrix_core).
+* CSAFB is joined to CSAOUT here, at the one joint that the CSA loop bench opens in gadrix_core
 xcore CSAIN OUT TEST_EN TEST_IN IBIAS VDD VSS CSAOUT CSAOUT gadrix_core
 .ends gadrix
 

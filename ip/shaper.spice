@@ -1,35 +1,25 @@
 * ==================================================================================================
 * shaper.spice: pole-zero network and CR-(RC)^2 shaper
 * ==================================================================================================
-* Three subckts, so that a loop bench can open each ota's loop between its output and its network
-* without a copy of the network (benches/shaper_loops.sp):
-*   shnet1  CSAOUT SUM1 SH1 VGF VDD VSS   pole-zero network, Cp-Rin1 (the CR), Rsh1 || Csh1
-*   shnet2  SH1 SUM2 SH2 VDD VSS          Rin2, Rsh2 || Csh2
-*   shaper  CSAOUT SH2 VGF VREF1 VREF2 IB_OTA1 IB_OTA2 VDD VSS
-* Time constants: tau = Cp*Rin1 = Rsh1*Csh1 = Rsh2*Csh2 = 0.4285 us, below the plan's 0.495 us: the
-* two otas' finite bandwidth (ota #2 works at a noise gain of 1+G2 ~8.8 in band) and the CSA's own
-* rise add ~0.14 us, so 0.4285 us centres the channel's peaking near 0.99 us (design review D6).
-* Gains: G1 = Rsh1/Rin1 = 3.0, G2 = Rsh2/Rin2 = 7.757 (7.2 in the plan): the follower's gain is 0.83,
-* not 0.85, and the otas and the CSA's loading (design review D4) take a few % of the peak; G2 centres
-* the channel's gain near 19.6 mV/fC (design review D5). The replica's VREF2 divider uses the same G2.
-* Pole-zero (design review D3): Rf at rest (Isat ~2 nA, Ileak 1 nA) is ~26.5 Mohm, tau_f = Rf*Cf ~6.6
-* us. N = 8 Rp devices give Rp = Rf/8 = 3.31 Mohm; Cp*(Rp + Rin1) = tau_f with Cp = 1.863 pF.
-* Rest levels: SH1 = VREF1 + 8*Ileak*Rsh1 (+5.5 mV), so SH2 rests ~G2 times that below
-* V_T = 0.8*VDD, and moves with the leakage.
-* Noise: Rsh1 and Rin1 (4kT/R into SUM1) are the shaper's largest sources, then the two otas and Rp;
-* the enc bench lists every device's share.
-* rppd: R = 70 ohm + 256.9 ohm/um * l at w = 1 um (typical corner); cap_cmim: C = 1.5 fF/um^2 * w*l
-* + 40 aF/um * perimeter; MINUS (bottom plate) on the low-impedance side.
+* The two networks are subckts of their own, so that the loop bench can open each ota's loop between
+* its output and its network without a copy of the network.
+* rppd is R = 70 ohm + 256.9 ohm/um * l at w = 1 um (typical corner) and cap_cmim is C = 1.5 fF/um^2
+* times w*l plus 40 aF/um of perimeter. MINUS (the bottom plate) goes on the low-impedance side.
 
 .subckt shnet1 CSAOUT SUM1 SH1 VGF VDD VSS
-* Cp = 1.863 pF, bottom plate on CSAOUT (driven by the CSA)
+* tau = Cp*Rin1 = Rsh1*Csh1 = Rsh2*Csh2 = 0.4285 us, below the nominal 0.495 us, because the two
+* otas' finite bandwidth (ota #2 works at a noise gain of 1+G2 ~8.8 in band) and the CSA's own rise
+* add ~0.14 us. This centres the channel's peaking near 0.99 us (design review D6).
+* Pole-zero (design review D3): Rf at rest (Isat ~2 nA, Ileak 1 nA) is ~26.5 Mohm and tau_f = Rf*Cf
+* ~6.6 us. N = 8 Rp devices make Rp = Rf/8 = 3.31 Mohm, and Cp*(Rp + Rin1) = tau_f at Cp = 1.863 pF.
+* Cp, bottom plate on CSAOUT (driven by the CSA)
 XCp X CSAOUT cap_cmim w=35.19u l=35.19u
-* Rin1 = 230 kohm (895 squares): tau1 = Cp*Rin1; with Rsh1 the shaper's largest noise (4kT/R into SUM1)
+* Rin1 = 230 kohm (895 squares). With Rsh1 it is the shaper's largest noise (4kT/R into SUM1)
 XRin1 X SUM1 VSS rppd w=1u l=895.0u b=0
-* Rp: N = 8 separate copies of the Rf device (same W, L, body at VDD, gate on VGF), drain on
-* CSAOUT and source on SUM1, which ota #1 holds at VREF1 = CSAIN: each sees Rf's terminal voltages,
-* so I(Rp) = 8*I(Rf) at every instant although the device is not linear. Separate instances so
-* that each takes its own mismatch draw (their sum averages as 1/sqrt(8)).
+* Rp: 8 separate copies of the Rf device (same W, L, body on VDD, gate on VGF), drain on CSAOUT and
+* source on SUM1, which ota #1 holds at VREF1 = CSAIN. Each sees Rf's terminal voltages, so
+* I(Rp) = 8*I(Rf) at every instant although the device is not linear. Separate instances take their
+* own mismatch draws, which average as 1/sqrt(8)
 XRp1 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp2 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp3 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
@@ -38,17 +28,20 @@ XRp5 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp6 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp7 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp8 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
-* first integrator: Rsh1 = 3*Rin1 = 690 kohm (2686 squares), Csh1 = 0.621 pF (bottom plate on SH1)
+* first integrator, G1 = 3.0: Rsh1 = 690 kohm (2686 squares), Csh1 = 0.621 pF (bottom plate on SH1)
 XRsh1 SUM1 SH1 VSS rppd w=1u l=2685.6u b=0
 XCsh1 SUM1 SH1 cap_cmim w=20.29u l=20.29u
-* wire load on SUM1: Cp, Rin1, 8 Rp devices, Rsh1, Csh1 and the ota gate meet here
+* wire load on SUM1, where Cp, Rin1, 8 Rp devices, Rsh1, Csh1 and the ota gate meet
 XCw1 SUM1 VSS cparasitic c=50f
 .ends shnet1
 
 .subckt shnet2 SH1 SUM2 SH2 VDD VSS
-* Rin2 = 100 kohm (389 squares): ota #1's resistive load into ota #2's virtual ground
+* Rin2 = 100 kohm (389 squares), ota #1's resistive load into ota #2's virtual ground
 XRin2 SH1 SUM2 VSS rppd w=1u l=389u b=0
-* second integrator: Rsh2 = 7.757*Rin2 = 775.7 kohm (3019 squares), Csh2 = 0.5524 pF (bottom plate on SH2)
+* second integrator: Rsh2 = 775.7 kohm (3019 squares), Csh2 = 0.5524 pF (bottom plate on SH2).
+* G2 = Rsh2/Rin2 = 7.757 rather than the nominal 7.2, because the follower's gain is 0.83, not 0.85,
+* and the otas and the CSA's loading (design review D4) take a few % of the peak. G2 centres the
+* channel's gain near 19.6 mV/fC (design review D5). The replica's VREF2 divider uses the same G2
 XRsh2 SUM2 SH2 VSS rppd w=1u l=3019.2u b=0
 XCsh2 SUM2 SH2 cap_cmim w=19.14u l=19.14u
 * wire load on SUM2
@@ -56,10 +49,11 @@ XCw2 SUM2 VSS cparasitic c=30f
 .ends shnet2
 
 .subckt shaper CSAOUT SH2 VGF VREF1 VREF2 IB_OTA1 IB_OTA2 VDD VSS
-* ota #1: + on VREF1, its output SH1 rests at VREF1 + 8*Ileak*Rsh1 (~6 mV) and rises with a hit
+* ota #1, + on VREF1. SH1 rests at VREF1 + 8*Ileak*Rsh1 (~6 mV above) and rises with a hit
 xn1 CSAOUT SUM1 SH1 VGF VDD VSS shnet1
 xa1 VREF1 SUM1 SH1 IB_OTA1 VDD VSS ota
-* ota #2: + on VREF2, its output SH2 rests at V_T = 0.8*VDD and falls with a hit
+* ota #2, + on VREF2. SH2 rests at V_T = 0.8*VDD, less G2 times SH1's offset, so it moves with the
+* leakage. It falls with a hit
 xn2 SH1 SUM2 SH2 VDD VSS shnet2
 xa2 VREF2 SUM2 SH2 IB_OTA2 VDD VSS ota
 * wire load on SH1 (ota #1 output to Rsh1, Csh1 and Rin2)

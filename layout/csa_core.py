@@ -1,14 +1,6 @@
 # ==================================================================================================
 # csa_core.py: the drawn core of the charge-sensitive amplifier
 # ==================================================================================================
-# Writes build/gds/csa_core.gds (top cell csa_core) from the kit's PCells, which layout/pcells.py
-# draws in KLayout; this script places them and wires them with straight metal. Run from the
-# project's root with a python that has gdstk; klayout and $PDK_ROOT must be on hand.
-#
-# Floorplan, bottom to top: the Rs bars over a substrate tap and the VSS bus; the M3 row (dummy,
-# U1..U6, dummy, reference, dummy, U7..U12, dummy) with NG3's gate bar and a tap strip above it; the
-# FOLD bus; M1 in four parts between n-well taps, its gate bar (CSAIN) and the VDD bus on top. Rf,
-# Cf, Cinj and the switches sit right of M1, the switches at the far right, NG3's port at the far left.
 import json
 import math
 import os
@@ -44,7 +36,12 @@ DEVICES = {
     "switch_tap":     ["ptap1",  {"w": "1u",     "l": "1u"}],
 }
 
-# M3 row: slot pitch, slot contents, and heights
+# Floorplan, bottom to top: the Rs bars over a substrate tap and the VSS bus, then the M3 row with
+# NG3's gate bar and a tap strip above it, the FOLD bus, and M1 in four parts between n-well taps
+# under its gate bar (CSAIN) and the VDD bus. Rf, Cf, Cinj and the switches are placed right of M1,
+# the switches at the far right. NG3's port is at the far left.
+
+# M3 row: slot pitch, slot contents and heights
 SLOT = 6.5
 ROW = ["dummy", "U1", "U2", "U3", "U4", "U5", "U6", "dummy", "ref", "ref", "ref", "ref", "dummy",
        "U7", "U8", "U9", "U10", "U11", "U12", "dummy"]
@@ -127,8 +124,9 @@ def strip_centre(strip):
 
 
 def build_devices():
-    """Draw the PCells in KLayout; returns the device cells by name."""
+    """Device cells by name, drawn from the kit's PCells in KLayout."""
     os.makedirs(os.path.dirname(DEVICES_GDS), exist_ok=True)
+    # klayout must be on the path and PDK_ROOT set
     environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
     # Cell names carry the block's name, so that they stay apart in the GDS of the level above.
     named = {"csa_core_" + name: device for name, device in DEVICES.items()}
@@ -150,7 +148,7 @@ def sink_row(top, cells):
     right = SLOT * len(ROW)
     units, dummies, bars = {}, [], {}
 
-    # devices by slot; a dummy stands as close to its unit as the units to each other
+    # devices by slot, each dummy as close to its unit as the units are to each other
     for slot, content in enumerate(ROW):
         x = slot * SLOT
         if content.startswith("U"):
@@ -172,7 +170,7 @@ def sink_row(top, cells):
     heads = shapes(cells["source_bar"], M1)
     bar_bottom, bar_top = sorted(BAR_Y + (head[1] + head[3]) / 2 for head in heads)
 
-    # one thick-oxide region over the row: the devices' own would stand too close
+    # One thick-oxide region covers the row, because the devices' own regions would stand too close.
     rect(top, TGO, inset - 0.27, ROW_Y - 0.52, right - inset + 0.27, ROW_Y + 5.52)
 
     # units: sources down to their bars, drains up to the FOLD bus, gates on the NG3 bar
@@ -184,7 +182,7 @@ def sink_row(top, cells):
     rect(top, M1, units["U1"].active[0], ROW_Y + 5.23, units["U12"].active[2], ROW_Y + 5.53)
     label(top, M1, "NG3", units["U1"].active[0] + 0.5, ROW_Y + 5.38)
 
-    # dummies and their bars: every terminal to the row's tap strip
+    # dummies and their bars, every terminal to the row's tap strip
     tap_y = ROW_Y + 6.3
     for dummy, bar in zip(dummies, bars["dummy"]):
         source_down(top, dummy.strips, bar, bar_top)
@@ -196,7 +194,7 @@ def sink_row(top, cells):
         gate_bar(top, dummy.fingers, ROW_Y + 5.7, ROW_Y + 6.2)
         rect(top, M1, dummy.fingers[0][0], ROW_Y + 5.8, dummy.fingers[-1][2], tap_y + 0.1)
 
-    # reference: a diode on IB_CSA, contacted above the NG3 bar
+    # reference diode on IB_CSA, contacted above the NG3 bar
     finger = reference.fingers[0]
     gate = (finger[0] + finger[2]) / 2
     source, drain = reference.strips
@@ -224,7 +222,7 @@ def sink_row(top, cells):
     rect(top, M2, x - 0.15, bar_top - 0.15, x + 0.15, tap_y + 0.75)
     rect(top, VIA1, x - 0.095, tap_y + 0.405, x + 0.095, tap_y + 0.595)
 
-    # tap strips: either side of the reference's gate, and under the bars
+    # tap strips either side of the reference's gate and under the bars
     top.add(gdstk.Reference(cells["row_tap"], (0.5, tap_y)))
     top.add(gdstk.Reference(cells["row_tap"], (ref_centre + 2.0, tap_y)))
     top.add(gdstk.Reference(cells["bottom_tap"], (0.5, 0.6)))
@@ -331,7 +329,7 @@ def feedback_and_injection(top, cells, parts, well_end):
     rect(top, TM1, via_x - 0.9, via_y - 0.85, via_x + 0.9, via_y + 0.85)
     label(top, TM1, "CSAIN", via_x, via_y)
 
-    # Cf: top plate CSAIN, bottom plate CSAFB to Rf's drain
+    # Cf, top plate CSAIN, bottom plate CSAFB to Rf's drain
     cf_x, cf_y = via_x + 0.2, M1_Y + 10.7
     top.add(gdstk.Reference(cells["feedback_cap"], (grid(cf_x), grid(cf_y))))
     rect(top, TM1, via_x - 0.9, cf_y + 11.5, via_x + 2.2, via_y + 0.85)
@@ -343,7 +341,7 @@ def feedback_and_injection(top, cells, parts, well_end):
     rect(top, M5, rf_x + 2.9, feedback_y - 0.3, cf_x, feedback_y + 0.3)
     label(top, M5, "CSAFB", cf_x + 6.0, cf_y + 1.0)
 
-    # Cinj: top plate CSAIN, bottom plate FP to the switches
+    # Cinj, top plate CSAIN, bottom plate FP to the switches
     ci_x, ci_y = cf_x + 16.0, cf_y + 5.5
     top.add(gdstk.Reference(cells["injection_cap"], (grid(ci_x), grid(ci_y))))
     rect(top, TM1, cf_x + 12.0, ci_y + 4.0, ci_x + 1.0, ci_y + 7.0)
@@ -351,7 +349,7 @@ def feedback_and_injection(top, cells, parts, well_end):
     rect(top, M5, ci_x + 8.0, fp_y - 0.5, ci_x + 10.5, fp_y + 0.5)
     stack(top, ci_x + 9.9, fp_y, M5, half=0.5)
 
-    # switches: SWQ above SWT, drains joined on FP, gates out to the right edge
+    # switches, SWQ above SWT, drains joined on FP, gates out to the right edge
     sw_x, right = ci_x + 12.0, SLOT * len(ROW) - 0.5
     swq = Placed(top, cells["switch_nmos"], sw_x, fp_y + 1.0)
     swt = Placed(top, cells["switch_nmos"], sw_x, fp_y - 2.0)
@@ -379,7 +377,7 @@ def feedback_and_injection(top, cells, parts, well_end):
     rect(top, M3, tap_x + 0.25, ROW_Y + 6.55, tap_x + 0.75, swq.y + 0.55)
     stack(top, tap_x + 0.5, ROW_Y + 6.8, M3, half=0.25)
 
-    # SWT's source: TEST_IN to the right edge
+    # SWT's source, TEST_IN to the right edge
     source = strip_centre(swt.strips[1])
     rect(top, M1, source - 0.08, swt.y + 0.1, source + 0.9, swt.y + 0.5)
     rect(top, VIA1, source + 0.6, swt.y + 0.205, source + 0.79, swt.y + 0.395)

@@ -1,13 +1,11 @@
 # ==================================================================================================
 # pcells.py: the kit's device PCells as static GDS cells
 # ==================================================================================================
-# Run by layout/csa_core.py as: klayout -zz -r layout/pcells.py -rd devices=JSON -rd out=GDS
-# with KLAYOUT_PATH set to the kit's klayout folder. JSON maps a cell name to [pcell, {param: value}].
 import json
 
 import pya
 
-# read the device table
+# device table, {cell name: [pcell, {param: value}]}
 devices = json.loads(devices)  # noqa: F821 (set by klayout -rd)
 layout = pya.Layout()
 layout.technology_name = "sg13g2"

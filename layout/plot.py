@@ -1,8 +1,6 @@
 # ==================================================================================================
 # plot.py: a small PNG of the drawn csa_core
 # ==================================================================================================
-# Run as: klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/csa_core_layout.png
-# The PNG states that this script generated it; it is the only view of the layout that is committed.
 import struct
 import zlib
 

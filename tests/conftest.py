@@ -1,8 +1,9 @@
 # ==================================================================================================
-# conftest.py: puts benches/ on the import path
+# conftest.py: puts benches/ and model/ on the import path
 # ==================================================================================================
 import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))

@@ -1,7 +1,6 @@
 # ==================================================================================================
 # test_cases.py: the tests/cases decks measured with the benches' code
 # ==================================================================================================
-"""Decks of tests/cases run in ngspice, and measured with the benches' own code."""
 import math
 import os
 import re

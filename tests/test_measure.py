@@ -1,7 +1,6 @@
 # ==================================================================================================
 # test_measure.py: the bench measurements against analytic pulses
 # ==================================================================================================
-"""The bench measurements (benches/measure.py) against the analytic CR-(RC)^2 pulse."""
 import os
 
 import numpy as np
@@ -193,3 +192,76 @@ def test_core_sources_in_the_schematic_and_the_extracted_core():
     assert measure.core_sources(extracted) == {"x3", "x2", "x7"}
     with pytest.raises(measure.Unreadable):
         measure.core_sources(".subckt other A\n.ends\n")
+
+
+# ---------------------------------------------------------------- signs, orders and bad input
+
+
+def test_peak_finder_sees_the_polarity():
+    """A rising pulse given to fall() has no falling excursion; excursion() with +1 finds it."""
+    t, v = falling(0.5e-6)
+    rising = 2 * 1.4 - v
+    _, _, amp, _ = measure.fall(t, rising, TQ)
+    assert amp == pytest.approx(0, abs=1e-9)
+    _, _, amp, tpk = measure.excursion(t, rising, TQ, +1)
+    assert amp == pytest.approx(1.0, rel=1e-6)
+    assert tpk == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_peaking_counts_from_the_charge_not_the_edge():
+    """The 10 ns hit's centroid is 5.5 ns after its start: a peaking time measured from the start
+    would read 5.5 ns long, and the tolerance below is 0.5 ns."""
+    t, v = falling(0.5e-6)
+    _, _, _, tpk = measure.fall(t, v, TQ)
+    assert abs(tpk - 1e-6) < 0.5e-9
+
+
+@pytest.mark.parametrize("first,second", [(0.6, 1.0), (1.0, 0.6)])
+def test_deepest_of_two_dips_in_either_order(first, second):
+    t = np.arange(0, 40e-6, 2e-9)
+    v = (1.4 - crrc2(t, measure.charge_time(TQ), 0.3e-6, first / PEAK)
+         - crrc2(t, measure.charge_time(TQ) + 15e-6, 0.3e-6, second / PEAK))
+    low, when = measure.extreme(t, v, TQ, TQ + 30e-6, sign=-1)
+    assert 1.4 - low == pytest.approx(1.0, rel=1e-4)
+    expect = measure.charge_time(TQ) + (0.6e-6 if first > second else 15.6e-6)
+    assert when == pytest.approx(expect, rel=1e-3)
+
+
+@pytest.mark.parametrize("where", [10, 40])
+def test_linearity_takes_the_largest_residual_wherever_it_is(where):
+    q = np.arange(0, 51, 5.0)
+    amp = 0.02 * q
+    amp[q == where] += 0.01
+    amp[q == (40 if where == 10 else 10)] += 0.004
+    lin, _, _ = measure.linearity(q, amp)
+    slope, icept = np.polyfit(q, amp, 1)
+    resid = np.abs(amp - slope * q - icept)
+    assert np.argmax(resid) == np.where(q == where)[0][0]
+    assert lin == pytest.approx(100 * (1 - resid[q == where][0] / (np.max(amp) - np.min(amp))))
+    assert lin < 99.5
+
+
+def test_enc_integrator_on_parallel_noise():
+    """A white current density into C, then CR-RC^2: |H|^2/(w C)^2 integrates to 3 tau/(32 C^2)."""
+    tau, c = 0.5e-6, 10e-12
+    f = np.logspace(1, 8, 7 * 20 + 1)
+    w = 2 * np.pi * f
+    s = 1e-14 * np.sqrt(crrc2_power(f, tau)) / (w * c)
+    assert measure.integrate(f, s ** 2) == pytest.approx(1e-28 * 3 * tau / (32 * c * c), rel=5e-3)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(measure.Unreadable):
+        measure.load(str(tmp_path), "pulse.dat")
+    (tmp_path / "pulse.dat").write_text("time v(out)\n0 1.4\n1e-9 one\n")
+    with pytest.raises(measure.Unreadable):
+        measure.load(str(tmp_path), "pulse.dat")
+    (tmp_path / "pulse.dat").write_text("time v(out)\n0 1.4 7\n")
+    with pytest.raises(measure.Unreadable):
+        measure.load(str(tmp_path), "pulse.dat")
+    (tmp_path / "pulse.dat").write_text("")
+    with pytest.raises(measure.Unreadable):
+        measure.load(str(tmp_path), "pulse.dat")
+    t, v = falling(0.5e-6, stop=2.5e-6)
+    with pytest.raises(measure.Unreadable):
+        measure.fall(t, v, TQ)

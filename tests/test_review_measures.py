@@ -1,7 +1,6 @@
 # ==================================================================================================
 # test_review_measures.py: measurements of the review runs' benches
 # ==================================================================================================
-"""The review benches' measurements (benches/measure.py) on signals with known answers."""
 import numpy as np
 import pytest
 

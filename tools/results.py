@@ -2,11 +2,7 @@
 # ==================================================================================================
 # results.py: the rows' table into doc/results.md
 # ==================================================================================================
-"""Copy signoff's table of rows from the last `signoff run signoff/gadrix.toml` into doc/results.md.
-
-Usage: results.py [NOTE]. NOTE says which run made it (date, and schematic or extracted); the table
-itself is signoff's, from build/signoff/gadrix/spec/table.md. Fails if that table is missing.
-"""
+"""Usage: results.py [NOTE], where NOTE names the run (date, and schematic or extracted)."""
 import os
 import sys
 

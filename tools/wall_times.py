@@ -2,17 +2,15 @@
 # ==================================================================================================
 # wall_times.py: each bench's wall time from signoff's run folders
 # ==================================================================================================
-"""Usage: wall_times.py BUILD_SIGNOFF_DIR...  (for example build/signoff/gadrix)
-
-A run folder holds run.log.cmd, written when ngspice starts, and run.log, written until it ends; the
-difference of their times is the run's wall time. Prints, for each bench, the number of runs, their
-sum and the longest, and the sum over all benches. Exits 1 when a folder holds no run."""
+"""Usage: wall_times.py BUILD_SIGNOFF_DIR...  (for example build/signoff/gadrix)"""
 import glob
 import os
 import sys
 
 
 def bench_times(folder):
+    # ngspice writes run.log.cmd when it starts and run.log until it ends, so the difference of their
+    # modification times is the run's wall time.
     times = {}
     for cmd in glob.glob(os.path.join(folder, "spec", "*", "*", "run.log.cmd")):
         log = cmd[: -len(".cmd")]

@@ -1,5 +1,4 @@
 * ==================================================================================================
 * channel.spice: the channel under test
 * ==================================================================================================
-* The channel under test
 XDUT csain out test_en test_in ibias vdd 0 gadrix

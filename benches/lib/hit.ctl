@@ -1,7 +1,7 @@
 * ==================================================================================================
 * hit.ctl: announces the hit for the measurements
 * ==================================================================================================
-* Announce the hit that IQ carries, for benches/measure.py: 'hit Q C at T s'.
+* The measurements read the hit that IQ carries from this line ('hit Q C at T s').
 .control
 let hit_pp = @iq[pulse]
 let hit_q = hit_pp[1] * 10e-9

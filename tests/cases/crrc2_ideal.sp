@@ -1,16 +1,14 @@
-* An ideal CR-(RC)^2 source for the undershoot bench's measurement (design review D1): a 10 ns charge
+* ideal CR-(RC)^2 pulse for the undershoot measurement (design review D1)
 * ==================================================================================================
 * crrc2_ideal.sp: an ideal CR-(RC)^2 source for the undershoot test
 * ==================================================================================================
-* of 50 fC at tq = 2 us into 0.25 pF, shaped by a CR and two RCs of equal tau, buffered by ideal
-* VCVSs, falling 1 V from a 1.4 V baseline like OUT. Two shapers: tau = 0.5 us (typical) and
-* 0.605 us (the ss corners' rppd and cmim both +10%). tests/test_cases.py runs it and measures it.
 .param tq=2u
+* 50 fC in 10 ns into 0.25 pF
 IQ 0 q pulse(0 {50f/10n} {tq} 1n 1n 9n 1)
 CF q 0 0.25p
 RF q 0 1e15
 EQ s 0 q 0 1
-* tau = 0.5 us
+* tau = 0.5 us (typical), ideal VCVS buffers
 C1a s a1 1p
 R1a a1 0 500k
 E1a b1 0 a1 0 1
@@ -19,10 +17,10 @@ C2a c1 0 1p
 E2a d1 0 c1 0 1
 R3a d1 e1 500k
 C3a e1 0 1p
-* OUT falls 1 V at the peak of a 50 fC hit: 200 mV step on q, peak 0.2707 of it
+* falls 1 V from a 1.4 V baseline like OUT. The 200 mV step on q peaks at 0.2707 of it
 EOa outa 0 e1 0 {-1/(0.2*0.2707)}
 VBa outa_b outa 1.4
-* tau = 0.605 us
+* tau = 0.605 us (the ss corners' rppd and cmim both +10%)
 C1b s a2 1.21p
 R1b a2 0 500k
 E1b b2 0 a2 0 1

@@ -1,11 +1,10 @@
-* The bench fixture's shot noise: its leakage must make 2qI of current noise into CSAIN at every
+* shot noise of the bench fixture's leakage
 * ==================================================================================================
 * shot_density.sp: the fixture's shot-noise density at three temperatures
 * ==================================================================================================
-* temperature. CSAIN goes to ground through a noiseless 1 Mohm, so the output density is sqrt(2qI)*1 Mohm.
-* tests/test_cases.py runs it and checks the density at 0, 27 and 70 C.
 .param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=1u
 .include ../../benches/lib/fixture.spice
+* CSAIN to ground through a noiseless 1 Mohm, so the density is sqrt(2qI)*1 Mohm
 RLOAD csain 0 1meg noisy=0
 ROUT out 0 1meg noisy=0
 RIB ibias 0 1k noisy=0

@@ -67,7 +67,7 @@ def run(kind, l_um, corner, work):
     if p.returncode != 0 or not os.path.exists(raw) or "rror" in p.stdout + p.stderr:
         sys.exit(f"gmid: ngspice failed on {sp}:\n{p.stdout[-2000:]}\n{p.stderr[-2000:]}")
     d = np.loadtxt(raw)
-    # wrdata writes (x, y) pairs per vector
+    # wrdata pairs each vector with its own x column
     cols = d[:, 1::2]
     if cols.shape[1] != 1 + len(PARS):
         sys.exit(f"gmid: {raw} has {cols.shape[1]} vectors, expected {1 + len(PARS)}")

@@ -133,15 +133,19 @@ idle), IBIAS (10 uA sourced into the pin), VDD and VSS.
 
 The longer runs are make targets. Each one records its output under runs/, with its generator and
 date, and keeps its failures. The figures below come from the records of 2026-12-23, on the
-extracted core.
+extracted core, except `leak-sweep` and `d3-runs`, which run the schematic of csa_core.
 
 | target | what | result |
 |---|---|---|
 | `make power-up` | VDD and IBIAS ramped from 0 in 10 us until OUT is within 1 mV of its final level | 4.50 ms at tt, 6.48 ms at ss_cold, 2.78 ms at ff_hot |
-| `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.66 to 1.96 nA over 10 seeds at tt |
+| `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.79 to 2.03 nA over 10 seeds at tt |
 | `make d12-ibias` | pulse, undershoot and linearity with IBIAS at -30% and +30%, and linearity at +10% and +20% at ss_hot | every row holds from 7 to 12 uA; at 13 uA linearity reads 98.99% at ss_hot (the target keeps that miss and exits 1) |
 | `make crossings` | pulse, undershoot, pedestal, csa_loop, shaper_loops, linearity and enc at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | all 60 row verdicts met: gain 18.30 to 21.75 mV/fC, peaking 0.823 to 1.156 us, linearity 99.28% at worst, ENC 331.8 e at worst, phase margins 72.7 deg at worst |
 | `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | doc/design_review.rst |
+| `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 98.91% at ss_hot, below the 99% limit (signoff/pending); 99.04 to 99.26% elsewhere |
+| `make model-whatif` | the model's linearity with one design parameter changed | doc/datasheet.md, section 7.4 |
+| `make d4-model` | design review D4: the pulse bench and the model at Cd = 0, 10 and 30 pF, CSAOUT/Iin with and without the shaper | model within 0.61% of the transistors' peak; the shaper takes 0.62, 3.29 and 8.57% of CSAOUT in band |
+| `make enc-cd` | ENC against Cd from the model, against the enc bench at 0 and 30 pF | 256.3 and 524.3 e from the model against 256.4 and 519.8 e; ENC = 232.4 e + 9.16 e/pF x Cd at tt |
 
 ## 6. What is where
 
@@ -154,6 +158,7 @@ The repository is laid out as follows.
 | benches/ | the plain ngspice decks, one a bench, and measure.py (the figures from their waveforms and spectra) |
 | signoff/ | gadrix.toml (cells, benches, project rows, the circuit fault), csa_core.toml (the drawn core), the locked limits and corners, and pending |
 | runs/ | the records of the make targets, and review.toml and sweeps.toml, which configure them |
-| tools/ | gmid/ (the gm/ID sweep of the kit's hv devices and its tables), results.py, wall_times.py, filter_caps.py |
+| model/ | the model: blocks.py (the block simulations), channel.py (the equations, the pulse and ENC), run.py (the bench `model`), whatif.py, plot_enc.py |
+| tools/ | gmid/ (the gm/ID sweep of the kit's hv devices and its tables), plots.py (the datasheet's plots), results.py, wall_times.py, filter_caps.py |
 | tests/ | pytest on the measurements; decks in tests/cases/; the planted faults in tests/faults/ |
-| doc/ | design_review.rst (every finding and its test), failures.md, results.md (generated), csa_core_layout.png |
+| doc/ | datasheet.md, design_review.rst (every finding and its test), failures.md, results.md (generated), the plots |

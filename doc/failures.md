@@ -37,8 +37,8 @@ Sections 1 to 4 are the first cut's; the operating-point method of 1.1 and the g
    are apart (a fixed 0.3 V gave 3e11 ohm at ss_cold, where the filter nodes sagged by 0.17 to 0.36 V
    and no DC point was found). Fix: each pseudo-resistor takes its Vsg from a diode-connected twin
    at 20 nA, so it passes 13 pA (about 2 Gohm) at every corner; the benches settle with the filters
-   bypassed (item 1). The chip's own power-up time is a real figure of the design and is not yet
-   measured (signoff/pending, `power_up`).
+   bypassed (item 1). The chip's own power-up time was measured later by `make power-up`
+   (runs/power-up.txt): 4.50 ms at tt, 6.48 ms at ss_cold and 2.78 ms at ff_hot.
 5. **The gain and the peaking time of the first cut.** First integration at tt: 18.5 mV/fC and
    1.049 us (the plan: 19.6 mV/fC and 0.99 us). Cause: the follower's gain is 0.83, not 0.85, and the
    CSA's rise and the otas add to the peaking. Fix: G2 from 7.31 to 7.757 (the replica's VREF2
@@ -185,3 +185,30 @@ line says otherwise.
 5. **A current source straight into a series rppd, and rhigh's body on VSS.** The first gave a
    singular inner node at the start of the iteration, the second vmax warnings and gmin stepping.
    Fix: the resistor on the VDD side of the source, and the bench's rhigh body on IB_CSA.
+
+## 7. The model (first cut)
+
+Figures are from the model bench (`signoff sim signoff/gadrix.toml model`), extracted core, unless
+a line says otherwise.
+
+1. **Flicker noise read where the input noise cannot be separated.** The first fit took the series
+   flicker density as a median over 100 Hz to 3 kHz. There the detector's term (w Cd)^2 e_n^2 is
+   tiny against the parallel noise, so the three-Cd solution at each frequency is ill-conditioned:
+   the fit gave an 871 kHz flicker corner and 414.8 e at tt against the enc bench's 307.4 e. Fix:
+   e_n^2 = e_w^2 + A_f/f by relative least squares over 1 kHz to 3 MHz, which gives 308.6 e at tt
+   and agrees with the enc bench within 0.9% at 0 and 30 pF (`make enc-cd`).
+2. **A recovered warning taken for a failed run.** The model's runner failed ss_cold and ss_hot on
+   ngspice's "singular matrix" warning, which ngspice follows with gmin stepping and a good
+   operating point (the pulse bench passes the same deck). Fix: a run fails on an abort, an error,
+   a missing vector or the transient fallback, and the transistor run keeps its baseline-drift test.
+3. **A record shorter than the peak window was measured.** A new test found that the peak finder
+   took the last sample of a record that ended inside its 4 us window as the peak. Fix: the finder
+   fails on such a record. Every bench's window ends at or before its record's end.
+4. **Linearity over the full record misses at ss_hot.** Over 0 to 50 fC in 1 fC steps the model
+   reads 98.91% at ss_hot, 99.04% at ss_cold and 99.09% at tt (`make model-linearity`). On the
+   linearity bench's nine charges the same model gives 99.27% at ss_hot and the transistors 99.25%,
+   so the miss comes from the denser record and not from the model. Cause: item 8 of section 5.
+   The model's estimates at ss_hot (`make model-whatif`, its equations with one parameter changed)
+   are 99.18% for Cf raised 1.5 times with G1 raised to match, 99.34% for Cf doubled, 99.22% for a
+   follower without body effect, and 98.43% for Rf's headroom raised 1.5 times. Not fixed yet
+   (signoff/pending): Cf is in the drawn core, and every review record would have to be made again.
