@@ -5,8 +5,8 @@ gadrix design review: the findings
 Every finding of the reviews of the plan and of the landed channel, with its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it with its latest
 result. The reviews are those of the plan (D1 to D13), the second review of the plan (cases S1 to
-S3), the review of the first landed channel (R1 to R7) and the review of its change (F1 to F4 and
-the open point). Results name the run that made them; "CI" is ``signoff run`` in CI's run of
+S3), the review of the first landed channel (R1 to R7), the review of its change (F1 to F4 and
+the open point), and what the model found (M1). Results name the run that made them; "CI" is ``signoff run`` in CI's run of
 ``.ci/run`` on a clean clone (section 1 of the README names it), and a ``make`` target's record is
 the file that it writes in ``runs/``. Every figure is from the schematic unless it says extracted.
 
@@ -57,7 +57,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Extracted core, tt, Cd = 0, 10, 30 pF: gain 20.31, 19.91, 19.12 mV/fC on the transistors
        against 20.21, 19.80, 19.00 from the model (0.49, 0.54, 0.61%); CSAOUT/Iin lost to the
        shaper at 1/(2 pi Rsh1 Csh1) 0.62, 3.29, 8.57% on the transistors against 0.58, 3.31, 8.64%
-       in the model; K = 1.0, 5.9, 15.6%. CI: MODEL-PEAK-CI.
+       in the model; K = 1.0, 5.9, 15.6%. CI (13:10 UTC): model_peak 0.23 to 0.97%, worst at ff_hot.
    * - D5
      - The gain window was centred too high.
      - A typical of 20.4 mV/fC leaves under 1% at ff_cold.
@@ -233,3 +233,13 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Linear rhigh filters and gshunt (R1).
      - Every bench at every corner and seed (CI).
      - As R1.
+   * - M1
+     - The model's full linearity record misses the specification at ss_hot.
+     - Over 0 to 50 fC in 1 fC steps the model reads 98.91% at ss_hot; CI's nine charges read 99.25%.
+     - high
+     - None yet: Rf and its Rp copies saturate near Isat (the failure log, section 5, item 8). The
+       model puts Cf 1.5 times with G1 to match at 99.18% and Cf doubled at 99.34% at ss_hot.
+     - ``make model-linearity`` (runs/model-linearity.txt); ``make model-whatif``
+       (runs/model-whatif.txt).
+     - Model, extracted core: 98.91% at ss_hot, 99.04% at ss_cold, 99.09% at tt, 99.13% at ff_hot,
+       99.26% at ff_cold. Open in signoff/pending.

@@ -9,13 +9,15 @@ import sys
 
 
 def bench_times(folder):
-    # ngspice writes run.log.cmd when it starts and run.log until it ends, so the difference of their
-    # modification times is the run's wall time.
+    # A run writes LOG.cmd when it starts and LOG until it ends (run.log for a deck, command.log for
+    # a command), so the difference of their modification times is the run's wall time.
     times = {}
-    for cmd in glob.glob(os.path.join(folder, "spec", "*", "*", "run.log.cmd")):
+    runs_cmd = [cmd for name in ("run.log.cmd", "command.log.cmd")
+                for cmd in glob.glob(os.path.join(folder, "spec", "*", "*", name))]
+    for cmd in runs_cmd:
         log = cmd[: -len(".cmd")]
         if not os.path.exists(log):
-            continue
+            sys.exit(f"wall_times.py: {cmd} has no {os.path.basename(log)}")
         bench = os.path.basename(os.path.dirname(os.path.dirname(cmd)))
         took = os.path.getmtime(log) - os.path.getmtime(cmd)
         runs, total, longest = times.get(bench, (0, 0.0, 0.0))

@@ -7,7 +7,9 @@ an NMOS source follower, and comes out as a semi-Gaussian pulse of 20 mV/fC peak
 most 650 electrons of noise. The CSA's NMOS current sources stand on rppd source-degeneration
 resistors, which divide the devices' own noise by (1+(gm+gmb)Rs)^2. A TEST_EN pin lets a tester
 inject a voltage step through a 0.1 pF capacitor on the input. The CSA's core is drawn and every
-bench of the channel simulates its extracted netlist.
+bench of the channel simulates its extracted netlist. A Python model, whose parameters come from
+simulations of each block at the same corner, predicts the pulse, the linearity over a full record
+and ENC against the detector capacitance. doc/datasheet.md is the datasheet.
 
 ```
  TEST_IN ─── SWT ─┐          (SWQ to VSS while TEST_EN = 0; break-before-make drivers in csa_bias)
@@ -24,12 +26,12 @@ bench of the channel simulates its extracted netlist.
 ## 1. Results
 
 The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
-with an empty HOME (ended 2026-12-23 09:46 UTC, 6 min 12 s on eight cores). Every bench simulated the
-extracted netlist of the drawn core `csa_core` and the schematics of the other blocks, which are not
-drawn. Nothing comes from a model, because the model does not exist yet. "Worst" is taken over the
-five corners, and for the CSA loop over three detector capacitances. The mismatch rows use 10 fixed
-seeds at tt. doc/results.md (generated) holds the whole table with each row's least and greatest
-value.
+with an empty HOME (ended 2026-12-23 13:10 UTC, 17 min 15 s on eight cores). Every bench simulated
+the extracted netlist of the drawn core `csa_core` and the schematics of the other blocks, which
+are not drawn. The model row compares the model (section 5) with a transistor run of the whole
+channel at the same corner. "Worst" is taken over the five corners, and for the CSA loop over three
+detector capacitances. The mismatch rows use 10 fixed seeds at tt. doc/results.md (generated)
+holds the whole table with each row's least and greatest value.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
@@ -44,7 +46,7 @@ value.
 | CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 74.4 deg | ss_cold, Cd = 0 | extracted core |
 | shaper ota #1 phase margin | at least 60 deg | 73.1 deg | ff_hot | extracted core |
 | shaper ota #2 phase margin | at least 60 deg | 73.4 deg | ff_hot | extracted core |
-| model against transistors, peak at 40 fC | at most 3% | **not measured**: no model yet | | pending |
+| model against transistors, peak at 40 fC | at most 3% | 0.97% | ff_hot | model and extracted core |
 | gain over mismatch | 17 to 23 mV/fC | 19.85 mV/fC | tt sample 7 | extracted core |
 | undershoot over mismatch | at most 1% | 0% | all samples | extracted core |
 | pedestal over mismatch | at most 0.5 fC | 0.0080 fC | tt sample 1 | extracted core |
@@ -58,11 +60,15 @@ value.
 | project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.91 to 22.23 mV/fC | ss_hot, ff_cold | extracted core |
 
 The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 11 ports)
-and its row, and the two planted faults (the switch drivers on the wrong phase, and a shorted
-reference resistor in the layout) are each caught. The run's last lines were `SIGNOFF PASS csa_core`
-and `SIGNOFF OPEN gadrix (not signed off)`. Everything that failed, the model row, stands in
-`signoff/pending`, together with the parts that are not built yet (the model, its fault and the
-datasheet). This is not a sign-off, because only SIGNOFF PASS is.
+and its row. The three planted faults (the switch drivers on the wrong phase, Rin2 drawn 289
+squares long instead of 389, and a shorted reference resistor in the layout) are each caught. The
+run's last lines were `SIGNOFF PASS csa_core` and `SIGNOFF PASS gadrix`.
+
+Every row passes as CI runs it, but the specification's linearity is not met over the full
+record. The model's record in 1 fC steps reads 98.91% at ss_hot against the 99% limit, while the
+linearity bench's nine charges read 99.25% on the transistors (section 5, `make model-linearity`).
+The miss stands in `signoff/pending`, which CI prints, and gadrix is not released as meeting its
+linearity until it is fixed.
 
 ## 2. Two commands
 
@@ -85,7 +91,9 @@ signoff/corners.toml and over mismatch, and holds each figure to the rows in
 signoff/gadrix.limits.toml (copied unchanged from the lock) and to the project's own rows. For the
 drawn core (signoff/csa_core.toml, of kind analog) it also runs DRC, LVS and extraction. It ends
 with one verdict line, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything
-that failed is on signoff/pending. SIGNOFF FAIL fails CI.
+that failed is on signoff/pending. SIGNOFF FAIL fails CI. signoff judges its own rows only. The
+project's items in signoff/pending whose keys hold no colon, such as the model's full linearity
+record, are outside its verdict, and each one stays open until it is met.
 
 ## 4. Using gadrix in a deck
 
@@ -141,9 +149,9 @@ extracted core, except `leak-sweep` and `d3-runs`, which run the schematic of cs
 | `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.79 to 2.03 nA over 10 seeds at tt |
 | `make d12-ibias` | pulse, undershoot and linearity with IBIAS at -30% and +30%, and linearity at +10% and +20% at ss_hot | every row holds from 7 to 12 uA; at 13 uA linearity reads 98.99% at ss_hot (the target keeps that miss and exits 1) |
 | `make crossings` | pulse, undershoot, pedestal, csa_loop, shaper_loops, linearity and enc at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | all 60 row verdicts met: gain 18.30 to 21.75 mV/fC, peaking 0.823 to 1.156 us, linearity 99.28% at worst, ENC 331.8 e at worst, phase margins 72.7 deg at worst |
-| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | doc/design_review.rst |
+| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | the design review table |
 | `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 98.91% at ss_hot, below the 99% limit (signoff/pending); 99.04 to 99.26% elsewhere |
-| `make model-whatif` | the model's linearity with one design parameter changed | doc/datasheet.md, section 7.4 |
+| `make model-whatif` | the model's linearity with one design parameter changed | at ss_hot, 99.18% with Cf 1.5 times and G1 to match, 99.34% with Cf doubled (the datasheet, section 7.4) |
 | `make d4-model` | design review D4: the pulse bench and the model at Cd = 0, 10 and 30 pF, CSAOUT/Iin with and without the shaper | model within 0.61% of the transistors' peak; the shaper takes 0.62, 3.29 and 8.57% of CSAOUT in band |
 | `make enc-cd` | ENC against Cd from the model, against the enc bench at 0 and 30 pF | 256.3 and 524.3 e from the model against 256.4 and 519.8 e; ENC = 232.4 e + 9.16 e/pF x Cd at tt |
 

@@ -71,8 +71,9 @@ capacitance. Four further crossings of supply, temperature and passives are reco
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 09:46
-UTC, verdict SIGNOFF OPEN) as recorded in doc/results.md, on the extracted core. "Worst" is taken
+CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 13:10
+UTC, verdict SIGNOFF PASS) as recorded in doc/results.md, on the extracted core. The row model_peak
+compares the model with the model bench's own transistor run (section 7.3). "Worst" is taken
 over the five corners, for csa_pm also over Cd = 0, 10 and 30 pF, and for the mismatch rows over the
 10 seeds. The generated table's status column reads "met on the schematic", which is signoff's
 wording. Its note on each run of a bench names the blocks that stayed schematic (bias, replica,
@@ -91,7 +92,7 @@ buffer, csa_bias and ota), and csa_core is not among them.
 | csa_pm              | CSA phase margin, Cd 0 to 30 pF                             | at least 60 deg | 74.352                   | ss_cold, Cd = 0 | 74.352 to 101.95       | extracted core, CI    |
 | shaper1_pm          | phase margin of ota #1's integrator                         | at least 60 deg | 73.125                   | ff_hot          | 73.125 to 82.093       | extracted core, CI    |
 | shaper2_pm          | phase margin of ota #2's integrator                         | at least 60 deg | 73.391                   | ff_hot          | 73.391 to 82.538       | extracted core, CI    |
-| model_peak          | model against transistors, peak at 40 fC                    | at most 3 %     | see section 7, the model |                 |                        | model (bench `model`) |
+| model_peak          | model against transistors, peak at 40 fC                    | at most 3 %     | 0.97153                  | ff_hot          | 0.23073 to 0.97153     | model, CI             |
 | gain_mismatch       | gain at 40 fC over mismatch                                 | 17 to 23 mV/fC  | 19.853                   | tt seed 7       | 19.853 to 19.979       | extracted core, CI    |
 | undershoot_mismatch | undershoot over mismatch                                    | at most 1 %     | 0                        | every seed      | 0                      | extracted core, CI    |
 | pedestal_mismatch   | pedestal over mismatch                                      | at most 0.5 fC  | 0.0080444                | tt seed 1       | 0.0078475 to 0.0080444 | extracted core, CI    |
@@ -106,9 +107,9 @@ buffer, csa_bias and ota), and csa_core is not among them.
 The stretch rows are printed and gate nothing. The drawn core has its own configuration
 (signoff/csa_core.toml), which passed in the same CI run with zero DRC errors, an LVS match of 38
 devices and 11 ports, and its fold_noise row (the noise of the twelve degenerated M3 units over
-sqrt(12*4kT/Rs), limit 0.85 to 1.2) at 1.040 to 1.052 over the five corners, as the README's
-section 1 records. The planted faults (the switch drivers on the wrong phase, and a shorted
-reference resistor in the layout) were each caught in that run.
+sqrt(12*4kT/Rs), limit 0.85 to 1.2) at 1.0398 to 1.0515 over the five corners (worst at ss_cold).
+The three planted faults (the switch drivers on the wrong phase, Rin2 drawn 289 squares long
+instead of 389, and a shorted reference resistor in the layout) were each caught in that run.
 
 At tt the ENC is 307.386 e, from 1050.5 uV rms at OUT and 21.33 mV/fC for a 1 fC hit
 (runs/d8-caps.txt, `make d8-caps` of 2026-12-23 09:06 UTC, extracted core).
@@ -298,7 +299,7 @@ The table below gives the parameters at the five corners, from runs/model-linear
 
 The model's row model_peak compares its amplitude at 40 fC with the bench's own transistor run of
 the whole channel at the same corner. The table below is from the same record. In CI's run the row
-read MODEL-PEAK-CI.
+read 0.23 to 0.97%, worst at ff_hot (CI's run of 2026-12-23 13:10 UTC).
 
 | corner | model (mV/fC) | transistors (mV/fC) | error (%) | model peaking (us) | transistors' peaking (us) |
 |---|---|---|---|---|---|
