@@ -11,11 +11,12 @@
 * otas' finite bandwidth (ota #2 works at a noise gain of 1+G2 ~8.8 in band) and the CSA's own rise
 * add ~0.14 us. This centres the channel's peaking near 0.99 us (design review D6).
 * Pole-zero (design review D3): Rf at rest (Isat ~2 nA, Ileak 1 nA) is ~26.5 Mohm and tau_f = Rf*Cf
-* ~6.6 us. N = 8 Rp devices make Rp = Rf/8 = 3.31 Mohm, and Cp*(Rp + Rin1) = tau_f at Cp = 1.863 pF.
+* ~13 us with Cf = 0.5 pF. N = 8 Rp devices make Rp = Rf/8 = 3.31 Mohm, and Cp*(Rp + Rin1) = tau_f
+* at Cp = 3.855 pF.
 * Cp, bottom plate on CSAOUT (driven by the CSA)
-XCp X CSAOUT cap_cmim w=35.19u l=35.19u
-* Rin1 = 230 kohm (895 squares). With Rsh1 it is the shaper's largest noise (4kT/R into SUM1)
-XRin1 X SUM1 VSS rppd w=1u l=895.0u b=0
+XCp X CSAOUT cap_cmim w=50.64u l=50.64u
+* Rin1 = 111.2 kohm (432.6 squares). With Rsh1 it is the shaper's largest noise (4kT/R into SUM1)
+XRin1 X SUM1 VSS rppd w=1u l=432.6u b=0
 * Rp: 8 separate copies of the Rf device (same W, L, body on VDD, gate on VGF), drain on CSAOUT and
 * source on SUM1, which ota #1 holds at VREF1 = CSAIN. Each sees Rf's terminal voltages, so
 * I(Rp) = 8*I(Rf) at every instant although the device is not linear. Separate instances take their
@@ -28,9 +29,10 @@ XRp5 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp6 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp7 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
 XRp8 CSAOUT VGF SUM1 VDD sg13_hv_pmos w=2u l=10u ng=1
-* first integrator, G1 = 3.0: Rsh1 = 690 kohm (2686 squares), Csh1 = 0.621 pF (bottom plate on SH1)
-XRsh1 SUM1 SH1 VSS rppd w=1u l=2685.6u b=0
-XCsh1 SUM1 SH1 cap_cmim w=20.29u l=20.29u
+* first integrator, G1 = 6.0 (twice the nominal 3, as Cf is twice the nominal): Rsh1 = 667.2 kohm
+* (2597 squares), Csh1 = 0.6422 pF (bottom plate on SH1)
+XRsh1 SUM1 SH1 VSS rppd w=1u l=2596.9u b=0
+XCsh1 SUM1 SH1 cap_cmim w=20.64u l=20.64u
 * wire load on SUM1, where Cp, Rin1, 8 Rp devices, Rsh1, Csh1 and the ota gate meet
 XCw1 SUM1 VSS cparasitic c=50f
 .ends shnet1

@@ -28,7 +28,7 @@ DEVICES = {
     "feedback_pmos":  ["pmosHV", {"w": "2u",     "l": "10u",    "ng": "1"}],
     "switch_nmos":    ["nmosHV", {"w": "0.6u",   "l": "0.45u",  "ng": "1"}],
     "source_bar":     ["rppd",   {"w": "1u",     "l": "155u",   "b": "0"}],
-    "feedback_cap":   ["cmim",   {"w": "12.85u", "l": "12.85u"}],
+    "feedback_cap":   ["cmim",   {"w": "18.2u",  "l": "18.2u"}],
     "injection_cap":  ["cmim",   {"w": "8.11u",  "l": "8.11u"}],
     "well_tap":       ["ntap1",  {"w": "1u",     "l": "25u"}],
     "row_tap":        ["ptap1",  {"w": "62.5u",  "l": "1u"}],
@@ -43,6 +43,9 @@ DEVICES = {
 
 # M3 row: slot pitch, slot contents and heights
 SLOT = 6.5
+
+# Cf's side: its top edge stays level with Cinj's strap, and it grows down and to the right
+CF_SIDE = 18.2
 ROW = ["dummy", "U1", "U2", "U3", "U4", "U5", "U6", "dummy", "ref", "ref", "ref", "ref", "dummy",
        "U7", "U8", "U9", "U10", "U11", "U12", "dummy"]
 BAR_Y = 3.0          # bottom of the Rs bodies
@@ -330,9 +333,9 @@ def feedback_and_injection(top, cells, parts, well_end):
     label(top, TM1, "CSAIN", via_x, via_y)
 
     # Cf, top plate CSAIN, bottom plate CSAFB to Rf's drain
-    cf_x, cf_y = via_x + 0.2, M1_Y + 10.7
+    cf_x, cf_y = via_x + 0.2, M1_Y + 23.55 - CF_SIDE
     top.add(gdstk.Reference(cells["feedback_cap"], (grid(cf_x), grid(cf_y))))
-    rect(top, TM1, via_x - 0.9, cf_y + 11.5, via_x + 2.2, via_y + 0.85)
+    rect(top, TM1, via_x - 0.9, cf_y + CF_SIDE - 1.35, via_x + 2.2, via_y + 0.85)
     feedback_y = rf_bottom - 0.8
     rect(top, M2, rf_x + 0.6, feedback_y - 0.3, rf_x + 3.5, feedback_y + 0.3)
     for x in (rf_x + 1.0, rf_x + 1.5):
@@ -342,9 +345,9 @@ def feedback_and_injection(top, cells, parts, well_end):
     label(top, M5, "CSAFB", cf_x + 6.0, cf_y + 1.0)
 
     # Cinj, top plate CSAIN, bottom plate FP to the switches
-    ci_x, ci_y = cf_x + 16.0, cf_y + 5.5
+    ci_x, ci_y = cf_x + CF_SIDE + 3.15, cf_y + CF_SIDE - 7.35
     top.add(gdstk.Reference(cells["injection_cap"], (grid(ci_x), grid(ci_y))))
-    rect(top, TM1, cf_x + 12.0, ci_y + 4.0, ci_x + 1.0, ci_y + 7.0)
+    rect(top, TM1, cf_x + CF_SIDE - 0.85, ci_y + 4.0, ci_x + 1.0, ci_y + 7.0)
     fp_y = ci_y + 3.5
     rect(top, M5, ci_x + 8.0, fp_y - 0.5, ci_x + 10.5, fp_y + 0.5)
     stack(top, ci_x + 9.9, fp_y, M5, half=0.5)

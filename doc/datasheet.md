@@ -14,9 +14,9 @@ inject a voltage step through a 0.1 pF capacitor on the input while TEST_EN is h
 ```
  TEST_IN ─── SWT ─┐          (SWQ to VSS while TEST_EN = 0; break-before-make drivers in csa_bias)
                   FP ══ Cinj 0.1 pF
- detector ──► CSAIN ──[ csa_core (drawn): M1 PMOS input, 12 M3 units on their Rs, Cf 0.25 pF ∥ Rf ]
+ detector ──► CSAIN ──[ csa_core (drawn): M1 PMOS input, 12 M3 units on their Rs, Cf 0.5 pF ∥ Rf ]
  (Q, 10 pF, 1 nA)      [ csa_bias: M4 cascode, cascoded PMOS load, biases, gate filters, Cc ]──► CSAOUT
- CSAOUT ─[ Cp ]─[ Rin1 ]─┬─ SUM1 ─[ ota #1 on VREF1, Rsh1 ∥ Csh1 ]─► SH1      (CR-RC, G1 = 3)
+ CSAOUT ─[ Cp ]─[ Rin1 ]─┬─ SUM1 ─[ ota #1 on VREF1, Rsh1 ∥ Csh1 ]─► SH1      (CR-RC, G1 = 6)
  CSAOUT ─[ Rp: 8 copies of Rf on VGF ]─┘
  SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.76)
  SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.6 V
