@@ -5,7 +5,7 @@
 .subckt replica IB_REP VGF VREF1 VREF2 VDD VSS
 * g2 must equal the shaper's G2. VREF2 = (V_T + G2*VREF1)/(1 + G2) with V_T = 0.8*VDD, so SH2 rests
 * at V_T whatever Vsg(M1) does
-.param g2=7.757
+.param g2=7.552
 .param vfold=1.2
 * rppd at w = 1u: 258.4 ohm per um of length, plus ~70 ohm of heads
 .param rsq_um=258.4

@@ -40,12 +40,12 @@ XCw1 SUM1 VSS cparasitic c=50f
 .subckt shnet2 SH1 SUM2 SH2 VDD VSS
 * Rin2 = 100 kohm (389 squares), ota #1's resistive load into ota #2's virtual ground
 XRin2 SH1 SUM2 VSS rppd w=1u l=389u b=0
-* second integrator: Rsh2 = 775.7 kohm (3019 squares), Csh2 = 0.5524 pF (bottom plate on SH2).
-* G2 = Rsh2/Rin2 = 7.757 rather than the nominal 7.2, because the follower's gain is 0.83, not 0.85,
+* second integrator: Rsh2 = 755.2 kohm (2939 squares), Csh2 = 0.5674 pF (bottom plate on SH2).
+* G2 = Rsh2/Rin2 = 7.552 rather than the nominal 7.2, because the follower's gain is 0.83, not 0.85,
 * and the otas and the CSA's loading (design review D4) take a few % of the peak. G2 centres the
 * channel's gain near 19.6 mV/fC (design review D5). The replica's VREF2 divider uses the same G2
-XRsh2 SUM2 SH2 VSS rppd w=1u l=3019.2u b=0
-XCsh2 SUM2 SH2 cap_cmim w=19.14u l=19.14u
+XRsh2 SUM2 SH2 VSS rppd w=1u l=2939.4u b=0
+XCsh2 SUM2 SH2 cap_cmim w=19.40u l=19.40u
 * wire load on SUM2
 XCw2 SUM2 VSS cparasitic c=30f
 .ends shnet2
