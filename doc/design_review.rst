@@ -28,7 +28,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Undershoot is the excursion opposite to the pulse, 5 to 30 us after the hit, floored at 0;
        the same-side tail is printed as tail_pct and judged by no row.
      - pytest on tests/cases/crrc2_ideal.sp and the analytic pulse; the undershoot bench.
-     - pytest: undershoot 0, tails 0.84% (tau = 0.5 us) and 3.3% (0.605 us). CI: undershoot 0 at every corner; tail_pct 2.20% at ss_hot, 0.65% at tt.
+     - pytest: undershoot 0, tails 0.84% (tau = 0.5 us) and 3.3% (0.605 us). CI (13:43 UTC), extracted core: undershoot 0 at every corner; tail_pct 1.72% at ss_hot, 0.40% at tt.
    * - D2
      - A MOS Rf cannot carry 1 nA at 150 Mohm.
      - Isat = Ut/R = 0.17 nA is below the leakage.
@@ -37,7 +37,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
        S3). The test's "below 60 mV up to 3 nA" cannot hold with that Isat; the leakage window is
        measured and stated instead.
      - ``make leak-window`` (runs/leak-window.txt); ``make leak-sweep`` (runs/leak_sweep.txt).
-     - Window (CSAIN - CSAOUT under 60 mV, extracted core): 1.79 nA at ff_cold to 2.00 nA at ss_hot, 1.88 nA at tt; 1.79 to 2.03 nA over 10 seeds at tt. Beyond it the DC continuation finds latched points. The 60 mV to 3 nA of the test is not met, as stated in the fix.
+     - ``make leak-window`` (13:20 UTC), window (CSAIN - CSAOUT under 60 mV, extracted core): 1.79 nA at ff_cold to 2.00 nA at ss_hot, 1.88 nA at tt; 1.71 to 2.04 nA over 10 seeds at tt. Beyond it the DC continuation finds latched points. The 60 mV to 3 nA of the test is not met, as stated in the fix.
    * - D3
      - Rp's far end did not sit at the CSA input level.
      - 2.6% of charge lost at 40 fC, 4.2% at 10 fC, ~0.5% undershoot.
@@ -45,40 +45,41 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Rp runs from CSAOUT straight to SUM1, held at VREF1; Cp in series with Rin1.
      - The undershoot bench's prints at 50 fC; ``make d3-runs`` (10 fC, VREF1 +-5 mV);
        undershoot_mismatch.
-     - Schematic, tt: I(Rp)/(8 I(Rf)) at 0, 1, 5, 10 us is 0.90, 1.02, 0.99, 0.99 at 50 fC and 0.96, 0.99, 0.98, 0.98 at 10 fC. VREF1 moved by -5 and +5 mV: undershoot 0 both ways, tail 0.68% and 0.67% against 0.68%, so far less than the plan's 0.3% per mV. CI: undershoot_mismatch 0 in all 10 samples.
+     - ``make d3-runs`` (13:22 UTC), schematic, tt: I(Rp)/(8 I(Rf)) at 0, 1, 5, 10 us is 0.90, 1.02, 0.99, 0.99 at 50 fC and 0.96, 0.99, 0.98, 0.98 at 10 fC. VREF1 moved by -5 and +5 mV: undershoot 0 both ways, tail 0.42% and 0.41% against 0.42%, so far less than the plan's 0.3% per mV. CI (13:43 UTC), extracted core: undershoot_mismatch 0 in all 10 samples.
    * - D4
      - The shaper loads CSAOUT in band.
      - K = 0.12 with Cp = 4 pF costs 3.7% of peak and a model without K misses its row.
      - high
-     - Cp ~2 pF, Rin1 ~230 kohm; the model carries K.
+     - Cp ~2 pF, Rin1 ~230 kohm (3.86 pF and 111 kohm since Cf was doubled, M1); the model carries K.
      - ``make d4-model`` (runs/d4-model.txt): the pulse bench and the model bench at Cd = 0, 10 and
        30 pF, the model bench with its own transistor run and CSAOUT/Iin with and without the
        shaper; the model_peak row in CI.
-     - Extracted core, tt, Cd = 0, 10, 30 pF: gain 20.31, 19.91, 19.12 mV/fC on the transistors
-       against 20.21, 19.80, 19.00 from the model (0.49, 0.54, 0.61%); CSAOUT/Iin lost to the
-       shaper at 1/(2 pi Rsh1 Csh1) 0.62, 3.29, 8.57% on the transistors against 0.58, 3.31, 8.64%
-       in the model; K = 1.0, 5.9, 15.6%. CI (13:10 UTC): model_peak 0.23 to 0.97%, worst at ff_hot.
+     - Extracted core, tt, Cd = 0, 10, 30 pF (``make d4-model``, 13:29 UTC): gain 20.00, 19.62,
+       18.89 mV/fC on the transistors against 19.93, 19.56, 18.82 from the model; CSAOUT/Iin lost
+       to the shaper at 1/(2 pi Rsh1 Csh1) 0.68, 3.44, 8.79% on the transistors against 0.66, 3.42,
+       8.77% in the model; K = 1.2, 6.4, 16.7%. CI (13:43 UTC): model_peak 0.07 to 0.67%, worst at
+       ff_hot.
    * - D5
      - The gain window was centred too high.
      - A typical of 20.4 mV/fC leaves under 1% at ff_cold.
      - high
      - The typical is centred at 19.6 mV/fC +-2%.
      - The pulse bench at every corner (CI).
-     - CI: 19.91 mV/fC at tt; 17.93 (ss_hot) to 22.25 mV/fC (ff_cold).
+     - CI (13:43 UTC), extracted core: 19.62 mV/fC at tt; 17.62 (ss_hot) to 21.98 mV/fC (ff_cold).
    * - D6
      - Peaking closed with 1% at ss_hot.
      - 1.05 us typical gives 1.29 to 1.31 us at ss_hot.
      - high
      - The typical is centred at 0.99 us.
      - The pulse bench at every corner (CI).
-     - CI: 0.978 us at tt; 0.797 us (ff_cold) to 1.189 us (ss_hot).
+     - CI (13:43 UTC), extracted core: 0.980 us at tt; 0.797 us (ff_cold) to 1.191 us (ss_hot).
    * - D7
      - SH1's peak and SH2's rest are tightest at ff_hot.
      - 0.2 to 0.3 V left for the otas' output devices at ff_hot.
      - high
-     - VREF2 from a divider between VREF1 and 0.8 VDD; G1 = 3.
+     - VREF2 from a divider between VREF1 and 0.8 VDD; G1 = 3 (6 since Cf was doubled, M1).
      - ``make d7-headroom`` (runs/d7-headroom.txt); linearity at ff_hot (CI).
-     - At ff_hot ota #1's output device keeps 0.127 V of Vsd - Vdsat at SH1's 50 fC peak (3.32 V) and ota #2's 0.608 V at SH2's rest (PSP's vsat quantity). CI: linearity at ff_hot 99.44%.
+     - ``make d7-headroom`` (13:23 UTC), extracted core: at ff_hot ota #1's output device keeps 0.125 V of Vsd - Vdsat at SH1's 50 fC peak (3.32 V) and ota #2's 0.605 V at SH2's rest (PSP's vsat quantity). CI (13:43 UTC): linearity at ff_hot 99.54%.
    * - D8
      - Gate filters with a 10 kHz corner undo the degeneration.
      - 4kT fc/(2 pi C f^2) on M3's gate is 1.4 to 7 times Rs's own noise.
@@ -86,7 +87,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Filters of 10 Mohm rhigh with 2 to 40 pF (corners 0.4 to 8 kHz), their noise share held by
        a row.
      - The enc bench (csrc_noise, filter_noise in CI); ``make d8-caps`` (filter capacitors x10).
-     - CI at tt: degenerated sources 2.09% (stretch limit 10%); filters and references 1.86% (limit 3%). ``make d8-caps``: ENC 307.4 e as drawn, 305.0 e with the filter capacitors x10 (-0.78%, under 2%).
+     - CI (13:43 UTC) at tt, extracted core: degenerated sources 1.93% (stretch limit 10%); filters and references 1.72% (limit 3%). ``make d8-caps`` (14:01 UTC, extracted core): ENC 325.6 e as drawn, 323.2 e with the filter capacitors x10 (-0.74%, under 2%).
    * - D9
      - CI time did not fit, and linearity hits piled up.
      - 35 to 130 min of serial transients; 0.24 V left on CSAOUT before the 50 fC hit.
@@ -94,7 +95,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Transients of at most 20 us (the undershoot bench 33 us for its window), linearity as
        separate runs, long sweeps as make targets.
      - CI prints each bench's wall time (tools/wall_times.py).
-     - CI: the whole of .ci/run took 6 min 12 s on eight cores; gadrix's spec check 312 s of wall time, 2104 s of runs side by side, the longest run 83 s (linearity, nine hits).
+     - CI (13:43 UTC): the whole of .ci/run took 24 min 48 s on eight cores, while the make targets' records ran on the same machine; gadrix's spec check 1278 s of wall time, 9200.6 s of runs side by side, the longest run 391.9 s (linearity, nine hits).
    * - D10
      - A failed operating point would be silently replaced by a transient.
      - The 10 us transient from zero leaves ms nodes unsettled: power reads low, .noise is wrong.
@@ -102,28 +103,28 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - The decks cut the transient fallback to 20 ps, so such a run cannot settle; measure.py gives
        no value for a run whose log shows the fallback or whose OUT drifts over 0.05 mV/us.
      - Every bench prints its drift; pytest checks the guard.
-     - CI: none of gadrix's 91 run logs shows the transient fallback (each one's gmin stepping completed); the largest drift of OUT before a hit was 0.0034 mV/us.
+     - CI (13:43 UTC): none of gadrix's 91 run logs shows the transient fallback (each one's gmin stepping completed); the largest drift of OUT before a hit was 0.0021 mV/us (undershoot, ff_hot).
    * - D11
      - The enc bench took its gain from the wrong signal.
      - .noise sees the small-signal Rf, a 40 fC transient the large-signal one: up to 13% off.
      - high
      - The signal per electron comes from a 1 fC transient in the same deck.
      - The enc bench prints the 1 fC and 40 fC gains (CI).
-     - CI at tt: 21.33 mV/fC at 1 fC, 19.91 mV/fC at 40 fC; ENC 307.4 e.
+     - CI (13:43 UTC) at tt, extracted core: 20.29 mV/fC at 1 fC, 19.62 mV/fC at 40 fC; ENC 325.6 e.
    * - D12
      - IBIAS sets two limits that no bench moves.
      - Isat follows IB_REP while the leakage is fixed; the Rs drop grows with IBIAS.
      - low
      - The IBIAS window is measured over +-30% and stated.
      - ``make d12-ibias`` (runs/d12-ibias.txt).
-     - ``make d12-ibias`` (extracted core): at -30% (7 uA) gain, peaking, undershoot and linearity hold at all five corners (gain 17.58 mV/fC at worst); at +30% (13 uA) linearity misses at ss_hot, 98.99%, and holds at +20% (99.08%) and +10% (99.17%). The IBIAS window is 7 to 12 uA.
+     - ``make d12-ibias`` (13:51 UTC, extracted core): at -30% (7 uA) and +30% (13 uA) gain, peaking, undershoot and linearity hold at all five corners (gain 17.29 mV/fC at worst, at 7 uA and ss_hot); linearity at ss_hot reads 99.31% at 13 uA, 99.35% at 12 uA and 99.39% at 11 uA. No point misses, and the IBIAS window is the range run, 7 to 13 uA.
    * - D13
      - The pedestal is set by the far plate's float time and by coupling.
      - 0.14 fF from a TEST_EN net to CSAIN at 3.6 V is the whole 0.5 fC.
      - low
      - Break-before-make gap of ~2.5 ns; CSAIN kept away from GQ, GT and TEST_IN in the layout.
      - The pedestal bench on the extracted core, with its gaps and couplings (CI).
-     - CI: pedestal 0.0105 fC at worst (ff_hot); gaps 2.49 and 2.46 ns at tt, 3.37 ns at ss_hot. Extracted core: C(GQ, CSAIN) 0.0042 fF and C(GT, CSAIN) 0.0038 fF.
+     - CI (13:43 UTC): pedestal 0.0100 fC at worst (ff_hot); gaps 2.49 and 2.46 ns at tt, 3.37 ns at ss_hot. Extracted core: C(GQ, CSAIN) 0.0042 fF and C(GT, CSAIN) 0.0038 fF.
    * - S1
      - A dead test path would meet every row.
      - A switch that never closed passed every row.
@@ -131,21 +132,21 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - The pedestal bench steps TEST_IN by 0.4 V with TEST_EN high and low; rows test_injection and
        test_isolation. The planted fault driver_phase crosses the drivers' enables.
      - CI, and the fault driver_phase.
-     - CI: test_injection 0.910 to 1.102, test_isolation 0.0028% at worst. The fault driver_phase fails test_isolation (99.96%) and is caught by signoff's faults check.
+     - CI (13:43 UTC), extracted core: test_injection 0.910 to 1.102, test_isolation 0.0027% at worst. The fault driver_phase fails test_isolation (91.0 to 110.2%, worst at ss_cold) and is caught by signoff's faults check.
    * - S2
      - The CSA loop could not be opened at CSAOUT.
      - Cf and Rf closed the loop inside the cell.
      - high
      - The CSAFB port; the csa_loop bench opens only the CSAOUT-CSAFB joint.
      - The csa_loop bench at Cd = 0, 10, 30 pF (CI).
-     - CI, extracted core: 74.4 deg at worst (ss_cold, Cd = 0).
+     - CI (13:43 UTC), extracted core: 66.7 deg at worst (ss_cold, Cd = 0), the thinnest phase margin of the channel.
    * - S3
      - A saturating Rf bends the gain, and Isat had no upper limit.
      - The gain falls from ~21 mV/fC at 1 fC to ~19.7 at 40 fC.
      - medium
      - Isat near 2 nA from a current; row linearity_mismatch.
      - The linearity bench at every corner and seed (CI).
-     - CI: linearity 99.25% at worst (ss_hot), linearity_mismatch 99.37% at worst.
+     - CI (13:43 UTC), extracted core: linearity 99.43% at worst (ss_hot), linearity_mismatch 99.49% at worst.
    * - R1
      - Gigaohm filters left no DC operating point.
      - A plain deck fell back to the transient operating point at all five corners.
@@ -154,29 +155,29 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
        gmin stepping (the failure log, section 5); every bench a plain deck, with the user's deck
        of the README as one of them.
      - Every bench at every corner and seed (CI); the user_deck row; ``make power-up``.
-     - CI: every bench of gadrix, the user's deck among them, reached its operating point by ngspice's own iteration at all five corners and ten seeds. ``make power-up``: 4.50 ms at tt, 6.48 ms at ss_cold, 2.78 ms at ff_hot.
+     - CI (13:43 UTC): every bench of gadrix, the user's deck among them, reached its operating point by ngspice's own iteration at all five corners and ten seeds. ``make power-up`` (13:18 UTC, extracted core): 4.48 ms at tt, 6.45 ms at ss_cold, 2.77 ms at ff_hot.
    * - R2
      - The cell to be drawn held far more than the specified core.
      - csa held ~100 devices, three 2 pF caps and 28 driver transistors.
      - high
      - Split into csa_core (drawn) and csa_bias; csa is the level.
      - LVS of csa_core; every bench on its extracted netlist (CI).
-     - CI: csa_core passes DRC (0 errors), LVS (38 devices, 11 ports) and its fold_noise row (1.040 to 1.052); the layout fault (a shorted reference resistor) is caught by LVS; every gadrix bench ran the extracted core.
+     - CI (13:43 UTC): csa_core passes DRC (0 errors), LVS (38 devices, 11 ports) and its fold_noise row (1.040 to 1.052); the layout fault (a shorted reference resistor) is caught by LVS; every gadrix bench ran the extracted core.
    * - R3
      - The linearity margin was thinnest at ss_hot, with no point below 10 fC.
      - 99.405% at tt with 1, 2 and 5 fC added; 99.14% at ss_hot.
      - medium
      - Points at 0, 1, 2, 5, 10 ... 50 fC; the compression is attributed by node (the failure log).
      - The linearity bench at every corner and seed (CI); ``make linearity-nodes``.
-     - CI: 99.25% at ss_hot. ``make linearity-nodes`` (tt): the CSA and pole-zero stage takes 7.7% of the gain from 1 to 40 fC, the follower 1.2%, ota #2 0.1%. The margin was not raised (the failure log, section 5, item 8).
+     - CI (13:43 UTC), extracted core: 99.43% at ss_hot. ``make linearity-nodes`` (13:25 UTC, extracted core, tt): the gain per fC at 1 and 40 fC is 1.882 and 1.918 mV/fC at CSAOUT, 4.366 and 4.272 at SH1, 24.22 and 23.69 at SH2, and 20.29 and 19.62 at OUT. The margin was raised by doubling Cf (M1).
    * - R4
      - A third of the output noise was called low-frequency wander after the CR.
      - The follower's flicker was read as 21% of the output noise power.
      - low
      - The 21% came from ngspice's device lines of the OSDI models, which are not the sums of their
        parts (the failure log, section 5); from the parts the buffer takes 0.09%.
-     - The enc bench's noise shares (CI).
-     - CI's enc run at tt, by block: the buffer 0.1% of the output noise power, the replica's filter resistors 1.4%, the CSA core 49.7%, the first shaper network 25.2%.
+     - The enc bench's noise shares (CI); ``make plots`` (the enc bench at tt, by block).
+     - ``make plots`` (13:41 UTC, extracted core, tt), by block: the buffer 0.09% of the output noise power, the replica 1.36%, the CSA core 44.92%, the two shaper networks 33.41%.
    * - R5
      - CI re-judged signoff's verdict.
      - tools/ci_signoff.py parsed the verdict line.
@@ -204,14 +205,14 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - medium
      - NG3 routed away from GQ, GT and TEST_IN, its port on the far side of the core.
      - Extracted C(GQ, NG3) and C(GT, NG3) printed by the pedestal bench (CI).
-     - Extracted core: C(GQ, NG3) and C(GT, NG3) are 0 (no coupling extracted); NG3 never crosses GQ or GT.
+     - CI (13:43 UTC), extracted core: C(GQ, NG3) and C(GT, NG3) are 0 (no coupling extracted); NG3 never crosses GQ or GT.
    * - F2
      - The VREF2 divider could pull VREF1 above CSAIN.
      - A 1 Mohm-scale divider would shift VREF1 by 3.5 mV.
      - low
      - None needed: the divider is 8.2 Mohm, at most 15 nA.
      - ``make f2-vref1`` (runs/f2-vref1.txt); undershoot at ss_cold (CI).
-     - ``make f2-vref1`` (extracted core): V(VREF1) - V(CSAIN) is -0.30 to -0.47 mV at the five corners; -2.13 to +1.20 mV over 10 seeds at tt (sigma 1.05 mV). CI: undershoot 0 at ss_cold.
+     - ``make f2-vref1`` (13:24 UTC, extracted core): V(VREF1) - V(CSAIN) is -0.30 to -0.47 mV at the five corners; -1.85 to +1.39 mV over 10 seeds at tt (sigma 1.06 mV). CI (13:43 UTC): undershoot 0 at ss_cold.
    * - F3
      - The exact pole-zero option breaks the power row and SH2's levels.
      - G2 of 15 to 20 needs 1.63 to 1.73 mW.
@@ -225,7 +226,7 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - low
      - VREF1 40 pF, VREF2 30 pF.
      - The enc bench's filter_noise (CI).
-     - CI at tt: 1.86% for the six filters and their references; VREF1's resistor 0.77%, VREF2's 0.61%.
+     - CI (13:43 UTC) at tt, extracted core: 1.72% for the six filters and their references, 1.59% for the filters' resistors alone.
    * - open
      - Pseudo-resistors are not linear resistors for Newton.
      - Erratic convergence of the landed channel's plain decks.
@@ -234,12 +235,14 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
      - Every bench at every corner and seed (CI).
      - As R1.
    * - M1
-     - The model's full linearity record misses the specification at ss_hot.
-     - Over 0 to 50 fC in 1 fC steps the model reads 98.91% at ss_hot; CI's nine charges read 99.25%.
+     - The model's full linearity record missed the specification at ss_hot.
+     - Over 0 to 50 fC in 1 fC steps the model read 98.91% at ss_hot with Cf = 0.25 pF; CI's nine
+       charges read 99.25%.
      - high
-     - None yet: Rf and its Rp copies saturate near Isat (the failure log, section 5, item 8). The
-       model puts Cf 1.5 times with G1 to match at 99.18% and Cf doubled at 99.34% at ss_hot.
+     - Cf doubled to 0.5 pF in the drawn core, with G1 doubled and Cp and Rin1 for the same tau
+       and tau_f, so Rp's share tau/tau_f halves; G2 to 7.552 to centre the gain (the failure log,
+       section 7, item 4).
      - ``make model-linearity`` (runs/model-linearity.txt); ``make model-whatif``
-       (runs/model-whatif.txt).
-     - Model, extracted core: 98.91% at ss_hot, 99.04% at ss_cold, 99.09% at tt, 99.13% at ff_hot,
-       99.26% at ff_cold. Open in signoff/pending.
+       (runs/model-whatif.txt); the linearity bench (CI).
+     - Model, extracted core (13:18 UTC): 99.35% at ss_hot, 99.38% at ss_cold, 99.42% at tt,
+       99.45% at ff_hot, 99.49% at ff_cold. CI (13:43 UTC): linearity 99.43% at worst (ss_hot).

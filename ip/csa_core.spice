@@ -56,7 +56,7 @@ XRR3_4 SR3_c VSS   VSS rppd w=1u l=155u b=0
 * Cf = 0.5 pF, top plate on CSAIN: doubled from 0.25 pF so that tau_f (about 13 us) halves Rp's share
 * of the CR's charge, which stops growing once Rf saturates (linearity over the full record)
 XCFB CSAIN CSAFB cap_cmim w=18.2u l=18.2u
-* Rf in weak inversion, Isat ~2 nA from VGF. ~26 Mohm small-signal at 1 nA of leakage, tau_f ~6.5 us
+* Rf in weak inversion, Isat ~2 nA from VGF. ~26 Mohm small-signal at 1 nA of leakage, tau_f ~13 us
 XMRF CSAFB VGF CSAIN VDD sg13_hv_pmos w=2u l=10u ng=1
 
 *** test injection

@@ -26,49 +26,51 @@ and ENC against the detector capacitance. doc/datasheet.md is the datasheet.
 ## 1. Results
 
 The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
-with an empty HOME (ended 2026-12-23 13:10 UTC, 17 min 15 s on eight cores). Every bench simulated
-the extracted netlist of the drawn core `csa_core` and the schematics of the other blocks, which
-are not drawn. The model row compares the model (section 5) with a transistor run of the whole
-channel at the same corner. "Worst" is taken over the five corners, and for the CSA loop over three
-detector capacitances. The mismatch rows use 10 fixed seeds at tt. doc/results.md (generated)
-holds the whole table with each row's least and greatest value.
+with an empty HOME (started 2026-12-23 13:18 UTC, ended 13:43 UTC, 24 min 48 s on eight cores,
+slower than usual because the make targets' records of section 5 ran on the same machine). Every
+bench simulated the extracted netlist of the drawn core `csa_core` and the schematics of the other
+blocks, which are not drawn. The model row compares the model (section 5) with a transistor run of
+the whole channel at the same corner. "Worst" is taken over the five corners, and for the CSA loop
+over three detector capacitances. The mismatch rows use 10 fixed seeds at tt. doc/results.md
+(generated) holds the whole table with each row's least and greatest value.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
-| function_tt: gain at tt | 17 to 23 mV/fC | 19.91 mV/fC | tt | extracted core |
-| gain at 40 fC | 17 to 23 mV/fC | 17.93 to 22.25 mV/fC | ss_hot, ff_cold | extracted core |
-| peaking time | 0.75 to 1.3 us | 0.797 to 1.189 us | ff_cold, ss_hot | extracted core |
-| linearity, 0 to 50 fC | at least 99% | 99.25% | ss_hot | extracted core |
+| function_tt: gain at tt | 17 to 23 mV/fC | 19.62 mV/fC | tt | extracted core |
+| gain at 40 fC | 17 to 23 mV/fC | 17.62 to 21.98 mV/fC | ss_hot, ff_cold | extracted core |
+| peaking time | 0.75 to 1.3 us | 0.797 to 1.191 us | ff_cold, ss_hot | extracted core |
+| linearity, 0 to 50 fC | at least 99% | 99.43% | ss_hot | extracted core |
 | undershoot, 5 to 30 us after 50 fC | at most 1% | 0% | all | extracted core |
-| ENC at 10 pF | at most 650 e | 339.5 e | ss_hot | extracted core |
-| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0105 fC | ff_hot | extracted core |
+| ENC at 10 pF | at most 650 e | 361.0 e | ss_hot | extracted core |
+| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0100 fC | ff_hot | extracted core |
 | power | at most 1.6 mW | 1.474 mW | tt | extracted core |
-| CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 74.4 deg | ss_cold, Cd = 0 | extracted core |
-| shaper ota #1 phase margin | at least 60 deg | 73.1 deg | ff_hot | extracted core |
-| shaper ota #2 phase margin | at least 60 deg | 73.4 deg | ff_hot | extracted core |
-| model against transistors, peak at 40 fC | at most 3% | 0.97% | ff_hot | model and extracted core |
-| gain over mismatch | 17 to 23 mV/fC | 19.85 mV/fC | tt sample 7 | extracted core |
+| CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.7 deg | ss_cold, Cd = 0 | extracted core |
+| shaper ota #1 phase margin | at least 60 deg | 75.5 deg | ff_hot | extracted core |
+| shaper ota #2 phase margin | at least 60 deg | 72.8 deg | ff_hot | extracted core |
+| model against transistors, peak at 40 fC | at most 3% | 0.67% | ff_hot | model and extracted core |
+| gain over mismatch | 17 to 23 mV/fC | 19.56 mV/fC | tt sample 7 | extracted core |
 | undershoot over mismatch | at most 1% | 0% | all samples | extracted core |
-| pedestal over mismatch | at most 0.5 fC | 0.0080 fC | tt sample 1 | extracted core |
-| stretch: ENC at 10 pF | at most 450 e | 339.5 e | ss_hot | extracted core |
-| stretch: share of the degenerated sources in the output noise | at most 10% | 2.09% | tt | extracted core |
+| pedestal over mismatch | at most 0.5 fC | 0.0076 fC | tt sample 3 | extracted core |
+| stretch: ENC at 10 pF | at most 450 e | 361.0 e | ss_hot | extracted core |
+| stretch: share of the degenerated sources in the output noise | at most 10% | 1.93% | tt | extracted core |
 | csa_core: fold-sink noise over the 4kT/Rs floor of its Rs | 0.85 to 1.2 | 1.040 to 1.052 | ff_hot, ss_cold | extracted core alone |
 | project: tester step against the detector hit | 0.85 to 1.15 | 0.910 to 1.102 | ff_cold, ss_cold | extracted core |
-| project: tester step with TEST_EN = 0 | at most 2% | 0.0028% | ss_hot | extracted core |
-| project: linearity over mismatch | at least 99% | 99.37% | tt sample 4 | extracted core |
-| project: filters and their references in the output noise | at most 3% | 1.86% | tt | extracted core |
-| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.91 to 22.23 mV/fC | ss_hot, ff_cold | extracted core |
+| project: tester step with TEST_EN = 0 | at most 2% | 0.0027% | ss_cold | extracted core |
+| project: linearity over mismatch | at least 99% | 99.49% | tt sample 4 | extracted core |
+| project: filters and their references in the output noise | at most 3% | 1.72% | tt | extracted core |
+| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.60 to 21.95 mV/fC | ss_hot, ff_cold | extracted core |
 
 The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 11 ports)
 and its row. The three planted faults (the switch drivers on the wrong phase, Rin2 drawn 289
 squares long instead of 389, and a shorted reference resistor in the layout) are each caught. The
-run's last lines were `SIGNOFF PASS csa_core` and `SIGNOFF PASS gadrix`.
+run's two verdicts were `SIGNOFF PASS csa_core` and `SIGNOFF PASS gadrix`.
 
-Every row passes as CI runs it, but the specification's linearity is not met over the full
-record. The model's record in 1 fC steps reads 98.91% at ss_hot against the 99% limit, while the
-linearity bench's nine charges read 99.25% on the transistors (section 5, `make model-linearity`).
-The miss stands in `signoff/pending`, which CI prints, and gadrix is not released as meeting its
-linearity until it is fixed.
+The specification's linearity is also met over the full record. Since Cf was doubled to 0.5 pF,
+the model's record of 0 to 50 fC in 1 fC steps reads 99.35% at ss_hot, the worst of the five
+corners (section 5, `make model-linearity`). With the first Cf of 0.25 pF it read 98.91%. The
+linearity bench in CI runs nine charges on the transistors and reads 99.43% at ss_hot.
+signoff/pending now holds only its header. CI's run was made from commit b18cbd0, whose
+signoff/pending still listed the old row, so the run printed that row.
 
 ## 2. Two commands
 
@@ -92,8 +94,8 @@ signoff/gadrix.limits.toml (copied unchanged from the lock) and to the project's
 drawn core (signoff/csa_core.toml, of kind analog) it also runs DRC, LVS and extraction. It ends
 with one verdict line, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that everything
 that failed is on signoff/pending. SIGNOFF FAIL fails CI. signoff judges its own rows only. The
-project's items in signoff/pending whose keys hold no colon, such as the model's full linearity
-record, are outside its verdict, and each one stays open until it is met.
+project's items in signoff/pending whose keys hold no colon are outside its verdict, and each one
+stays open until it is met.
 
 ## 4. Using gadrix in a deck
 
@@ -101,9 +103,10 @@ The deck below is the whole of what a user's simulation needs, and it runs in CI
 `user_deck` (benches/user_deck.sp). It reaches its operating point by ngspice's own DC iteration.
 It needs the kit's `.spiceinit` (libs.tech/ngspice, which loads the OSDI models and finds the
 corner libraries) and `.options gshunt=1e-15`. Without that option, ngspice's gmin stepping can fail
-in its last Newton solve on this circuit (doc/failures.md, section 5). The option adds 1e15 ohm from
-every node to ground, 3.3 fA at 3.3 V, which is noiseless and 3 ppm of the detector's leakage. A
-failed operating point must never be used, because the channel settles over milliseconds (section 5).
+in its last Newton solve on this circuit (gadrix design failures, section 5). The option adds 1e15
+ohm from every node to ground, 3.3 fA at 3.3 V, which is noiseless and 3 ppm of the detector's
+leakage. A failed operating point must never be used, because the channel settles over
+milliseconds (section 5).
 
 ```
 * gadrix in a user's deck: supply, bias current, detector, load and one 40 fC hit
@@ -140,20 +143,21 @@ idle), IBIAS (10 uA sourced into the pin), VDD and VSS.
 ## 5. Windows and records
 
 The longer runs are make targets. Each one records its output under runs/, with its generator and
-date, and keeps its failures. The figures below come from the records of 2026-12-23, on the
-extracted core, except `leak-sweep` and `d3-runs`, which run the schematic of csa_core.
+the time it was generated, and keeps its failures. The figures below come from the records of
+2026-12-23 (times in UTC), on the extracted core, except `leak-sweep` and `d3-runs`, which run the
+schematic of csa_core. The record of `make leak-sweep` carries its date only.
 
-| target | what | result |
-|---|---|---|
-| `make power-up` | VDD and IBIAS ramped from 0 in 10 us until OUT is within 1 mV of its final level | 4.50 ms at tt, 6.48 ms at ss_cold, 2.78 ms at ff_hot |
-| `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.79 to 2.03 nA over 10 seeds at tt |
-| `make d12-ibias` | pulse, undershoot and linearity with IBIAS at -30% and +30%, and linearity at +10% and +20% at ss_hot | every row holds from 7 to 12 uA; at 13 uA linearity reads 98.99% at ss_hot (the target keeps that miss and exits 1) |
-| `make crossings` | pulse, undershoot, pedestal, csa_loop, shaper_loops, linearity and enc at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | all 60 row verdicts met: gain 18.30 to 21.75 mV/fC, peaking 0.823 to 1.156 us, linearity 99.28% at worst, ENC 331.8 e at worst, phase margins 72.7 deg at worst |
-| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | the design review table |
-| `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 98.91% at ss_hot, below the 99% limit (signoff/pending); 99.04 to 99.26% elsewhere |
-| `make model-whatif` | the model's linearity with one design parameter changed | at ss_hot, 99.18% with Cf 1.5 times and G1 to match, 99.34% with Cf doubled (the datasheet, section 7.4) |
-| `make d4-model` | design review D4: the pulse bench and the model at Cd = 0, 10 and 30 pF, CSAOUT/Iin with and without the shaper | model within 0.61% of the transistors' peak; the shaper takes 0.62, 3.29 and 8.57% of CSAOUT in band |
-| `make enc-cd` | ENC against Cd from the model, against the enc bench at 0 and 30 pF | 256.3 and 524.3 e from the model against 256.4 and 519.8 e; ENC = 232.4 e + 9.16 e/pF x Cd at tt |
+| target | what | record | result |
+|---|---|---|---|
+| `make power-up` | VDD and IBIAS ramped from 0 in 10 us until OUT is within 1 mV of its final level | 13:18 | 4.48 ms at tt, 6.45 ms at ss_cold, 2.77 ms at ff_hot |
+| `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 13:20 | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.71 to 2.04 nA over 10 seeds at tt |
+| `make d12-ibias` | pulse, undershoot and linearity with IBIAS at -30% and +30%, and linearity at +10% and +20% at ss_hot | 13:51 | every row met at 7 and 13 uA at the five corners; linearity at ss_hot reads 99.39% at 11 uA, 99.35% at 12 uA and 99.31% at 13 uA (the target exited 0) |
+| `make crossings` | pulse, undershoot, pedestal, csa_loop, shaper_loops, linearity and enc at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | 13:18 | all 60 row verdicts met: gain 18.01 to 21.46 mV/fC, peaking 0.825 to 1.157 us, linearity 99.37% at worst, ENC 350.2 e at worst, phase margins 67.0 deg at worst (CSA, Cd = 0) |
+| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | 13:22 to 14:01 | the design review table |
+| `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 13:18 | 99.35% (ss_hot) to 99.49% (ff_cold), against at least 99% |
+| `make model-whatif` | the model's linearity with one design parameter changed | 13:21 | at ss_hot, 99.353% as drawn, 99.511% with Cf a further 1.5 times and G1 to match, 99.565% with Cf doubled again (the datasheet, section 7.4) |
+| `make d4-model` | design review D4: the pulse bench and the model at Cd = 0, 10 and 30 pF, CSAOUT/Iin with and without the shaper | 13:29 | model within 0.34% of the transistors' peak; the shaper takes 0.68, 3.44 and 8.79% of CSAOUT in band |
+| `make enc-cd` | ENC against Cd from the model, against the enc bench at 0 and 30 pF | 13:33 | 276.8 and 537.9 e from the model against 276.8 and 531.8 e from the bench; ENC = 253.6 e + 8.91 e/pF x Cd at tt |
 
 ## 6. What is where
 

@@ -35,7 +35,7 @@ The top cell is `gadrix` in ip/gadrix.spice, with its ports in the order of the 
 | pin     | type          | level                                        | the user must provide                                           |
 |---------|---------------|----------------------------------------------|-----------------------------------------------------------------|
 | CSAIN   | analog input  | VDD - Vsg(M1), about 2.67 V at tt            | the detector, which sources its charge and leakage into the pin |
-| OUT     | analog output | rest 1.6153 V at tt, falls by 20 mV/fC       | a 10 pF load, as in every bench                                 |
+| OUT     | analog output | rest 1.6173 V at tt, falls by 20 mV/fC       | a 10 pF load, as in every bench                                 |
 | TEST_EN | CMOS input    | 0 V or VDD                                   | 0 V in normal operation, VDD while the tester injects           |
 | TEST_IN | analog input  | 0 V when idle, a 0.4 V step stands for 40 fC | 0 V unless a step is injected                                   |
 | IBIAS   | current input | one NMOS Vgs, about 1.0 V                    | 10 uA sourced into the pin                                      |
@@ -44,7 +44,7 @@ The top cell is `gadrix` in ip/gadrix.spice, with its ports in the order of the 
 
 CSAIN and IBIAS levels are the design values given in the schematics (ip/csa_core.spice,
 ip/bias.spice). The rest level of OUT is the operating point of the power-up record (section 5.4),
-which also gives 1.3505 V at ss_cold and 1.8947 V at ff_hot. The benches drive TEST_EN and TEST_IN
+which also gives 1.3526 V at ss_cold and 1.8966 V at ff_hot. The benches drive TEST_EN and TEST_IN
 through 50 ohm, with 5 ns edges where they switch (benches/pedestal.sp). TEST_EN drives
 CMOS inverters inside csa_bias and must never be left floating. The IP holds no pads and no ESD
 protection.
@@ -71,7 +71,7 @@ capacitance. Four further crossings of supply, temperature and passives are reco
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 13:10
+CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 13:43
 UTC, verdict SIGNOFF PASS) as recorded in doc/results.md, on the extracted core. The row model_peak
 compares the model with the model bench's own transistor run (section 7.3). "Worst" is taken
 over the five corners, for csa_pm also over Cd = 0, 10 and 30 pF, and for the mismatch rows over the
@@ -81,28 +81,28 @@ buffer, csa_bias and ota), and csa_core is not among them.
 
 | row                 | quantity                                                    | limit           | worst                    | where           | least to greatest      | from                  |
 |---------------------|-------------------------------------------------------------|-----------------|--------------------------|-----------------|------------------------|-----------------------|
-| function_tt         | gain at 40 fC, tt                                           | 17 to 23 mV/fC  | 19.908                   | tt              | 19.908                 | extracted core, CI    |
-| gain                | gain at 40 fC, Cd = 10 pF, untrimmed                        | 17 to 23 mV/fC  | 22.253                   | ff_cold         | 17.928 to 22.253       | extracted core, CI    |
-| peaking             | peaking time                                                | 0.75 to 1.3 us  | 0.79721                  | ff_cold         | 0.79721 to 1.1887      | extracted core, CI    |
-| linearity           | 1 - largest residual over 0 to 50 fC                        | at least 99 %   | 99.251                   | ss_hot          | 99.251 to 99.545       | extracted core, CI    |
+| function_tt         | gain at 40 fC, tt                                           | 17 to 23 mV/fC  | 19.619                   | tt              | 19.619                 | extracted core, CI    |
+| gain                | gain at 40 fC, Cd = 10 pF, untrimmed                        | 17 to 23 mV/fC  | 17.621                   | ss_hot          | 17.621 to 21.978       | extracted core, CI    |
+| peaking             | peaking time                                                | 0.75 to 1.3 us  | 0.7974                   | ff_cold         | 0.7974 to 1.191        | extracted core, CI    |
+| linearity           | 1 - largest residual over 0 to 50 fC                        | at least 99 %   | 99.434                   | ss_hot          | 99.434 to 99.583       | extracted core, CI    |
 | undershoot          | 5 to 30 us after 50 fC, of the peak                         | at most 1 %     | 0                        | every corner    | 0                      | extracted core, CI    |
-| enc                 | ENC at Cd = 10 pF with the shot noise                       | at most 650 e   | 339.5                    | ss_hot          | 286.49 to 339.5        | extracted core, CI    |
-| pedestal            | TEST_EN toggle, input-referred, untrimmed                   | at most 0.5 fC  | 0.010481                 | ff_hot          | 0.0063674 to 0.010481  | extracted core, CI    |
+| enc                 | ENC at Cd = 10 pF with the shot noise                       | at most 650 e   | 360.99                   | ss_hot          | 302.07 to 360.99       | extracted core, CI    |
+| pedestal            | TEST_EN toggle, input-referred, untrimmed                   | at most 0.5 fC  | 0.0099959                | ff_hot          | 0.0060808 to 0.0099959 | extracted core, CI    |
 | power               | power at tt                                                 | at most 1.6 mW  | 1.4745                   | tt              | 1.4745                 | extracted core, CI    |
-| csa_pm              | CSA phase margin, Cd 0 to 30 pF                             | at least 60 deg | 74.352                   | ss_cold, Cd = 0 | 74.352 to 101.95       | extracted core, CI    |
-| shaper1_pm          | phase margin of ota #1's integrator                         | at least 60 deg | 73.125                   | ff_hot          | 73.125 to 82.093       | extracted core, CI    |
-| shaper2_pm          | phase margin of ota #2's integrator                         | at least 60 deg | 73.391                   | ff_hot          | 73.391 to 82.538       | extracted core, CI    |
-| model_peak          | model against transistors, peak at 40 fC                    | at most 3 %     | 0.97153                  | ff_hot          | 0.23073 to 0.97153     | model, CI             |
-| gain_mismatch       | gain at 40 fC over mismatch                                 | 17 to 23 mV/fC  | 19.853                   | tt seed 7       | 19.853 to 19.979       | extracted core, CI    |
+| csa_pm              | CSA phase margin, Cd 0 to 30 pF                             | at least 60 deg | 66.69                    | ss_cold, Cd = 0 | 66.69 to 101.04        | extracted core, CI    |
+| shaper1_pm          | phase margin of ota #1's integrator                         | at least 60 deg | 75.452                   | ff_hot          | 75.452 to 83.893       | extracted core, CI    |
+| shaper2_pm          | phase margin of ota #2's integrator                         | at least 60 deg | 72.777                   | ff_hot          | 72.777 to 82.112       | extracted core, CI    |
+| model_peak          | model against transistors, peak at 40 fC                    | at most 3 %     | 0.67266                  | ff_hot          | 0.066765 to 0.67266    | model, CI             |
+| gain_mismatch       | gain at 40 fC over mismatch                                 | 17 to 23 mV/fC  | 19.558                   | tt seed 7       | 19.558 to 19.668       | extracted core, CI    |
 | undershoot_mismatch | undershoot over mismatch                                    | at most 1 %     | 0                        | every seed      | 0                      | extracted core, CI    |
-| pedestal_mismatch   | pedestal over mismatch                                      | at most 0.5 fC  | 0.0080444                | tt seed 1       | 0.0078475 to 0.0080444 | extracted core, CI    |
-| enc_stretch         | ENC at Cd = 10 pF (stretch)                                 | at most 450 e   | 339.5                    | ss_hot          | 286.49 to 339.5        | extracted core, CI    |
-| csrc_noise          | degenerated sources, of the output noise power (stretch)    | at most 10 %    | 2.0925                   | tt              | 2.0925                 | extracted core, CI    |
-| test_injection      | 0.4 V tester step against a 40 fC hit                       | 0.85 to 1.15    | 1.1019                   | ss_cold         | 0.91015 to 1.1019      | extracted core, CI    |
-| test_isolation      | the same step with TEST_EN = 0                              | at most 2 %     | 0.0027856                | ss_hot          | 0.0027624 to 0.0027856 | extracted core, CI    |
-| linearity_mismatch  | linearity over mismatch                                     | at least 99 %   | 99.365                   | tt seed 4       | 99.365 to 99.454       | extracted core, CI    |
-| filter_noise        | six filters and their references, of the output noise power | at most 3 %     | 1.8574                   | tt              | 1.8574                 | extracted core, CI    |
-| user_deck           | the deck of section 8 at 40 fC                              | 17 to 23 mV/fC  | 22.228                   | ff_cold         | 17.909 to 22.228       | extracted core, CI    |
+| pedestal_mismatch   | pedestal over mismatch                                      | at most 0.5 fC  | 0.0075867                | tt seed 3       | 0.0074597 to 0.0075867 | extracted core, CI    |
+| enc_stretch         | ENC at Cd = 10 pF (stretch)                                 | at most 450 e   | 360.99                   | ss_hot          | 302.07 to 360.99       | extracted core, CI    |
+| csrc_noise          | degenerated sources, of the output noise power (stretch)    | at most 10 %    | 1.9319                   | tt              | 1.9319                 | extracted core, CI    |
+| test_injection      | 0.4 V tester step against a 40 fC hit                       | 0.85 to 1.15    | 1.1023                   | ss_cold         | 0.90994 to 1.1023      | extracted core, CI    |
+| test_isolation      | the same step with TEST_EN = 0                              | at most 2 %     | 0.0026796                | ss_cold         | 0.0026653 to 0.0026796 | extracted core, CI    |
+| linearity_mismatch  | linearity over mismatch                                     | at least 99 %   | 99.489                   | tt seed 4       | 99.489 to 99.536       | extracted core, CI    |
+| filter_noise        | six filters and their references, of the output noise power | at most 3 %     | 1.7214                   | tt              | 1.7214                 | extracted core, CI    |
+| user_deck           | the deck of section 8 at 40 fC                              | 17 to 23 mV/fC  | 17.603                   | ss_hot          | 17.603 to 21.954       | extracted core, CI    |
 
 The stretch rows are printed and gate nothing. The drawn core has its own configuration
 (signoff/csa_core.toml), which passed in the same CI run with zero DRC errors, an LVS match of 38
@@ -111,8 +111,8 @@ sqrt(12*4kT/Rs), limit 0.85 to 1.2) at 1.0398 to 1.0515 over the five corners (w
 The three planted faults (the switch drivers on the wrong phase, Rin2 drawn 289 squares long
 instead of 389, and a shorted reference resistor in the layout) were each caught in that run.
 
-At tt the ENC is 307.386 e, from 1050.5 uV rms at OUT and 21.33 mV/fC for a 1 fC hit
-(runs/d8-caps.txt, `make d8-caps` of 2026-12-23 09:06 UTC, extracted core).
+At tt the ENC is 325.602 e, from 1058.7 uV rms at OUT and 20.29 mV/fC for a 1 fC hit
+(runs/d8-caps.txt, `make d8-caps` of 2026-12-23 14:01 UTC, extracted core).
 
 ## 5. Measured windows
 
@@ -124,86 +124,88 @@ target and the time it was generated, and every figure is copied from it. The ot
 
 The leakage window is the largest leakage for which CSAIN - CSAOUT stays below 60 mV on a DC
 continuation upward from 1 nA. The table below is from runs/leak-window.txt (`make leak-window`,
-2026-12-23 09:09 UTC, extracted core).
+2026-12-23 13:20 UTC, extracted core).
 
-| corner       | CSAIN - CSAOUT at 1 nA (mV)   | leakage window (nA)            |
-|--------------|-------------------------------|--------------------------------|
-| tt           | 17.98                         | 1.8834                         |
-| ss_cold      | 17.936                        | 1.8143                         |
-| ss_hot       | 17.942                        | 1.9998                         |
-| ff_cold      | 18.207                        | 1.7872                         |
-| ff_hot       | 18.03                         | 1.9846                         |
-| tt, 10 seeds | 16.285 to 19.254 (sigma 1.03) | 1.7891 to 2.0337 (sigma 0.084) |
+| corner       | CSAIN - CSAOUT at 1 nA (mV)   | leakage window (nA)             |
+|--------------|-------------------------------|---------------------------------|
+| tt           | 17.98                         | 1.8834                          |
+| ss_cold      | 17.937                        | 1.8142                          |
+| ss_hot       | 17.942                        | 1.9998                          |
+| ff_cold      | 18.206                        | 1.7873                          |
+| ff_hot       | 18.029                        | 1.9848                          |
+| tt, 10 seeds | 16.267 to 20.527 (sigma 1.26) | 1.7081 to 2.0356 (sigma 0.0975) |
 
 The same record holds plain operating points from ngspice's own DC iteration above the window. At
 2.5 nA the CSA was latched at every corner (CSAIN - CSAOUT of 1337.5 to 2276.8 mV), and at 2 nA it
-was latched at ss_cold (996.33 mV) and ff_cold (2008.7 mV) while tt gave 78.566 mV.
+was latched at ss_cold (996.58 mV) and ff_cold (2008.4 mV) while tt gave 78.559 mV.
 
-The detector's leakage must therefore stay below 1.7872 nA, the smallest window of the five
-corners. The sweep of runs/leak_sweep.txt (`make leak-sweep`, dated 2026-12-23 without a time) ran
-csa_core as a schematic, at tt. It gives CSAIN - CSAOUT of 0.6798 mV at 50 pA, 17.98 mV at 1 nA,
-34.04 mV at 1.5 nA and 78.53 mV at 2 nA. In the same run CSAOUT came back within 1 mV of its rest
-66.4213 us after a 50 fC hit and 474.225 us after a 500 fC hit.
+The smallest window of the five corners is 1.7873 nA (ff_cold), and one of the 10 seeds at tt
+(sample 7) gave 1.7081 nA. The detector's leakage must therefore stay below 1.7081 nA. The sweep of
+runs/leak_sweep.txt (`make leak-sweep`, dated 2026-12-23 without a time) ran csa_core as a
+schematic, at tt. It gives CSAIN - CSAOUT of 0.6799 mV at 50 pA, 17.98 mV at 1 nA, 34.04 mV at
+1.5 nA and 78.52 mV at 2 nA. In the same run CSAOUT came back within 1 mV of its rest 85.7541 us
+after a 50 fC hit and 502.19 us after a 500 fC hit.
 
 ### 5.2 Bias current
 
 The channel was run with IBIAS 30% below and above its 10 uA at the five corners, and linearity at
 ss_hot also at 11 and 12 uA. The table below is from runs/d12-ibias.txt (`make d12-ibias`,
-2026-12-23 09:10 UTC, extracted core), with each range taken over the five corners.
+2026-12-23 13:51 UTC, extracted core), with each range taken over the five corners.
 
-| IBIAS | gain (mV/fC)     | peaking (us)      | undershoot, worst (%) | linearity, worst (%)   |
-|-------|------------------|-------------------|-----------------------|------------------------|
-| 7 uA  | 17.578 to 21.906 | 0.82083 to 1.2216 | 0                     | 99.492 (ss_hot)        |
-| 11 uA |                  |                   |                       | 99.165 (ss_hot only)   |
-| 12 uA |                  |                   |                       | 99.077 (ss_hot only)   |
-| 13 uA | 18.192 to 22.497 | 0.78369 to 1.1708 | 0.023963 (ss_hot)     | 98.99 (ss_hot), missed |
+| IBIAS | gain (mV/fC)     | peaking (us)      | undershoot, worst (%) | linearity, worst (%) |
+|-------|------------------|-------------------|-----------------------|----------------------|
+| 7 uA  | 17.293 to 21.635 | 0.82275 to 1.2272 | 0                     | 99.564 (ss_hot)      |
+| 11 uA |                  |                   |                       | 99.392 (ss_hot only) |
+| 12 uA |                  |                   |                       | 99.35 (ss_hot only)  |
+| 13 uA | 17.861 to 22.219 | 0.78275 to 1.1709 | 0                     | 99.309 (ss_hot)      |
 
-At 13 uA linearity misses its 99% at ss_hot, and the target records that miss and exits 1. IBIAS
-must therefore stay within 7 to 12 uA. Only the measured points were simulated, and ENC, pedestal
-and the loops were not run away from 10 uA.
+Every point of the record is met, and the target ended with status 0. IBIAS must stay within 7 to
+13 uA, the range that was run. Only the measured points were simulated, and ENC, pedestal and the
+loops were not run away from 10 uA.
 
 ### 5.3 Supply and temperature crossings
 
 Each block's shortest bench was run once at four crossings of the specification's ranges, beyond the
 five corners (runs/review.toml). The table below is from runs/crossings.txt (`make crossings`,
-2026-12-23 09:17 UTC, extracted core). All 60 row verdicts of the record were met and it ended with
+2026-12-23 13:18 UTC, extracted core). All 60 row verdicts of the record were met and it ended with
 status 0.
 
-| figure                            | ss_cold_3v6  | ff_hot_3v0       | ss_bcs_hot_3v0   | ff_wcs_cold_3v6  |
-|-----------------------------------|--------------|------------------|------------------|------------------|
-| MOS, passives                     | ss, wcs      | ff, bcs          | ss, bcs          | ff, wcs          |
-| VDD (V), temperature (C)          | 3.6, 0       | 3.0, 70          | 3.0, 70          | 3.6, 0           |
-| gain (mV/fC)                      | 18.3036      | 21.7481          | 21.4072          | 18.5511          |
-| peaking (us)                      | 1.1556       | 0.82348          | 0.827777         | 1.15097          |
-| undershoot (%)                    | 0            | 0                | 0                | 0                |
-| linearity (%)                     | 99.4401      | 99.3286          | 99.2775          | 99.4753          |
-| ENC (e rms)                       | 300.984      | 327.933          | 331.811          | 297.778          |
-| pedestal (fC)                     | 0.00629001   | 0.0106147        | 0.0107183        | 0.00622178       |
-| test_injection                    | 1.1024       | 0.9113           | 0.911509         | 1.1026           |
-| CSA phase margin, Cd = 0 (deg)    | 74.6117      | 76.3121          | 75.1743          | 75.5817          |
-| ota #1, ota #2 phase margin (deg) | 82.495, 82.6 | 72.9639, 73.6512 | 72.7213, 73.8668 | 82.9347, 82.5849 |
+| figure                            | ss_cold_3v6      | ff_hot_3v0      | ss_bcs_hot_3v0   | ff_wcs_cold_3v6  |
+|-----------------------------------|------------------|-----------------|------------------|------------------|
+| MOS, passives                     | ss, wcs          | ff, bcs         | ss, bcs          | ff, wcs          |
+| VDD (V), temperature (C)          | 3.6, 0           | 3.0, 70         | 3.0, 70          | 3.6, 0           |
+| gain (mV/fC)                      | 18.0138          | 21.4648         | 21.122           | 18.263           |
+| peaking (us)                      | 1.15679          | 0.824659        | 0.829373         | 1.15167          |
+| undershoot (%)                    | 0                | 0               | 0                | 0                |
+| linearity (%)                     | 99.5678          | 99.4127         | 99.3684          | 99.5959          |
+| ENC (e rms)                       | 319.364          | 346.065         | 350.192          | 315.914          |
+| pedestal (fC)                     | 0.00601045       | 0.0101458       | 0.0102397        | 0.00593977       |
+| test_injection                    | 1.10278          | 0.910849        | 0.911029         | 1.10294          |
+| CSA phase margin, Cd = 0 (deg)    | 67.0402          | 68.8146         | 67.4097          | 68.2434          |
+| ota #1, ota #2 phase margin (deg) | 84.1862, 82.1319 | 75.396, 73.0374 | 75.3047, 73.2815 | 84.5191, 82.1244 |
 
 ### 5.4 Power-up
 
 VDD and IBIAS rise from 0 in 10 us, and the power-up time is the time until OUT stays within 1 mV
 of the level of the deck's own DC operating point. The table below is from runs/power-up.txt
-(`make power-up`, 2026-12-23 09:04 UTC, extracted core).
+(`make power-up`, 2026-12-23 13:18 UTC, extracted core).
 
 | corner  | OUT at the operating point (V) | power-up time (ms) |
 |---------|--------------------------------|--------------------|
-| tt      | 1.6153                         | 4.4955             |
-| ss_cold | 1.3505                         | 6.479              |
-| ff_hot  | 1.8947                         | 2.7788             |
+| tt      | 1.6173                         | 4.4807             |
+| ss_cold | 1.3526                         | 6.4546             |
+| ff_hot  | 1.8966                         | 2.767              |
 
 ### 5.5 The tester step
 
 With TEST_EN high, a 0.4 V step on TEST_IN injects 40 fC through Cinj = 0.1 pF. The pedestal bench
 compares the injected pulse with a 40 fC detector hit in the same run (row test_injection, from the
-second review of the plan, case 1). In CI's run the ratio was 0.91015 to 1.1019 over the five
-corners. With TEST_EN low the same step gave at most 0.0027856% of the pulse that 0.1 pF and the
-measured gain predict (row test_isolation). The crossings record shows that the ratio follows the
-corner of the passives and not that of the devices, with 1.1024 and 1.1026 for wcs passives and
-0.9113 and 0.911509 for bcs. A gain calibrated with the tester step carries that spread.
+second review of the plan, case 1). In CI's run of 13:43 UTC the ratio was 0.90994 to 1.1023 over
+the five corners. With TEST_EN low the same step gave at most 0.0026796% of the pulse that 0.1 pF
+and the measured gain predict (row test_isolation). The crossings record shows that the ratio
+follows the corner of the passives and not that of the devices, with 1.10278 and 1.10294 for wcs
+passives and 0.910849 and 0.911029 for bcs. A gain calibrated with the tester step carries that
+spread.
 
 ## 6. Plots
 
@@ -213,23 +215,23 @@ build/signoff/.
 
 ![OUT after hits of 5 to 50 fC](pulse_charges.png)
 
-Figure 1. OUT against the time from the charge, as an excursion from its 1.615 V baseline, for hits
+Figure 1. OUT against the time from the charge, as an excursion from its 1.617 V baseline, for hits
 of 5 to 50 fC in the linearity bench, with the peaks that benches/measure.py finds. Drawn by
-`python3 tools/plots.py` (extracted core, tt, run of 2026-12-23 outside CI).
+`make plots` (tools/plots.py, extracted core, tt, run of 2026-12-23 13:41 UTC outside CI).
 
 ![Residuals of the linear fit](linearity_residuals.png)
 
 Figure 2. The residuals of the least-squares line through the linearity bench's nine charges (0 to
 50 fC), in percent of the output swing, against the specification's limit of 1%. The run gives
-99.414% linearity and 19.786 mV/fC. Drawn by `make plots` (extracted core, tt, run of
-2026-12-23 outside CI).
+99.516% linearity and 19.533 mV/fC. Drawn by `make plots` (extracted core, tt, run of 2026-12-23
+13:41 UTC outside CI).
 
 ![Output noise power by block](noise_by_block.png)
 
 Figure 3. The output noise power by block, from the enc bench's integrated noise of each source (1
-Hz to 100 MHz). The CSA core takes 49.65%, the two shaper networks 28.90% and the detector's shot
-noise 7.70%, and the blocks add up to ngspice's total of 1048 uV rms. Drawn by
-`python3 tools/plots.py` (extracted core, tt, run of 2026-12-23 outside CI).
+Hz to 100 MHz). The CSA core takes 44.92%, the two shaper networks 33.41%, ota #1 7.09% and the
+detector's shot noise 6.80%, and the blocks add up to ngspice's total of 1057 uV rms. Drawn by
+`make plots` (tools/plots.py, extracted core, tt, run of 2026-12-23 13:41 UTC outside CI).
 
 ![The drawn CSA core](csa_core_layout.png)
 
@@ -271,82 +273,83 @@ as in the enc bench.
 ### 7.2 Parameters
 
 The table below gives the parameters at the five corners, from runs/model-linearity.txt
-(`make model-linearity`, 2026-12-23 12:45 UTC, extracted core).
+(`make model-linearity`, 2026-12-23 13:18 UTC, extracted core).
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Cf (pF) | 0.2491 | 0.2738 | 0.2738 | 0.2244 | 0.2243 |
-| tau_f = Cf/g_f (us) | 6.146 | 6.942 | 6.453 | 5.839 | 5.340 |
+| Cf (pF) | 0.4994 | 0.5490 | 0.5490 | 0.4498 | 0.4497 |
+| tau_f = Cf/g_f (us) | 12.323 | 13.919 | 12.942 | 11.703 | 10.707 |
 | gm of the CSA (mS) | 3.418 | 3.561 | 3.032 | 3.723 | 3.162 |
-| K at 10 pF (%) | 5.86 | 4.70 | 5.42 | 6.65 | 7.69 |
-| Cp (pF) | 1.847 | 2.034 | 2.033 | 1.662 | 1.661 |
-| Rin1 (kohm) | 242.2 | 264.0 | 267.5 | 218.0 | 221.1 |
-| Cp (Rp + Rin1) against tau_f (%) | -0.06 | +0.50 | +1.23 | -1.29 | -0.61 |
-| Cp Rin1 (us) | 0.4473 | 0.5368 | 0.5439 | 0.3623 | 0.3672 |
-| Rsh1 Csh1 (us) | 0.4284 | 0.5158 | 0.5223 | 0.3456 | 0.3500 |
-| Rsh2 Csh2 (us) | 0.4286 | 0.5161 | 0.5227 | 0.3459 | 0.3503 |
-| G1 = Rsh1/Rin1 | 2.849 | 2.863 | 2.860 | 2.836 | 2.832 |
-| G2 = Rsh2/Rin2 | 7.757 | 7.757 | 7.757 | 7.756 | 7.756 |
-| ota #1 GBW in its load (MHz) | 25.40 | 23.50 | 20.48 | 30.77 | 26.63 |
-| ota #2 GBW in its load (MHz) | 26.68 | 24.51 | 21.50 | 32.40 | 28.27 |
-| follower gain | 0.8396 | 0.8309 | 0.8275 | 0.8498 | 0.8471 |
+| K at 10 pF (%) | 6.39 | 5.12 | 5.91 | 7.26 | 8.40 |
+| Cp (pF) | 3.839 | 4.224 | 4.224 | 3.454 | 3.454 |
+| Rin1 (kohm) | 113.1 | 123.7 | 125.3 | 101.5 | 102.8 |
+| Cp (Rp + Rin1) against tau_f (%) | -0.44 | -0.15 | +0.22 | -1.07 | -0.73 |
+| Cp Rin1 (us) | 0.4341 | 0.5223 | 0.5291 | 0.3505 | 0.3551 |
+| Rsh1 Csh1 (us) | 0.4286 | 0.5161 | 0.5226 | 0.3458 | 0.3502 |
+| Rsh2 Csh2 (us) | 0.4287 | 0.5162 | 0.5227 | 0.3459 | 0.3503 |
+| G1 = Rsh1/Rin1 | 5.900 | 5.910 | 5.907 | 5.892 | 5.888 |
+| G2 = Rsh2/Rin2 | 7.552 | 7.552 | 7.552 | 7.551 | 7.551 |
+| ota #1 GBW in its load (MHz) | 25.40 | 23.49 | 20.48 | 30.76 | 26.62 |
+| ota #2 GBW in its load (MHz) | 26.67 | 24.51 | 21.50 | 32.39 | 28.26 |
+| follower gain | 0.8396 | 0.8309 | 0.8274 | 0.8498 | 0.8471 |
 | series white e_w (nV/rtHz) | 1.945 | 1.845 | 2.250 | 1.737 | 2.113 |
 | flicker corner A_f/e_w^2 (kHz) | 139.9 | 129.4 | 121.4 | 168.7 | 168.8 |
 | parallel i_p (fA/rtHz) | 36.06 | 34.86 | 37.71 | 34.95 | 37.83 |
-| input's own capacitance C_x (pF) | 1.585 | 1.607 | 1.579 | 1.592 | 1.562 |
+| input's own capacitance C_x (pF) | 1.836 | 1.883 | 1.855 | 1.818 | 1.788 |
 
 ### 7.3 Against the transistors
 
 The model's row model_peak compares its amplitude at 40 fC with the bench's own transistor run of
 the whole channel at the same corner. The table below is from the same record. In CI's run the row
-read 0.23 to 0.97%, worst at ff_hot (CI's run of 2026-12-23 13:10 UTC).
+read 0.07 to 0.67%, worst at ff_hot (CI's run of 2026-12-23 13:43 UTC).
 
 | corner | model (mV/fC) | transistors (mV/fC) | error (%) | model peaking (us) | transistors' peaking (us) |
 |---|---|---|---|---|---|
-| tt | 19.800 | 19.908 | 0.54 | 0.962 | 0.978 |
-| ss_cold | 17.970 | 18.014 | 0.24 | 1.142 | 1.158 |
-| ss_hot | 17.887 | 17.928 | 0.23 | 1.170 | 1.189 |
-| ff_cold | 22.052 | 22.253 | 0.90 | 0.781 | 0.797 |
-| ff_hot | 21.892 | 22.106 | 0.97 | 0.803 | 0.821 |
+| tt | 19.555 | 19.619 | 0.33 | 0.962 | 0.980 |
+| ss_cold | 17.722 | 17.736 | 0.08 | 1.142 | 1.160 |
+| ss_hot | 17.609 | 17.621 | 0.07 | 1.171 | 1.191 |
+| ff_cold | 21.837 | 21.978 | 0.64 | 0.781 | 0.797 |
+| ff_hot | 21.665 | 21.812 | 0.67 | 0.803 | 0.822 |
 
-Design review D4 is run by `make d4-model` (runs/d4-model.txt, 2026-12-23 12:27 UTC, extracted core, tt).
+Design review D4 is run by `make d4-model` (runs/d4-model.txt, 2026-12-23 13:29 UTC, extracted core, tt).
 The table below gives the pulse bench and the model at three detector capacitances, and the share
 of CSAOUT/Iin that the shaper's load takes at 1/(2 pi Rsh1 Csh1), on the transistors (with and
 without the shaper attached) and in the model.
 
 | Cd (pF) | pulse bench (mV/fC) | model (mV/fC) | model's transistor run (mV/fC) | peaking, bench and model (us) | K (%) | loss in band, transistors (%) | loss in band, model (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 20.308 | 20.207 | 20.308 | 0.956, 0.939 | 1.0 | 0.62 | 0.58 |
-| 10 | 19.908 | 19.800 | 19.908 | 0.978, 0.962 | 5.9 | 3.29 | 3.31 |
-| 30 | 19.117 | 19.000 | 19.117 | 1.021, 1.004 | 15.6 | 8.57 | 8.64 |
+| 0 | 19.995 | 19.931 | 19.995 | 0.960, 0.942 | 1.2 | 0.68 | 0.66 |
+| 10 | 19.619 | 19.555 | 19.619 | 0.980, 0.962 | 6.4 | 3.44 | 3.42 |
+| 30 | 18.887 | 18.823 | 18.887 | 1.017, 0.999 | 16.7 | 8.79 | 8.77 |
 
 ### 7.4 Linearity over the full record
 
 The model's linearity over 0 to 50 fC in 1 fC steps, 51 charges, is given below for the five
-corners (runs/model-linearity.txt). It is below the specification's 99% at ss_hot.
+corners (runs/model-linearity.txt). It is the record of the specification's linearity, and its
+worst is 99.35% at ss_hot.
 
 | corner | linearity, 51 charges (%) | slope (mV/fC) |
 |---|---|---|
-| tt | 99.09 | 19.592 |
-| ss_cold | 99.04 | 17.770 |
-| ss_hot | 98.91 | 17.661 |
-| ff_cold | 99.26 | 21.859 |
-| ff_hot | 99.13 | 21.669 |
+| tt | 99.42 | 19.421 |
+| ss_cold | 99.38 | 17.593 |
+| ss_hot | 99.35 | 17.473 |
+| ff_cold | 99.49 | 21.704 |
+| ff_hot | 99.45 | 21.523 |
 
-On the linearity bench's nine charges (0, 1, 2, 5, 10, 20, 30, 40 and 50 fC) the model reads
-99.27% at ss_hot, and the transistors read 99.25% in CI's run. The miss therefore comes from the
-denser record, in which the points between 20 and 50 fC weigh more in the fit, and not from the
-model. Its cause is the saturation of Rf and its Rp copies (the failure log, section 5, item 8).
-It is listed in signoff/pending. The model's estimates of a change are recorded by `make
-model-whatif` (runs/model-whatif.txt) and given below.
+With the first Cf of 0.25 pF this record read 98.91% at ss_hot, although the linearity bench's nine
+charges read 99.25% on the transistors. The gain falls with the charge because Rf and its Rp copies
+saturate near Isat, and Rp's share of the CR's charge is about tau/tau_f. Cf was therefore doubled
+to 0.5 pF, with G1 doubled, which doubles tau_f and halves the CSAOUT swing (the failure log,
+section 7, item 4). The model's estimates of a further change are recorded by `make model-whatif`
+(runs/model-whatif.txt, 2026-12-23 13:21 UTC) and given below.
 
 | change, in the model's equations only | tt (%) | ss_hot (%) |
 |---|---|---|
-| as drawn | 99.095 | 98.908 |
-| Cf 1.5 times, G1 1.5 times, Cp and Rin1 for the same tau and tau_f | 99.291 | 99.178 |
-| Cf 2 times, G1 2 times, the same | 99.414 | 99.338 |
-| Rf's and Rp's headroom 1.5 times, Cp and Rin1 again | 98.743 | 98.433 |
-| the follower's gain held at its slope at rest | 99.363 | 99.217 |
+| as drawn (Cf = 0.5 pF) | 99.422 | 99.353 |
+| Cf 1.5 times, G1 1.5 times, Cp and Rin1 for the same tau and tau_f | 99.558 | 99.511 |
+| Cf 2 times, G1 2 times, the same | 99.614 | 99.565 |
+| Rf's and Rp's headroom 1.5 times, Cp and Rin1 again | 99.257 | 99.161 |
+| the follower's gain held at its slope at rest | 99.683 | 99.652 |
 
 ### 7.5 ENC against Cd
 
@@ -357,14 +360,14 @@ the model's ENC at 10 pF for the five corners (runs/model-linearity.txt).
 
 | corner | a (e) | b (e/pF) | largest residual of the line (e) | model ENC at 10 pF (e) | CSA's share of the noise power (%) |
 |---|---|---|---|---|---|
-| tt | 232.4 | 9.16 | 23.8 | 308.6 | 60.7 |
-| ss_cold | 240.4 | 7.55 | 20.8 | 302.5 | 60.4 |
-| ss_hot | 263.1 | 9.42 | 25.1 | 341.0 | 61.0 |
-| ff_cold | 208.2 | 9.42 | 23.4 | 287.2 | 60.7 |
-| ff_hot | 228.1 | 11.78 | 28.0 | 327.8 | 62.2 |
+| tt | 253.6 | 8.91 | 23.1 | 327.8 | 54.5 |
+| ss_cold | 261.3 | 7.33 | 20.1 | 321.6 | 53.9 |
+| ss_hot | 287.8 | 9.14 | 24.3 | 363.5 | 54.4 |
+| ff_cold | 226.8 | 9.18 | 22.9 | 303.8 | 55.0 |
+| ff_hot | 250.1 | 11.49 | 27.5 | 347.2 | 56.3 |
 
-`make enc-cd` (runs/enc-cd.txt, 2026-12-23 12:43 UTC, extracted core, tt) compares the model with the
-enc bench: 256.25 e from the model against 256.43 e at 0 pF (-0.07%), and 524.34 e against 519.80 e at 30 pF (+0.87%). Figure 5 shows both.
+`make enc-cd` (runs/enc-cd.txt, 2026-12-23 13:33 UTC, extracted core, tt) compares the model with the
+enc bench: 276.80 e from the model against 276.80 e at 0 pF (0.00%), and 537.94 e against 531.80 e at 30 pF (+1.15%). Figure 5 shows both.
 
 ![ENC against Cd](enc_cd.png)
 
@@ -437,15 +440,21 @@ The following is not simulated, or not met, as stated.
   csa_bias. There is no synthesized logic, so there is no logic bench, reset test or layout flow.
 - Start-up. The bias current comes from the IBIAS pin, so no self-biased block needs a start-up
   circuit. The power-up time is recorded in section 5.4.
-- Linearity over the full record. The model's record in 1 fC steps reads 98.91% at ss_hot, below
-  the specification's 99% (section 7.4). The transistor bench runs nine charges only, and the
-  record in 1 fC steps was not run on the transistors. The miss stands in signoff/pending.
+- Linearity over the full record. Since Cf was doubled to 0.5 pF the model's record in 1 fC steps
+  meets the specification's 99%, with 99.35% at ss_hot, the worst of the five corners (section
+  7.4). The transistor bench runs nine charges only, and the record in 1 fC steps was not run on
+  the transistors.
 - ENC against Cd. The enc bench ran at 0 and 30 pF at tt only (`make enc-cd`), and at 10 pF at every
   corner in CI. Elsewhere ENC against Cd comes from the model.
 - Leakage. The design review's test of CSAIN - CSAOUT below 60 mV up to 3 nA is not met. The window
   of section 5.1 is stated instead.
-- Linearity margin. On CI's nine charges, linearity at ss_hot (99.251%) is the thinnest margin of
-  the transistor rows (design review R3). It sets the IBIAS window of section 5.2.
+- Linearity margin. On CI's nine charges, linearity reads 99.434% at worst, at ss_hot (design
+  review R3). With IBIAS at 13 uA it reads 99.309% at ss_hot. The IBIAS window of section 5.2 is
+  therefore the range that was run, not a measured limit.
+- Phase margin. The CSA's phase margin is the thinnest of the three loops, 66.69 deg at worst
+  (ss_cold, Cd = 0) in CI's run of 13:43 UTC, against the 60 deg limit. CI's run of 13:10 UTC, with
+  Cf = 0.25 pF, read 74.352 deg there. A larger Cf raises the loop's feedback factor at Cd = 0
+  (gadrix design failures, section 5, item 8).
 - Layout. Only csa_core is drawn, and its extraction holds capacitances only. The other blocks are
   schematics with estimated wire loads and have no DRC, LVS or extraction.
 - Schematic runs. The leakage sweep and recoveries of section 5.1 and the pole-zero currents of

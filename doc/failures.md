@@ -38,7 +38,7 @@ Sections 1 to 4 are the first cut's; the operating-point method of 1.1 and the g
    and no DC point was found). Fix: each pseudo-resistor takes its Vsg from a diode-connected twin
    at 20 nA, so it passes 13 pA (about 2 Gohm) at every corner; the benches settle with the filters
    bypassed (item 1). The chip's own power-up time was measured later by `make power-up`
-   (runs/power-up.txt): 4.50 ms at tt, 6.48 ms at ss_cold and 2.78 ms at ff_hot.
+   (runs/power-up.txt, 13:18 UTC, Cf = 0.5 pF): 4.48 ms at tt, 6.45 ms at ss_cold and 2.77 ms at ff_hot.
 5. **The gain and the peaking time of the first cut.** First integration at tt: 18.5 mV/fC and
    1.049 us (the plan: 19.6 mV/fC and 0.99 us). Cause: the follower's gain is 0.83, not 0.85, and the
    CSA's rise and the otas add to the peaking. Fix: G2 from 7.31 to 7.757 (the replica's VREF2
@@ -163,7 +163,10 @@ Figures are from scratch runs of the plain decks (schematic), unless a line name
    raises the shaper's noise referred to the input and the CSA loop's feedback factor at Cd = 0.
    Not done in this cut: every row is met, the thinnest margin is linearity at ss_hot (99.25% in
    the channel's linearity bench), and with IBIAS at +30% linearity reads 98.99% at ss_hot (99.08% at
-   +20%; `make d12-ibias`, extracted core), which sets the IBIAS window at 7 to 12 uA.
+   +20%; `make d12-ibias`, extracted core), which sets the IBIAS window at 7 to 12 uA. The larger Cf was
+   drawn later, once the model's full record showed the miss (section 7, item 4). With it, linearity
+   at ss_hot reads 99.309% at 13 uA of IBIAS (`make d12-ibias`, 13:51 UTC), and the window is 7 to
+   13 uA as run.
 
 ## 6. The drawn core (first layout)
 
@@ -195,8 +198,9 @@ a line says otherwise.
    flicker density as a median over 100 Hz to 3 kHz. There the detector's term (w Cd)^2 e_n^2 is
    tiny against the parallel noise, so the three-Cd solution at each frequency is ill-conditioned:
    the fit gave an 871 kHz flicker corner and 414.8 e at tt against the enc bench's 307.4 e. Fix:
-   e_n^2 = e_w^2 + A_f/f by relative least squares over 1 kHz to 3 MHz, which gives 308.6 e at tt
-   and agrees with the enc bench within 0.9% at 0 and 30 pF (`make enc-cd`).
+   e_n^2 = e_w^2 + A_f/f by relative least squares over 1 kHz to 3 MHz, which gave 308.6 e at tt
+   with Cf = 0.25 pF and agrees with the enc bench within 1.2% at 0 and 30 pF (`make enc-cd`, both
+   values of Cf).
 2. **A recovered warning taken for a failed run.** The model's runner failed ss_cold and ss_hot on
    ngspice's "singular matrix" warning, which ngspice follows with gmin stepping and a good
    operating point (the pulse bench passes the same deck). Fix: a run fails on an abort, an error,
@@ -204,11 +208,22 @@ a line says otherwise.
 3. **A record shorter than the peak window was measured.** A new test found that the peak finder
    took the last sample of a record that ended inside its 4 us window as the peak. Fix: the finder
    fails on such a record. Every bench's window ends at or before its record's end.
-4. **Linearity over the full record misses at ss_hot.** Over 0 to 50 fC in 1 fC steps the model
-   reads 98.91% at ss_hot, 99.04% at ss_cold and 99.09% at tt (`make model-linearity`). On the
-   linearity bench's nine charges the same model gives 99.27% at ss_hot and the transistors 99.25%,
-   so the miss comes from the denser record and not from the model. Cause: item 8 of section 5.
-   The model's estimates at ss_hot (`make model-whatif`, its equations with one parameter changed)
-   are 99.18% for Cf raised 1.5 times with G1 raised to match, 99.34% for Cf doubled, 99.22% for a
-   follower without body effect, and 98.43% for Rf's headroom raised 1.5 times. Not fixed yet
-   (signoff/pending): Cf is in the drawn core, and every review record would have to be made again.
+4. **Linearity over the full record missed at ss_hot.** Over 0 to 50 fC in 1 fC steps the model
+   read 98.91% at ss_hot, 99.04% at ss_cold and 99.09% at tt with Cf = 0.25 pF (`make
+   model-linearity` of 12:45 UTC, in the commit that added the model). On the linearity bench's nine
+   charges the same model gave 99.27% at ss_hot and the transistors 99.25%, so the miss came from
+   the denser record and not from the model. Cause: item 8 of section 5. The model's estimates at
+   ss_hot (`make model-whatif` of 12:47 UTC, its equations with one parameter changed) were 99.18%
+   for Cf raised 1.5 times with G1 raised to match, 99.34% for Cf doubled, 99.22% for a follower
+   without body effect and 98.43% for Rf's headroom raised 1.5 times. Attempts, both on the
+   schematic of csa_core in a working copy (`signoff sim ... --schematic`, 2026-12-23):
+   - Cf = 0.375 pF, Cp = 2.859 pF, Rin1 = 149.9 kohm, Rsh1 = 674.5 kohm, Csh1 = 0.6353 pF: the
+     model's record 99.19% at ss_hot, the linearity bench 99.35%, ENC 357.5 e (model), CSA phase
+     margin 77.2 deg at ss_cold with Cd = 0.
+   - Cf = 0.5 pF, Cp = 3.855 pF, Rin1 = 111.2 kohm, Rsh1 = 667.2 kohm, Csh1 = 0.6422 pF: the
+     model's record 99.34% at ss_hot, the linearity bench 99.42%, ENC 366.0 e (enc bench), phase
+     margin 74.7 deg; the gain reached 22.47 mV/fC at ff_cold. Drawn and extracted, the phase
+     margin is 66.69 deg at ss_cold with Cd = 0 and ENC 360.99 e at ss_hot (CI, 13:43 UTC).
+   Fix: the second, drawn (Cf grows down and to the right, with Cinj and the switches moved
+   right), with G2 lowered from 7.757 to 7.552 in the shaper and the replica to centre the gain at
+   19.6 mV/fC again (22.55 mV/fC at ff_cold before, 21.98 after, extracted core).
