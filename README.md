@@ -26,13 +26,14 @@ and ENC against the detector capacitance. doc/datasheet.md is the datasheet.
 ## 1. Results
 
 The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
-with an empty HOME (started 2026-12-23 13:18 UTC, ended 13:43 UTC, 24 min 48 s on eight cores,
-slower than usual because the make targets' records of section 5 ran on the same machine). Every
-bench simulated the extracted netlist of the drawn core `csa_core` and the schematics of the other
-blocks, which are not drawn. The model row compares the model (section 5) with a transistor run of
-the whole channel at the same corner. "Worst" is taken over the five corners, and for the CSA loop
-over three detector capacitances. The mismatch rows use 10 fixed seeds at tt. doc/results.md
-(generated) holds the whole table with each row's least and greatest value.
+with an empty HOME (started 2026-12-23 14:06 UTC, ended 14:21 UTC, 15 min 42 s on eight cores). It
+gave the same table of rows as the run that ended at 13:43 UTC, which the design review table and
+parts of the datasheet cite. Every bench simulated the extracted netlist of the drawn core
+`csa_core` and the schematics of the other blocks, which are not drawn. The model row compares the
+model (section 5) with a transistor run of the whole channel at the same corner. "Worst" is taken
+over the five corners, and for the CSA loop over three detector capacitances. The mismatch rows use
+10 fixed seeds at tt. doc/results.md (generated) holds the whole table with each row's least and
+greatest value.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
@@ -69,8 +70,7 @@ The specification's linearity is also met over the full record. Since Cf was dou
 the model's record of 0 to 50 fC in 1 fC steps reads 99.35% at ss_hot, the worst of the five
 corners (section 5, `make model-linearity`). With the first Cf of 0.25 pF it read 98.91%. The
 linearity bench in CI runs nine charges on the transistors and reads 99.43% at ss_hot.
-signoff/pending now holds only its header. CI's run was made from commit b18cbd0, whose
-signoff/pending still listed the old row, so the run printed that row.
+signoff/pending holds only its header, and CI printed it so.
 
 ## 2. Two commands
 

@@ -71,7 +71,7 @@ capacitance. Four further crossings of supply, temperature and passives are reco
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 13:43
+CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 14:21
 UTC, verdict SIGNOFF PASS) as recorded in doc/results.md, on the extracted core. The row model_peak
 compares the model with the model bench's own transistor run (section 7.3). "Worst" is taken
 over the five corners, for csa_pm also over Cd = 0, 10 and 30 pF, and for the mismatch rows over the
@@ -301,7 +301,7 @@ The table below gives the parameters at the five corners, from runs/model-linear
 
 The model's row model_peak compares its amplitude at 40 fC with the bench's own transistor run of
 the whole channel at the same corner. The table below is from the same record. In CI's run the row
-read 0.07 to 0.67%, worst at ff_hot (CI's run of 2026-12-23 13:43 UTC).
+read 0.07 to 0.67%, worst at ff_hot (CI's runs of 2026-12-23 13:43 and 14:21 UTC).
 
 | corner | model (mV/fC) | transistors (mV/fC) | error (%) | model peaking (us) | transistors' peaking (us) |
 |---|---|---|---|---|---|
