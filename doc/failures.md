@@ -200,14 +200,15 @@ a line says otherwise.
    the fit gave an 871 kHz flicker corner and 414.8 e at tt against the enc bench's 307.4 e. Fix:
    e_n^2 = e_w^2 + A_f/f by relative least squares over 1 kHz to 3 MHz, which gave 308.6 e at tt
    with Cf = 0.25 pF and agrees with the enc bench within 1.2% at 0 and 30 pF (`make enc-cd`, both
-   values of Cf).
+   values of Cf). One attempt.
 2. **A recovered warning taken for a failed run.** The model's runner failed ss_cold and ss_hot on
    ngspice's "singular matrix" warning, which ngspice follows with gmin stepping and a good
    operating point (the pulse bench passes the same deck). Fix: a run fails on an abort, an error,
    a missing vector or the transient fallback, and the transistor run keeps its baseline-drift test.
+   One attempt.
 3. **A record shorter than the peak window was measured.** A new test found that the peak finder
    took the last sample of a record that ended inside its 4 us window as the peak. Fix: the finder
-   fails on such a record. Every bench's window ends at or before its record's end.
+   fails on such a record. Every bench's window ends at or before its record's end. One attempt.
 4. **Linearity over the full record missed at ss_hot.** Over 0 to 50 fC in 1 fC steps the model
    read 98.91% at ss_hot, 99.04% at ss_cold and 99.09% at tt with Cf = 0.25 pF (`make
    model-linearity` of 12:45 UTC, in the commit that added the model). On the linearity bench's nine
@@ -215,8 +216,8 @@ a line says otherwise.
    the denser record and not from the model. Cause: item 8 of section 5. The model's estimates at
    ss_hot (`make model-whatif` of 12:47 UTC, its equations with one parameter changed) were 99.18%
    for Cf raised 1.5 times with G1 raised to match, 99.34% for Cf doubled, 99.22% for a follower
-   without body effect and 98.43% for Rf's headroom raised 1.5 times. Attempts, both on the
-   schematic of csa_core in a working copy (`signoff sim ... --schematic`, 2026-12-23):
+   without body effect and 98.43% for Rf's headroom raised 1.5 times. Three attempts, the first
+   two on the schematic of csa_core in a working copy (`signoff sim ... --schematic`, 2026-12-23):
    - Cf = 0.375 pF, Cp = 2.859 pF, Rin1 = 149.9 kohm, Rsh1 = 674.5 kohm, Csh1 = 0.6353 pF: the
      model's record 99.19% at ss_hot, the linearity bench 99.35%, ENC 357.5 e (model), CSA phase
      margin 77.2 deg at ss_cold with Cd = 0.
@@ -224,6 +225,6 @@ a line says otherwise.
      model's record 99.34% at ss_hot, the linearity bench 99.42%, ENC 366.0 e (enc bench), phase
      margin 74.7 deg; the gain reached 22.47 mV/fC at ff_cold. Drawn and extracted, the phase
      margin is 66.69 deg at ss_cold with Cd = 0 and ENC 360.99 e at ss_hot (CI, 13:43 UTC).
-   Fix: the second, drawn (Cf grows down and to the right, with Cinj and the switches moved
+   Fix, the third attempt: the second, drawn (Cf grows down and to the right, with Cinj and the switches moved
    right), with G2 lowered from 7.757 to 7.552 in the shaper and the replica to centre the gain at
    19.6 mV/fC again (22.55 mV/fC at ff_cold before, 21.98 after, extracted core).
