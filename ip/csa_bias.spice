@@ -1,9 +1,9 @@
 * ==================================================================================================
 * csa_bias.spice: cascode, load, biases and switch drivers of the CSA
 * ==================================================================================================
-* At tt FOLD rests at ~1.25 V, CSAOUT at ~2.65 V (CSAIN - 20 mV) and IB_LOAD at ~VDD - 0.91 V.
+* At tt FOLD rests at ~1.28 V, CSAOUT at CSAIN (~2.67 V) and IB_LOAD at ~VDD - 0.91 V.
 
-.subckt csa_bias CSAOUT FOLD NG3 IB_CSA IB_LOAD TEST_EN GQ GT VDD VSS
+.subckt csa_bias CSAOUT FOLD NG3 IB_CSA IB_LOAD TEST_EN GQ GT QREF VDD VSS
 
 *** NMOS cascode M4
 * 40 uA, W=24u L=0.5u at gm/ID ~14. gm4 ~0.55 mS against the fold node sets the second pole
@@ -11,21 +11,21 @@ XM4 CSAOUT VB4 FOLD VSS sg13_hv_nmos w=24u l=0.5u ng=4
 
 *** PMOS load
 * 8 units of 5 uA, W=10u L=2u at gm/ID ~7 (vdsat ~0.2 V), gm 0.28 mS, ~7% of the output noise at
-* tt. No degeneration, because CSAOUT leaves only 0.64 V below VDD (0.5 V at ff_hot)
-XM5_1 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_2 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_3 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_4 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_5 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_6 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_7 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-XM5_8 LS PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
-* cascode M6: W=64u L=0.5u at gm/ID ~12, vdsat ~0.15 V, Vsd 0.32 V at tt and 0.21 V at ff_hot
-XM6 CSAOUT VB6 LS VDD sg13_hv_pmos w=64u l=0.5u ng=8
+* tt. Neither degenerated nor cascoded, because CSAOUT rests at CSAIN, only Vsg(M1) ~0.52 V below
+* VDD at ff_hot, and a tester's falling edge lifts it 80 mV more: M5 alone keeps ~0.2 V of
+* Vsd - Vdsat there. Its ro (~0.5 Mohm) costs little, since in band Rin1 loads CSAOUT at 111 kohm
+XM5_1 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_2 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_3 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_4 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_5 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_6 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_7 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XM5_8 CSAOUT PG5 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 * load reference, one M5 unit (ratio 8)
 XMR5 IB_LOAD IB_LOAD VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 
-*** cascode biases
+*** cascode bias
 * VB4: an M5 unit sources 5 uA into a 1/8 diode copy of M4 over four unit Rs plus RB4X (89.7 kohm
 * = Vds3), so FOLD tracks the Rs drop at ~1.25 V. RB4T keeps MB4 saturated (Vds = Vgs - 0.3 V)
 XMB4P VB4R IB_LOAD VDD VDD sg13_hv_pmos w=10u l=2u ng=2
@@ -36,15 +36,6 @@ XRB4_1 SB4_a SB4_b VSS rppd w=1u l=155u b=0
 XRB4_2 SB4_b SB4_c VSS rppd w=1u l=155u b=0
 XRB4_3 SB4_c SB4_d VSS rppd w=1u l=155u b=0
 XRB4_4 SB4_d VSS   VSS rppd w=1u l=155u b=0
-* VB6: an M3 reference copy sinks 5 uA out of an M5 diode copy under RB6 (59.9 kohm, 0.3 V), so
-* M6 holds M5's drain 0.33 V below VDD (M5 vdsat 0.21 V)
-XRB6 VDD SB6 VSS rppd w=1u l=233u b=0
-XMB6 VB6 VB6 SB6 SB6 sg13_hv_pmos w=10u l=2u ng=2
-XMB6N VB6 IB_CSA SN6 VSS sg13_hv_nmos w=5u l=1u ng=1
-XRN6_1 SN6   SN6_a VSS rppd w=1u l=155u b=0
-XRN6_2 SN6_a SN6_b VSS rppd w=1u l=155u b=0
-XRN6_3 SN6_b SN6_c VSS rppd w=1u l=155u b=0
-XRN6_4 SN6_c VSS   VSS rppd w=1u l=155u b=0
 
 *** gate filters (design review D8)
 * Each filter resistor is 10 Mohm of rhigh (w=0.5u l=3382u, drawn as a serpentine). It is linear,
@@ -59,13 +50,21 @@ XRF5 PG5 IB_LOAD VSS rhigh w=0.5u l=3382u b=0
 XCF5_1 PG5 VDD cap_cmim w=57.74u l=57.74u
 XCF5_2 PG5 VDD cap_cmim w=57.74u l=57.74u
 XCF5_3 PG5 VDD cap_cmim w=57.74u l=57.74u
-* VB4: 5 pF. The cascode's gate noise reaches CSAOUT only through the fold node's capacitance
-XRF4 VB4 VB4R VSS rhigh w=0.5u l=3382u b=0
-XCF4 VB4 VSS cap_cmim w=57.74u l=57.74u
+* VB4: 5 pF. The cascode's gate noise reaches CSAOUT only through the fold node's capacitance. The
+* capacitor returns to VDD, so that FOLD follows a supply step and M1's gate-drain overlap and gds
+* put no charge on CSAIN; the DC level still comes from VB4R
+XRF4 VB4 VB4R VDD rhigh w=0.5u l=3382u b=0
+XCF4_1 VB4 VDD cap_cmim w=57.74u l=57.74u
+XCF4_2 VB4 VDD cap_cmim w=57.74u l=57.74u
+* QREF: FP's quiet level while TEST_EN is low. 10 Mohm to VSS gives the tester's idle level at DC,
+* and 5 pF to VDD (50 us) makes it follow a supply step in band
+XRFQ QREF VSS VSS rhigh w=0.5u l=3382u b=0
+XCFQ QREF VDD cap_cmim w=57.74u l=57.74u
 
 *** compensation
-* Cc = 0.44 pF at CSAOUT, loop crossover 53 MHz at Cd = 0. A larger Cc slows the 30 pF rise
-XCC CSAOUT VSS cap_cmim w=17u l=17u
+* Cc = 0.44 pF at CSAOUT to VDD, which CSAOUT follows. Loop crossover 53 MHz at Cd = 0. A larger
+* Cc slows the 30 pF rise
+XCC CSAOUT VDD cap_cmim w=17u l=17u
 
 *** break-before-make driver
 * GQ = NOR(END, GTD) and GT = NOR(ENB, GQD). A switch closes only after the other's gate has passed

@@ -5,7 +5,7 @@
 * one Vgs). The gm/ID points are those of the gm/ID tables (|Vds| = 1 V, Vsb = 0, tt, 27 C), and
 * rppd is taken as 260 ohm/sq.
 
-.subckt csa_core CSAIN CSAFB FOLD NG3 IB_CSA VGF GQ GT TEST_IN VDD VSS
+.subckt csa_core CSAIN CSAFB FOLD NG3 IB_CSA VGF GQ GT TEST_IN QREF VDD VSS
 
 *** input device M1
 * 200 uA in 48 fingers of 25u x 0.5u at gm/ID ~17 (moderate inversion). gm1 ~3.4 mS sets the
@@ -56,15 +56,17 @@ XRR3_4 SR3_c VSS   VSS rppd w=1u l=155u b=0
 * Cf = 0.5 pF, top plate on CSAIN: doubled from 0.25 pF so that tau_f (about 13 us) halves Rp's share
 * of the CR's charge, which stops growing once Rf saturates (linearity over the full record)
 XCFB CSAIN CSAFB cap_cmim w=18.2u l=18.2u
-* Rf in weak inversion, Isat ~2 nA from VGF. ~26 Mohm small-signal at 1 nA of leakage, tau_f ~13 us
+* Rf in weak inversion, Isat ~1 nA from VGF. The leakage servo keeps it near zero current, where it
+* is Ut/Isat ~26 Mohm small-signal, tau_f ~13 us
 XMRF CSAFB VGF CSAIN VDD sg13_hv_pmos w=2u l=10u ng=1
 
 *** test injection
 * Cinj = 0.1 pF, top plate on CSAIN, so 40 fC is a 0.4 V step on FP
 XCINJ CSAIN FP cap_cmim w=8.11u l=8.11u
 * Minimum hv NMOS switches. A few kohm against 0.1 pF settles in ~1 ns, and FP ends at 0 V in
-* either state, so their charge cancels
-XSWQ FP GQ VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+* either state, so their charge cancels. SWQ returns FP to QREF, which rests at VSS like an idle
+* tester but follows VDD in band, so that a supply step puts no charge through Cinj
+XSWQ FP GQ QREF VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XSWT FP GT TEST_IN VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 .ends csa_core

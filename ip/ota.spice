@@ -9,18 +9,18 @@ XMB IB IB VSS VSS sg13_hv_nmos w=5u l=2u ng=1
 * common-mode rejection. Its drain sits ~1.0 V below the common mode, so Vds - Vdsat >= 0.9 V even
 * at ss_cold (common mode 2.1 V)
 XMT tail IB VSS VSS sg13_hv_nmos w=20u l=2u ng=4
-* input pair: 10 uA each in W/L = 160/5 (0.065 uA/um), gm/ID 16.6, gm 173 uS, moderate inversion
-* (nmos_L5 table, Vth 0.96 V with the body at VSS and Vsb ~1.65 V). WL = 800 um^2 each for
-* matching, sigma(dVt) = sqrt(2)*7 mV*um/28 um = 0.35 mV for the pair. Thermal noise 2*4kT*(2/3)/gm
-* gives ~11 nV/rtHz for the pair (13.7 measured for the ota), and flicker svf_wl ~4.4e-10
-* V^2um^2/Hz gives 0.74 uV/rtHz at 1 Hz per device. The cost is Cgg = 1.8 pF on SUM1/SUM2, which
-* lowers the integrator's high-frequency feedback factor and also helps the phase margin.
+* input pair: 10 uA each in W/L = 40/5 (0.25 uA/um), gm/ID 10, gm 107 uS, moderate inversion
+* (nmos_L5 table, Vth 0.96 V with the body at VSS and Vsb ~1.65 V). WL = 200 um^2 each,
+* sigma(dVt) = sqrt(2)*7 mV*um/14 um = 0.7 mV for the pair. The pair is kept this small because
+* its gate-bulk capacitance returns to VSS: SUM1 and SUM2 follow VDD in band, and the 0.34 pF of a
+* 160/5 device took 3.4 fC through Csh1 at a 10 mV supply step (0.64 fC at the input); 40/5 has
+* 0.067 pF. Its Cgg of 0.53 pF still sets the integrator's high-frequency feedback factor.
 * Vds - Vdsat is 0.49 V at ss_cold (CM 2.1 V) and 0.34 V at ff_hot (CM 3.1 V, VDD 3.6 V)
-XM1 n1b INP tail VSS sg13_hv_nmos w=160u l=5u ng=8
-XM2 n2b INN tail VSS sg13_hv_nmos w=160u l=5u ng=8
+XM1 n1b INP tail VSS sg13_hv_nmos w=40u l=5u ng=2
+XM2 n2b INN tail VSS sg13_hv_nmos w=40u l=5u ng=2
 * PMOS mirror: 10 uA in W/L = 8.4/3 (1.2 uA/um), Vsg 1.17 V, gm/ID 3.8, Vdsat 0.35 V (between the
 * pmos_L2 and pmos_L5 tables). Strong inversion at long L keeps its mismatch small at the input,
-* sqrt(2)*4.5 mV*um/5 um = 1.27 mV times gm3/gm1 = 0.23 gives 0.29 mV. Its small Cgg (83 fF) keeps
+* sqrt(2)*4.5 mV*um/5 um = 1.27 mV times gm3/gm1 = 0.37 gives 0.47 mV. Its small Cgg (83 fF) keeps
 * the mirror pole (node n2b) well above the crossover.
 * R1/R2 (42 kohm, 0.43 V drop) lift the mirror drains to VDD - 0.74 V, the gate level of M6 (which
 * runs at high gm/ID for headroom), and keep the pair and mirror drains symmetric for a systematic
@@ -41,11 +41,11 @@ XCb2 n2a n2b cap_cmim w=25.77u l=25.77u
 XM6 OUT n1a VDD VDD sg13_hv_pmos w=100u l=1u ng=4
 * sink: 4x the reference (nmos_L2 table, gm/ID 8.4, Vdsat 0.20 V). SH2 falls only to ~1.2 V
 XM7 OUT IB VSS VSS sg13_hv_nmos w=20u l=2u ng=4
-* Miller compensation: GBW = gm1/(2 pi Cc) ~ 173 uS/(2 pi 1.0 pF) ~ 27 MHz, loop crossover in the
-* integrators ~7 MHz (feedback factor ~0.3 with the pair's Cgg on SUM).
+* Miller compensation: GBW = gm1/(2 pi Cc) ~ 107 uS/(2 pi 0.75 pF) ~ 23 MHz, loop crossover in the
+* integrators ~10 MHz.
 * Rz = 10 kohm (~2.8/gm6) puts a left-half-plane zero near 20 MHz, +12 deg of phase margin against
 * 4 kohm
-XCc cc OUT cap_cmim w=25.77u l=25.77u
+XCc cc OUT cap_cmim w=22.3u l=22.3u
 XRz n1a cc VSS rppd w=1u l=38.7u b=0
 * wire load on the first-stage output
 XCw1 n1a VSS cparasitic c=10f

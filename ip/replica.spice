@@ -2,10 +2,12 @@
 * replica.spice: VREF1, VGF and VREF2 for the CSA and shaper
 * ==================================================================================================
 
-.subckt replica IB_REP VGF VREF1 VREF2 VDD VSS
+.subckt replica IB_REP VGF VREF1 VREF2 G GD VDD VSS
+* GD is the loop's driven end (XML, XMK, XCG) and G its loads. The two are joined one level up, so
+* that the loop bench can open the replica's loop there
 * g2 must equal the shaper's G2. VREF2 = (V_T + G2*VREF1)/(1 + G2) with V_T = 0.8*VDD, so SH2 rests
 * at V_T whatever Vsg(M1) does
-.param g2=7.552
+.param g2=7.70
 .param vfold=1.2
 * rppd at w = 1u: 258.4 ohm per um of length, plus ~70 ohm of heads
 .param rsq_um=258.4
@@ -19,16 +21,16 @@ XMR0 IB_REP IB_REP VSS VSS sg13_hv_nmos w=12u l=10u ng=3
 XMS D IB_REP VSS VSS sg13_hv_nmos w=48u l=10u ng=12
 * 1.67 uA out of the PMOS reference diode
 XMR1 PR IB_REP VSS VSS sg13_hv_nmos w=4u l=10u ng=1
-* 20 nA for the Rf bank (10 x 2.0 nA), W/L 1/237 of the reference's. It is in strong inversion like
+* 10 nA for the Rf bank (10 x 1.0 nA), W/L 1/474 of the reference's. It is in strong inversion like
 * the reference, so the ratio does not depend on Ut
-XMB VGFU IB_REP VSS VSS sg13_hv_nmos w=0.3u l=47.4u ng=1
+XMB VGFU IB_REP VSS VSS sg13_hv_nmos w=0.3u l=94.8u ng=1
 *** PMOS reference and sources
 * L = 2 um, unit W = 8u at 1.67 uA, Vsg ~0.8 V, gm/ID ~9, Vdsat 0.16 V (pmos_L2 table at vgs 0.80,
 * id_w 0.20 uA/um). The low Vdsat is needed because XML's drain G sits only Vsg(M1) ~0.5 V below VDD
 * at ff_hot
 XMLR PR PR VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 * IL = 3.33 uA into G (2 units). Its error reaches the fingers as IL/(IS-IL) = 1/5
-XML G PR VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+XML GD PR VDD VDD sg13_hv_pmos w=16u l=2u ng=2
 * IX = 1.67 uA into the cascode bias diode
 XMX VCAS PR VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 *** M1 copy
@@ -41,14 +43,14 @@ XMC3 D G VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
 XMC4 D G VDD VDD sg13_hv_pmos w=25u l=0.5u ng=1
 * NMOS cascode (IL = 3.33 uA, W=2u L=1u, gm/ID ~10, nmos_L1 table at vgs 0.80, id_w 1.86 uA/um)
 * and its bias diode at the same density (IX = 1.67 uA, W=1u) hold D at VFOLD
-XMK G VCAS D VSS sg13_hv_nmos w=2u l=1u ng=1
+XMK GD VCAS D VSS sg13_hv_nmos w=2u l=1u ng=1
 XMKD VCAS VCAS NF VSS sg13_hv_nmos w=1u l=1u ng=1
 XRFOLD NF VSS VSS rppd w=1u l={(vfold/1.6667u-140)/rsq_um*1u} b=0
 * dominant pole at G, in the loop through the fingers, D and the cascode
-XCG G VDD cap_cmim w=26u l=26u
+XCG GD VDD cap_cmim w=26u l=26u
 *** Rf bank
-* VGF is the gate of ten separate Rf devices (W=2u L=10u, body VDD) carrying 10 x 2.0 nA, so Rf and
-* the Rp copies saturate at Isat ~2 nA at every corner. Weak inversion at ~2 nA each, gm/ID ~25
+* VGF is the gate of ten separate Rf devices (W=2u L=10u, body VDD) carrying 10 x 1.0 nA, so Rf and
+* the Rp copies saturate at Isat ~1 nA at every corner. Weak inversion at ~1 nA each, gm/ID ~25
 * (pmos_L10 table at vgs 0.50 to 0.60). sigma(Vt) 1.0 mV each, 0.32 mV for the bank, ~0.9 % of Isat
 XRB1 VGFU VGFU G VDD sg13_hv_pmos w=2u l=10u ng=1
 XRB2 VGFU VGFU G VDD sg13_hv_pmos w=2u l=10u ng=1
@@ -95,24 +97,24 @@ XRA13 A13 V2U VSS rppd w=1u l={lunit*(2*g2-1.6)/13*1u} b=0
 * VREF1's and VREF2's noise reaches OUT below the CR as kT/C times the gain to OUT (about
 * (1 + G2)*A_buf) whatever R is, so C is sized by kT/C at 40 pF and 30 pF (design review F4)
 XRF1 VREF1 G VSS rhigh w=0.5u l=3382u b=0
-XCF1_1 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_2 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_3 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_4 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_5 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_6 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_7 VREF1 VSS cap_cmim w=57.74u l=57.74u
-XCF1_8 VREF1 VSS cap_cmim w=57.74u l=57.74u
+XCF1_1 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_2 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_3 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_4 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_5 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_6 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_7 VREF1 VDD cap_cmim w=57.74u l=57.74u
+XCF1_8 VREF1 VDD cap_cmim w=57.74u l=57.74u
 XRF3 VREF2 V2U VSS rhigh w=0.5u l=3382u b=0
-XCF3_1 VREF2 VSS cap_cmim w=57.74u l=57.74u
-XCF3_2 VREF2 VSS cap_cmim w=57.74u l=57.74u
-XCF3_3 VREF2 VSS cap_cmim w=57.74u l=57.74u
-XCF3_4 VREF2 VSS cap_cmim w=57.74u l=57.74u
-XCF3_5 VREF2 VSS cap_cmim w=57.74u l=57.74u
-XCF3_6 VREF2 VSS cap_cmim w=57.74u l=57.74u
+XCF3_1 VREF2 VDD cap_cmim w=57.74u l=57.74u
+XCF3_2 VREF2 VDD cap_cmim w=57.74u l=57.74u
+XCF3_3 VREF2 VDD cap_cmim w=57.74u l=57.74u
+XCF3_4 VREF2 VDD cap_cmim w=57.74u l=57.74u
+XCF3_5 VREF2 VDD cap_cmim w=57.74u l=57.74u
+XCF3_6 VREF2 VDD cap_cmim w=57.74u l=57.74u
 * VGF: 2 pF. Rf and Rp pass a few nA, so VGF's noise is far below the leakage's shot noise
 XRF2 VGF VGFU VSS rhigh w=0.5u l=3382u b=0
-XCF2 VGF VSS cap_cmim w=36.5u l=36.5u
+XCF2 VGF VDD cap_cmim w=36.5u l=36.5u
 *** estimated wire loads
 XCW1 G VSS cparasitic c=20f
 XCW2 D VSS cparasitic c=20f

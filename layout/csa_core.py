@@ -371,21 +371,20 @@ def feedback_and_injection(top, cells, parts, well_end):
         rect(top, M2, c - 0.15, pad - 0.2, right, pad + 0.2)
         label(top, M2, name, right - 0.5, pad)
 
-    # SWQ's source to a tap, and on Metal3 down to the row's tap strip
-    source = strip_centre(swq.strips[1])
+    # switches' body tap between them, on Metal3 down to the row's tap strip
     tap_x = sw_x + 2.2
-    top.add(gdstk.Reference(cells["switch_tap"], (grid(tap_x), grid(swq.y - 0.2))))
-    rect(top, M1, source - 0.08, swq.y + 0.1, tap_x + 0.5, swq.y + 0.5)
-    stack(top, tap_x + 0.5, swq.y + 0.3, M3, half=0.25)
-    rect(top, M3, tap_x + 0.25, ROW_Y + 6.55, tap_x + 0.75, swq.y + 0.55)
+    top.add(gdstk.Reference(cells["switch_tap"], (grid(tap_x), grid(fp_y - 0.5))))
+    stack(top, tap_x + 0.5, fp_y, M3, half=0.25)
+    rect(top, M3, tap_x + 0.25, ROW_Y + 6.55, tap_x + 0.75, fp_y + 0.25)
     stack(top, tap_x + 0.5, ROW_Y + 6.8, M3, half=0.25)
 
-    # SWT's source, TEST_IN to the right edge
-    source = strip_centre(swt.strips[1])
-    rect(top, M1, source - 0.08, swt.y + 0.1, source + 0.9, swt.y + 0.5)
-    rect(top, VIA1, source + 0.6, swt.y + 0.205, source + 0.79, swt.y + 0.395)
-    rect(top, M2, source + 0.5, swt.y + 0.05, right, swt.y + 0.55)
-    label(top, M2, "TEST_IN", right - 0.5, swt.y + 0.3)
+    # sources, QREF and TEST_IN to the right edge
+    for switch, name in ((swq, "QREF"), (swt, "TEST_IN")):
+        source = strip_centre(switch.strips[1])
+        rect(top, M1, source - 0.08, switch.y + 0.1, source + 0.9, switch.y + 0.5)
+        rect(top, VIA1, source + 0.6, switch.y + 0.205, source + 0.79, switch.y + 0.395)
+        rect(top, M2, source + 0.5, switch.y + 0.05, right, switch.y + 0.55)
+        label(top, M2, name, right - 0.5, switch.y + 0.3)
 
 
 def main():

@@ -18,13 +18,18 @@ set numdgt=12
 {body}
 .endc"""
 
-BIAS = """XB ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf vdd 0 bias
+BIAS = """XB ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd 0 bias
 {sinks}"""
 
+# ILC takes the leakage off CSAIN as the servo (lcomp) does at DC, and RLC makes its shot noise
 FIXTURE = """.param cdet={cdet} ileak=1n ibias=10u qin=0 tq=1
 {include}
 .include {root}/benches/lib/fixture.spice
 .include {root}/benches/lib/tester_idle.spice
+ILC csain 0 {{ileak}}
+RLC nlc 0 {{2*1.380649e-23*300.15/(1.602176634e-19*ileak)}} tc1={{1/300.15}}
+VLC nlc 0 0
+FLC csain 0 VLC 1
 Rout out 0 1meg"""
 
 
@@ -38,7 +43,7 @@ def echo(names):
 def bias(used):
     """The bias block; its unused outputs go to the rail that their mirror expects."""
     sinks = []
-    for port in ("ib_csa", "ib_rep", "ib_ota1", "ib_ota2", "ib_buf"):
+    for port in ("ib_csa", "ib_rep", "ib_ota1", "ib_ota2", "ib_buf", "ib_lc"):
         if port not in used:
             sinks.append(f"V{port.upper()} {port} 0 0")
     if "ib_load" not in used:
@@ -74,7 +79,7 @@ def csa(runner, cdet):
     closed = "\n".join([
         fixture(runner, cdet, "ip/csa.spice"),
         bias({"ib_csa", "ib_load", "ib_rep"}),
-        "XR ib_rep vgf vref1 vref2 vdd 0 replica",
+        "XR ib_rep vgf vref1 vref2 grep grep vdd 0 replica",
         "XC csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa",
         CONTROL.format(body="\n".join([
             "op",
@@ -97,7 +102,7 @@ def csa(runner, cdet):
     held = "\n".join([
         fixture(runner, 0, "ip/csa.spice"),
         bias({"ib_csa", "ib_load", "ib_rep"}),
-        "XR ib_rep vgf vref1 vref2 vdd 0 replica",
+        "XR ib_rep vgf vref1 vref2 grep grep vdd 0 replica",
         "XC pin pout pfb test_en test_in vgf ib_csa ib_load vdd 0 csa",
         "Vin  pin  0 dc {:.9g} ac 0".format(op["v_csain"]),
         "Vout pout 0 dc {:.9g} ac 0".format(op["v_csaout"]),
@@ -256,8 +261,8 @@ def shaper_noise(runner, op):
         "IBIAS vdd ibias 10u",
         "RIBIAS vdd ibias 10meg",
         bias({"ib_rep", "ib_ota1", "ib_ota2", "ib_buf"}),
-        "XR ib_rep vgf vref1 vref2 vdd 0 replica",
-        "XS csaout sh2 vgf vref1 vref2 ib_ota1 ib_ota2 vdd 0 shaper",
+        "XR ib_rep vgf vref1 vref2 grep grep vdd 0 replica",
+        "XS csaout sh1 sh2 vgf vref1 vref2 ib_ota1 ib_ota2 vdd 0 shaper",
         "XF sh2 out ib_buf vdd 0 buffer",
         "COUT out 0 10p",
         "Vcs csaout 0 dc {:.9g} ac 0".format(op["v_csaout"]),

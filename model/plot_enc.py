@@ -21,10 +21,14 @@ OUT = os.path.join(ROOT, "doc/enc_cd.png")
 
 
 def bench_points():
-    """The enc bench's ENC at each Cd of `make enc-cd`: {Cd in pF: e}."""
+    """The enc bench's ENC at each Cd of `make enc-cd`, at the default leakage: {Cd in pF: e}. Runs at
+    a leakage of a row's own (tt_cdet_..._ileak_...) are left out."""
     points = {}
     for log in sorted(glob.glob(os.path.join(ENC_RUNS, "tt_cdet_*/post.log"))):
-        cdet = float(re.search(r"tt_cdet_([^/]+)/", log).group(1))
+        match = re.search(r"tt_cdet_([^/_]+)/", log)
+        if not match:
+            continue
+        cdet = float(match.group(1))
         found = re.findall(r"^enc_e = (\S+)$", open(log).read(), re.M)
         if len(found) != 1:
             raise ValueError(f"{log} holds no single enc_e")
