@@ -6,7 +6,7 @@
 
 * supply and the core
 VDD vdd 0 {vdd}
-XDUT csain csain fold ng3 ib_csa vdd vdd 0 0 vdd 0 csa_core
+XDUT csain csain fold ng3 ib_csa vdd vdd 0 0 0 vdd 0 csa_core
 
 * CSAIN and CSAFB together below VDD, Rf off (VGF at VDD), SWQ on, SWT off
 VCSAIN vdd csain dc {vsg1}

@@ -19,12 +19,12 @@ wrdata recover_50.dat v(xdut.csaout) v(out)
 alter @iq[pulse] = [ 0 50u 2u 1n 1n 9n 1 ]
 tran 50n 1.5m 0 200n
 wrdata recover_500.dat v(xdut.csaout) v(out)
-* leakage down to 0 and up to 2 nA by DC continuation. Above 2 nA the leakage_point bench takes
-* one point a run
+* leakage down to 0 and up to 30 nA by DC continuation. The leakage_point bench takes one point a
+* run
 dc ileak 1n 0 -0.05n
 let dv = v(csain) - v(xdut.csaout)
 wrdata leak_down.dat dv
-dc ileak 1n 2n 0.05n
+dc ileak 1n 30n 0.5n
 let dv = v(csain) - v(xdut.csaout)
 wrdata leak_up.dat dv
 .endc

@@ -21,8 +21,8 @@ echo "rest_csain_minus_csaout_mv = $&rest_mv"
 *** leakage up from the rest
 * The sweep stops where the DC continuation finds no point, and that last point is taken as the
 * limit. The planned end is echoed first, so that a stopped sweep can be told from a full one.
-echo "sweep_end_na = 3"
-dc ileak 1n 3n 10p
+echo "sweep_end_na = 40"
+dc ileak 1n 40n 1n
 let dv = v(csain) - v(xdut.csaout)
 wrdata leak_window.dat dv
 .endc

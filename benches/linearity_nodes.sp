@@ -14,14 +14,14 @@ set wr_singlescale
 set wr_vecnames
 
 *** one short run a charge
-save v(out) v(xdut.csaout) v(xdut.xcore.xsh.sh1) v(xdut.xcore.sh2)
+save v(out) v(xdut.csaout) v(xdut.xcore.sh1) v(xdut.xcore.sh2)
 set tq_s = 2e-6
 foreach q 0 1 2 5 10 20 30 40 50
   let ii = $q * 1e-15 / 10e-9
   alter @iq[pulse] = [ 0 $&ii $tq_s 1n 1n 9n 1 ]
   tran 2n 6u 0 2n
   let csaout = v(xdut.csaout)
-  let sh1 = v(xdut.xcore.xsh.sh1)
+  let sh1 = v(xdut.xcore.sh1)
   let sh2 = v(xdut.xcore.sh2)
   wrdata nodes_$q v(out) csaout sh1 sh2
   let hq = $q * 1e-15

@@ -147,6 +147,61 @@ def undershoot(t, v, base, tq, amp):
     return 100 * over / amp, 100 * tail
 
 
+def crrc2(t, ts, tau):
+    """The ideal CR-(RC)^2 response to a step at ts, normalised to a peak of 1 at ts + 2 tau."""
+    x = np.clip((np.asarray(t, float) - ts) / tau, 0.0, None)
+    return x * x * np.exp(2.0 - x) / 4.0
+
+
+def fit_crrc2(t, y, ts0, tau0, rounds=4):
+    """Least-squares fit of a * crrc2(t, ts, tau) to y: (a, ts, tau). For each (ts, tau) on a grid a is
+    linear; the grid is narrowed round the best point each round."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    best = None
+    dts, dtau = 0.3 * tau0, 0.3 * tau0
+    ts_c, tau_c = ts0, tau0
+    for _ in range(rounds):
+        for ts in np.linspace(ts_c - dts, ts_c + dts, 21):
+            for tau in np.linspace(tau_c - dtau, tau_c + dtau, 21):
+                if tau <= 0:
+                    continue
+                g = crrc2(t, ts, tau)
+                gg = float(np.dot(g, g))
+                if gg == 0:
+                    continue
+                a = float(np.dot(g, y)) / gg
+                sse = float(np.sum((y - a * g) ** 2))
+                if best is None or sse < best[0]:
+                    best = (sse, a, ts, tau)
+        _, _, ts_c, tau_c = best
+        dts, dtau = dts / 8, dtau / 8
+    return best[1], best[2], best[3]
+
+
+def pz_residual(t, v, base, tq, amp, tpk):
+    """Design review A3: OUT's slow residual from 5 to 30 us after the hit against the ideal
+    CR-(RC)^2 tail fitted to the measured pulse (from the charge to three peaking times), either
+    sign, in % of the peak: (the largest magnitude, its signed value). A positive value lies on the
+    pulse's side (an under-compensated pole-zero)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    t0 = charge_time(tq)
+    if t[-1] < t0 + 30e-6:
+        raise Unreadable("the run does not reach 30 us after the hit")
+    if amp <= 0 or tpk <= 0:
+        raise NoValue("no pulse to fit")
+    y = (base - v) / amp
+    main = (t >= t0) & (t <= t0 + 3 * tpk)
+    tail = (t >= t0 + 5e-6) & (t <= t0 + 30e-6)
+    if main.sum() < 20 or tail.sum() < 3:
+        raise Unreadable("too few samples in the pulse or its tail")
+    a, ts, tau = fit_crrc2(t[main], y[main], t0, tpk / 2)
+    resid = y[tail] - a * crrc2(t[tail], ts, tau)
+    worst = float(resid[np.argmax(np.abs(resid))])
+    return 100 * abs(worst), 100 * worst
+
+
 def linearity(q, amp):
     """1 - the largest residual of a least-squares line over the output swing, in %."""
     q = np.asarray(q, float)
@@ -209,21 +264,25 @@ def leak_window(leak, dv, limit, sweep_end):
 def phase_margin(f, t_re, t_im):
     """Phase margin (deg) of a loop gain T(f) written so that T(0) > 0 for negative feedback (the
     form of Tian's method): 180 + phase(T) where |T| falls through 1; the least over all such
-    crossings. Returns (pm, crossing frequency)."""
+    crossings. A loop nested inside a slower one (the CSA's inside the leakage servo's) has a loop
+    gain that rises from below 1 at the lowest frequencies; only falling crossings count. Returns
+    (pm, crossing frequency)."""
     T = np.asarray(t_re) + 1j * np.asarray(t_im)
     mag = np.abs(T)
     ph = np.degrees(np.unwrap(np.angle(T)))
-    if mag[0] <= 1:
-        raise NoValue(f"the loop gain is below 1 at the lowest frequency ({mag[0]:.3g})")
-    # phase(T) starts near 0 for a negative-feedback loop; remove whole turns left by the unwrap
-    ph -= 360 * np.round(ph[0] / 360)
+    if np.max(mag) <= 1:
+        raise NoValue(f"the loop gain never rises above 1 (at most {np.max(mag):.3g})")
     found = []
     for i in range(len(f) - 1):
         if mag[i] >= 1 > mag[i + 1]:
             x = (np.log(mag[i])) / (np.log(mag[i]) - np.log(mag[i + 1]))
             lf = np.log(f[i]) + x * (np.log(f[i + 1]) - np.log(f[i]))
             p = ph[i] + x * (ph[i + 1] - ph[i])
-            found.append((180 + p, float(np.exp(lf))))
+            # The margin is taken modulo a turn, in (-180, 180]: a slower loop closed around this
+            # one (the leakage servo around the CSA) can add whole turns of phase far below the
+            # crossing, which carry no meaning there
+            pm = 180 - (180 - (180 + p)) % 360
+            found.append((float(pm), float(np.exp(lf))))
     if not found:
         raise NoValue("the loop gain never falls through 1 in the swept band")
     return min(found)
@@ -292,6 +351,8 @@ def bench_undershoot(folder, text):
     if drift > DRIFT_LIMIT:
         raise NoValue(f"OUT drifts {drift:.3g} mV/us before the hit")
     under, tail = undershoot(t, column(w, "v(out)"), base, tq, amp)
+    _, _, _, tpk = fall(t, column(w, "v(out)"), tq)
+    residual, residual_signed = pz_residual(t, column(w, "v(out)"), base, tq, amp, tpk)
     # D3: SUM1 must sit at CSAIN at every instant
     t0 = charge_time(tq)
     dsum = column(w, "sum1_minus_csain")
@@ -299,6 +360,8 @@ def bench_undershoot(folder, text):
         emit(f"sum1_minus_csain_{us:g}us_mv", 1e3 * at(t, dsum, t0 + us * 1e-6))
     emit("undershoot_pct", under)
     emit("tail_pct", tail)
+    emit("residual_signed_pct", residual_signed)
+    emit("residual_pct", residual)
 
 
 def bench_pole_zero(folder, text):
@@ -534,7 +597,7 @@ def bench_loop(folder, text, files):
 
 
 def bench_leak_sweep(folder, text):
-    """Design review D2: CSAIN - CSAOUT against the leakage (0 to 3 nA), and the time CSAOUT takes to
+    """Design review D2: CSAIN - CSAOUT against the leakage (0 to 30 nA), and the time CSAOUT takes to
     come back within 1 mV of its rest after 50 fC and 500 fC."""
     for name in ("leak_down.dat", "leak_up.dat"):
         w = load(folder, name)
@@ -556,6 +619,43 @@ def bench_leak_sweep(folder, text):
             emit(f"recovery_{q}fc_us_more_than", (t[-1] - 2e-6) * 1e6)
         else:
             emit(f"recovery_{q}fc_us", (t[away[-1] + 1] - 2e-6) * 1e6)
+
+
+def overload_probes(t, v, reference, probes):
+    """Design review L4: small probe hits after an overload, against a reference hit of the same
+    charge before it. reference and probes are (Q, T) hits. For each probe: OUT's rest just before
+    it less the reference's, in fC by the reference's gain (positive: above the rest, opposite to
+    the pulses), and its amplitude over the reference's."""
+    q_ref, t_ref = reference
+    base_ref, _, amp_ref, _ = fall(t, v, t_ref)
+    if amp_ref <= 0:
+        raise NoValue("the reference hit gives no pulse")
+    per_fc = amp_ref / (q_ref / 1e-15)
+    out = []
+    for q, tq in probes:
+        if abs(q - q_ref) > 1e-3 * q_ref:
+            raise Unreadable(f"a probe of {q:g} C against a reference of {q_ref:g} C")
+        base, _, amp, _ = fall(t, v, tq)
+        out.append(((base - base_ref) / per_fc, amp / amp_ref))
+    return out
+
+
+def bench_overload(folder, text):
+    found = hits(text)
+    if len(found) < 2:
+        raise Unreadable(f"{len(found)} hits announced; the bench needs a reference and probes")
+    found = sorted(found, key=lambda h: h[1])
+    reference, probes = found[0], found[1:]
+    w = load(folder, "overload.dat")
+    t, v = column(w, "time"), column(w, "v(out)")
+    overload = re.findall(r"^overload\s+(\S+)\s+C\s+at\s+(\S+)\s+s\s*$", text, re.M)
+    if len(overload) != 1:
+        raise Unreadable("the deck announced no overload")
+    t_over = float(overload[0][1])
+    for (shift, ratio), (_, tq) in zip(overload_probes(t, v, reference, probes), probes):
+        after = (tq - t_over) * 1e6
+        emit(f"shift_{after:.0f}us_fc", shift)
+        emit(f"gain_ratio_{after:.0f}us", ratio)
 
 
 def bench_printed(folder, text, keys):
@@ -666,6 +766,139 @@ def bench_ota_headroom(folder, text):
             emit(f"{ota}_vdsat_at_{label}_v", at(t, column(w, f"{ota}_vdss"), when))
 
 
+# ---------------------------------------------------------------- supply
+
+
+def supply_excursion(t, out, dvdd, rest, k, t_from, t_to):
+    """The hit-like part of OUT after a supply event: the largest |OUT - rest - k*dVDD| over
+    [t_from, t_to], where dvdd is the supply's change from its own rest at each sample. Returns
+    (the signed value at that point, its time)."""
+    t = np.asarray(t, float)
+    out = np.asarray(out, float)
+    dvdd = np.asarray(dvdd, float)
+    if t.ndim != 1 or len(t) < 3 or out.shape != t.shape or dvdd.shape != t.shape:
+        raise Unreadable(f"{t.shape} times, {out.shape} OUT samples and {dvdd.shape} supply samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(out)) and np.all(np.isfinite(dvdd))):
+        raise Unreadable("a waveform holds a value that is not a number")
+    if not (np.isfinite(rest) and np.isfinite(k)):
+        raise Unreadable(f"rest {rest} or k {k} is not a number")
+    if not t_from < t_to:
+        raise Unreadable(f"an empty window, {t_from:g} to {t_to:g} s")
+    if t_from < t[0] or t_to > t[-1] + 1e-12:
+        raise Unreadable(f"the window {t_from:g} to {t_to:g} s leaves the run ({t[0]:g} to {t[-1]:g} s)")
+    sel = np.where((t >= t_from) & (t <= t_to))[0]
+    if len(sel) < 3:
+        raise Unreadable(f"fewer than three samples between {t_from:g} and {t_to:g} s")
+    dev = out[sel] - rest - k * dvdd[sel]
+    i = int(np.argmax(np.abs(dev)))
+    return float(dev[i]), float(t[sel[i]])
+
+
+def window_mean(t, v, t_from, t_to):
+    """The mean of v over [t_from, t_to], by trapezoids on the run's own steps."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if not t_from < t_to or t_from < t[0] or t_to > t[-1] + 1e-12:
+        raise Unreadable(f"the window {t_from:g} to {t_to:g} s is empty or leaves the run")
+    inside = (t > t_from) & (t < t_to)
+    x = np.concatenate(([t_from], t[inside], [t_to]))
+    y = np.interp(x, t, v)
+    return integrate(x, y) / (t_to - t_from)
+
+
+def supply_transfer(t, out, vdd, rest, settled):
+    """OUT's change over VDD's change between a window before a supply ramp and one after it, each
+    (from, to) in s: (k, the supply's change in V)."""
+    dvdd = window_mean(t, vdd, *settled) - window_mean(t, vdd, *rest)
+    if dvdd == 0:
+        raise Unreadable("the supply does not move")
+    return (window_mean(t, out, *settled) - window_mean(t, out, *rest)) / dvdd, dvdd
+
+
+SUPPLY_MARKS = ("ramp_v", "rest_from_s", "rest_to_s", "ramp_from_s", "ramp_to_s", "read_from_s",
+                "read_to_s", "step_v", "step_at_s", "step_edge_s", "window_s", "supply_density",
+                "noise_total", "noise_supply_total")
+SUPPLY_STEPS = (("pos", +1), ("neg", -1), ("tester", +1), ("vss", +1))
+
+
+def bench_supply(folder, text):
+    """OUT against the supply: k from a slow 10 mV ramp, the hit-like excursion of 10 mV steps
+    referred to the input, and ENC with and without 10 nV/rtHz on VDD."""
+    marks = scalars(text, "mark_")
+    missing = [key for key in SUPPLY_MARKS if key not in marks]
+    if missing:
+        raise Unreadable(f"the deck printed no mark_{', mark_'.join(missing)}")
+    drifts = {}
+
+    # gain and peak per electron
+    found = sorted(hits(text))
+    if len(found) != 2 or found[0][0] >= found[1][0]:
+        raise Unreadable(f"hits of {[q for q, _ in found]} C; the bench runs two unequal charges")
+    per_fc = {}
+    for q, tq in found:
+        fc = q / 1e-15
+        _, _, _, drift, amp, _ = quiet_fall(folder, text, f"hit_{fc:.0f}", tq, q)
+        drifts[f"hit_{fc:g}fc"] = drift
+        per_fc[q] = amp / fc
+    (q_small, _), (q_large, _) = found
+    gain = per_fc[q_large]
+    if gain <= 0 or per_fc[q_small] <= 0:
+        raise NoValue("OUT does not fall with a hit")
+
+    # transfer from a slow ramp
+    w = load(folder, "ramp.dat")
+    t, out, vdd = column(w, "time"), column(w, "v(out)"), column(w, "v(vdd)")
+    _, drifts["ramp"] = baseline(t, out, marks["ramp_from_s"])
+    k, dvdd = supply_transfer(t, out, vdd, (marks["rest_from_s"], marks["rest_to_s"]),
+                              (marks["read_from_s"], marks["read_to_s"]))
+    if abs(dvdd / marks["ramp_v"] - 1) > 0.01:
+        raise Unreadable(f"the supply ramped by {dvdd * 1e3:.4g} mV, not {marks['ramp_v'] * 1e3:.4g} mV")
+
+    # steps
+    t_step = marks["step_at_s"]
+    steps = {}
+    for name, sign in SUPPLY_STEPS:
+        w = load(folder, f"step_{name}.dat")
+        t, out, vdd = column(w, "time"), column(w, "v(out)"), column(w, "v(vdd)")
+        rest, drifts[f"step_{name}"] = baseline(t, out, t_step)
+        dvdd = vdd - at(t, vdd, t_step - 0.05e-6)
+        moved = at(t, dvdd, t_step + marks["step_edge_s"] + 0.5 * marks["window_s"])
+        if abs(moved / (sign * marks["step_v"]) - 1) > 0.01:
+            raise Unreadable(f"step_{name}: the supply moved by {moved * 1e3:.4g} mV, not "
+                             f"{sign * marks['step_v'] * 1e3:.4g} mV")
+        steps[name] = supply_excursion(t, out, dvdd, rest, k, t_step, t_step + marks["window_s"])
+
+    for key, drift in drifts.items():
+        emit(f"drift_{key}_mv_us", drift)
+    worst = max(drifts, key=drifts.get)
+    if drifts[worst] > DRIFT_LIMIT:
+        raise NoValue(f"OUT drifts {drifts[worst]:.3g} mV/us before the event of run {worst}")
+    emit("gain_mv_fc", gain * 1e3)
+    emit("supply_k", k)
+    for name, _ in SUPPLY_STEPS:
+        dev, when = steps[name]
+        emit(f"supply_step_{name}_at_us", (when - t_step) * 1e6)
+        emit(f"supply_step_{name}_fc", abs(dev) / gain)
+    emit("supply_step_fc", max(abs(steps["pos"][0]), abs(steps["neg"][0])) / gain)
+
+    # ENC with and without the supply's noise
+    density = marks["supply_density"]
+    emit("supply_noise_nv_rthz", density * 1e9)
+    if abs(density / 10e-9 - 1) > 0.01:
+        raise Unreadable(f"the supply's noise is {density * 1e9:.4g} nV/rtHz, not 10")
+    peak_per_electron = per_fc[q_small] * Q_E / 1e-15
+    result = {}
+    for name, total in (("noise", "noise_total"), ("noise_supply", "noise_supply_total")):
+        spec = load(folder, f"{name}.dat")
+        e, vrms = enc(column(spec, "frequency"), column(spec, "onoise_spectrum"), peak_per_electron)
+        emit(f"out_{name}_uv", vrms * 1e6)
+        emit(f"out_{name}_ngspice_uv", marks[total] * 1e6)
+        result[name] = e
+    emit("enc_e", result["noise"])
+    emit("enc_supply_e", result["noise_supply"])
+    emit("supply_noise_pct", 100 * (result["noise_supply"] / result["noise"] - 1))
+
+
 BENCHES = {
     "leak_sweep": bench_leak_sweep,
     "leakage_point": lambda d, t: bench_printed(d, t, ("leakage_na", "csain_minus_csaout_mv")),
@@ -684,6 +917,10 @@ BENCHES = {
     "power": bench_power,
     "csa_loop": lambda d, t: bench_loop(d, t, [("loop.dat", "pm_deg")]),
     "shaper_loops": lambda d, t: bench_loop(d, t, [("loop1.dat", "pm1_deg"), ("loop2.dat", "pm2_deg")]),
+    "overload": bench_overload,
+    "replica_loop": lambda d, t: bench_loop(d, t, [("loop.dat", "pm_deg")]),
+    "leak_loop": lambda d, t: bench_loop(d, t, [("loop.dat", "pm_deg")]),
+    "supply": bench_supply,
 }
 
 

@@ -16,11 +16,11 @@ set wr_vecnames
 *** output devices
 * PSP's vsat is Vds - vdss in the device's own frame, so for these PMOS it is Vsd - Vdsat at the
 * inner drain and source. vdss is the drain saturation voltage at the actual bias.
-save v(out) v(xdut.xcore.xsh.sh1) v(xdut.xcore.sh2)
+save v(out) v(xdut.xcore.sh1) v(xdut.xcore.sh2)
 save @n.xdut.xcore.xsh.xa1.xm6.nsg13_hv_pmos[vsat] @n.xdut.xcore.xsh.xa1.xm6.nsg13_hv_pmos[vdss]
 save @n.xdut.xcore.xsh.xa2.xm6.nsg13_hv_pmos[vsat] @n.xdut.xcore.xsh.xa2.xm6.nsg13_hv_pmos[vdss]
 tran 2n 8u 0 2n
-let sh1 = v(xdut.xcore.xsh.sh1)
+let sh1 = v(xdut.xcore.sh1)
 let sh2 = v(xdut.xcore.sh2)
 let ota1_vsat = @n.xdut.xcore.xsh.xa1.xm6.nsg13_hv_pmos[vsat]
 let ota1_vdss = @n.xdut.xcore.xsh.xa1.xm6.nsg13_hv_pmos[vdss]

@@ -12,8 +12,8 @@ IBIAS vdd   ibias dc {ibias} pwl(0 0 10u {ibias})
 RIBIAS vdd  ibias 10meg
 
 *** detector and load
-CDET  csain 0     {cdet}
-ILEAK 0     csain {ileak}
+CDET  csain vdd   {cdet}
+ILEAK vdd   csain {ileak}
 COUT  out   0     10p
 
 .include benches/lib/tester_idle.spice
@@ -34,9 +34,9 @@ let out_final = v(out)
 echo "final_out_v = $&out_final"
 
 *** power-up from zero
-echo "run_end_s = 50e-3"
+echo "run_end_s = 300e-3"
 save v(out) v(vdd) v(csain) v(xdut.csaout)
-tran 1u 50m 0 5u uic
+tran 1u 300m 0 10u uic
 wrdata power_up.dat v(out) v(vdd) v(csain) v(xdut.csaout)
 .endc
 .end

@@ -13,6 +13,7 @@
 .include ip/ota.spice
 .include ip/shaper.spice
 .include ip/buffer.spice
+.include ip/lcomp.spice
 .include ip/gadrix.spice
 .options method=gear reltol=1e-4 gshunt=1e-15
 .param vdd=3.3
@@ -20,9 +21,9 @@
 * supply, bias, detector with a 40 fC hit, tester pins and load
 VDD   vdd    0      {vdd}
 IBIAS vdd    ibias  10u
-CDET  csain  0      10p
-ILEAK 0      csain  1n
-IHIT  0      csain  pulse(0 4u 2u 1n 1n 9n 1)
+CDET  csain  vdd    10p
+ILEAK vdd    csain  1n
+IHIT  vdd    csain  pulse(0 4u 2u 1n 1n 9n 1)
 VTEN  test_en 0     0
 VTIN  test_in 0     0
 COUT  out    0      10p

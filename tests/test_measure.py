@@ -109,6 +109,19 @@ def test_phase_margin_of_two_pole_loops():
             assert pm == pytest.approx(exact, abs=0.5)
 
 
+def test_phase_margin_inside_a_slower_loop():
+    # a slower loop around this one takes the gain below 1 under 10 Hz: the rising crossing near
+    # 1 Hz is not a margin, the falling one near 1 MHz is
+    f = np.logspace(0, 9, 181)
+    s = 2j * np.pi * f
+    T = 1e4 * (s / (s + 2 * np.pi * 10)) / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 1e8)))
+    pm, fc = measure.phase_margin(f, T.real, T.imag)
+    assert fc == pytest.approx(1e6, rel=0.02)
+    assert pm == pytest.approx(90 - np.degrees(np.arctan(1e6 / 1e8)), abs=0.3)
+    with pytest.raises(measure.NoValue):
+        measure.phase_margin(f, 0.5 * T.real / np.abs(T), 0.5 * T.imag / np.abs(T))
+
+
 def test_hits_and_scalars():
     text = "hit 4e-14 C at 3e-06 s\nnoise\nmark_x = 2e-06\nmark_y = oops\n"
     assert measure.hits(text) == [(4e-14, 3e-6)]
@@ -265,3 +278,73 @@ def test_missing_and_garbled_waveforms_fail(tmp_path):
     t, v = falling(0.5e-6, stop=2.5e-6)
     with pytest.raises(measure.Unreadable):
         measure.fall(t, v, TQ)
+
+
+# ---------------------------------------------------------------- pole-zero residual (design review A3)
+
+
+def residual_of(v, t):
+    base, _, amp, tpk = measure.fall(t, v, TQ)
+    return measure.pz_residual(t, v, base, TQ, amp, tpk)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 0.605e-6])
+def test_residual_of_a_perfect_crrc2_is_zero(tau):
+    # the pulse's own tail (3.3% of the peak at 5 us for 0.605 us) is the ideal one, so nothing is left
+    t, v = falling(tau)
+    size, signed = residual_of(v, t)
+    assert size < 0.02
+    assert abs(signed) == pytest.approx(size)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_residual_reads_a_slow_tail_of_either_sign(sign):
+    # a tau_f = 13 us exponential of 2% of the peak at 5 us, on the pulse's side (+1) or opposite (-1)
+    t, v = falling(0.5e-6)
+    x = np.clip(t - measure.charge_time(TQ), 0, None)
+    amp = measure.fall(t, v, TQ)[2]
+    slow = 0.02 * amp * np.exp(-(x - 5e-6) / 13e-6) * (1 - np.exp(-x / 0.5e-6)) ** 3
+    size, signed = residual_of(v - sign * slow, t)
+    assert size == pytest.approx(2.0, rel=0.1)
+    assert np.sign(signed) == sign
+
+
+def test_residual_takes_the_larger_side_in_both_orders():
+    t, v = falling(0.5e-6)
+    x = t - measure.charge_time(TQ)
+    amp = measure.fall(t, v, TQ)[2]
+    bump = lambda at, width: np.exp(-0.5 * ((x - at) / width) ** 2)
+    for early, late, expect in ((0.015, -0.025, -2.5), (-0.025, 0.015, -2.5), (0.025, -0.015, 2.5)):
+        w = v - amp * (early * bump(8e-6, 1e-6) + late * bump(20e-6, 1e-6))
+        size, signed = residual_of(w, t)
+        assert signed == pytest.approx(expect, rel=0.1)
+        assert size == pytest.approx(abs(expect), rel=0.1)
+
+
+def test_residual_needs_30_us_and_a_pulse():
+    t, v = falling(0.5e-6, stop=20e-6)
+    base, _, amp, tpk = measure.fall(t, v, TQ)
+    with pytest.raises(measure.Unreadable):
+        measure.pz_residual(t, v, base, TQ, amp, tpk)
+    t, v = falling(0.5e-6)
+    with pytest.raises(measure.NoValue):
+        measure.pz_residual(t, v, v[0], TQ, 0.0, 1e-6)
+
+
+# ---------------------------------------------------------------- probes after an overload (L4)
+
+
+def test_overload_probes_read_shift_and_gain():
+    t = np.arange(0, 60e-6, 2e-9)
+    amp = 0.2                                          # 10 fC at 20 mV/fC
+    shape = lambda at: crrc2(t, measure.charge_time(at), 0.5e-6, amp / PEAK)
+    step = 0.03 * (t > 20e-6)                          # OUT 30 mV above its rest from 20 us
+    v = 1.6 - shape(5e-6) + step - 0.9 * shape(30e-6) - 1.1 * shape(45e-6)
+    got = measure.overload_probes(t, v, (1e-14, 5e-6), [(1e-14, 30e-6), (1e-14, 45e-6)])
+    assert got[0][0] == pytest.approx(1.5, rel=1e-3)   # 30 mV at 20 mV/fC
+    assert got[0][1] == pytest.approx(0.9, rel=1e-3)
+    assert got[1][1] == pytest.approx(1.1, rel=1e-3)
+    with pytest.raises(measure.Unreadable):
+        measure.overload_probes(t, v, (1e-14, 5e-6), [(2e-14, 30e-6)])
+    with pytest.raises(measure.Unreadable):
+        measure.overload_probes(t[:1000], v[:1000], (1e-14, 5e-6), [(1e-14, 30e-6)])

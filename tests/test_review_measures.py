@@ -6,6 +6,7 @@ import pytest
 
 import measure
 from analytic import PEAK, crrc2
+from wrdata import write
 
 TQ = 2e-6
 
@@ -13,15 +14,6 @@ TQ = 2e-6
 def pulse(sign, amp, tau=0.5e-6, base=1.4, dt=2e-9, stop=8e-6):
     t = np.arange(0, stop, dt)
     return t, base + sign * crrc2(t, measure.charge_time(TQ), tau, amp / PEAK)
-
-
-def write(folder, name, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[k] for k in names])
-    with open(folder / name, "w") as f:
-        f.write(" ".join(names) + "\n")
-        for row in rows:
-            f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
 # ---------------------------------------------------------------- excursion

@@ -37,6 +37,7 @@ BLOCKS = [
     ("replica", r"\.xrep\."),
     ("bias", r"\.xcore\.xbias\."),
     ("buffer", r"\.xbuf\."),
+    ("leakage servo", r"\.xlc\."),
     ("detector shot noise", r"^rshot$"),
 ]
 OTHER = "other"

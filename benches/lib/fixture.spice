@@ -10,11 +10,12 @@ IBIAS vdd ibias {ibias}
 RIBIAS vdd ibias 10meg
 
 * detector and hit
-* The leakage is positive charge into CSAIN. The hit is a 10 ns current pulse (1 ns edges, 9 ns
-* flat, the same charge as 10 ns of full current).
-CDET csain 0 {cdet}
-ILEAK 0 csain {ileak}
-IQ 0 csain dc 0 ac 0 pulse(0 {qin/10n} {tq} 1n 1n 9n 1)
+* The detector returns to VDD, the rail that M1's source and CSAIN follow. The leakage is positive
+* charge into CSAIN. The hit is a 10 ns current pulse (1 ns edges, 9 ns flat, the same charge as
+* 10 ns of full current).
+CDET csain vdd {cdet}
+ILEAK vdd csain {ileak}
+IQ vdd csain dc 0 ac 0 pulse(0 {qin/10n} {tq} 1n 1n 9n 1)
 
 * The leakage's shot noise (2qI) comes from a resistor, because ngspice's current sources are
 * silent in .noise. R = 2kT/(qI) makes 4kT/R = 2qI. It carries no DC current, VSHOT senses its noise
@@ -22,7 +23,7 @@ IQ 0 csain dc 0 ac 0 pulse(0 {qin/10n} {tq} 1n 1n 9n 1)
 * temperature from tnom = 27 C, so the density stays 2qI at every corner.
 RSHOT nshot 0 {2*1.380649e-23*300.15/(1.602176634e-19*max(ileak, 1e-15))} tc1={1/300.15}
 VSHOT nshot 0 0
-FSHOT 0 csain VSHOT 1
+FSHOT vdd csain VSHOT 1
 
 * next stage load
 COUT out 0 10p
