@@ -6,9 +6,19 @@ Every finding of the reviews of the plan and of the landed channel, with its fai
 severity, the fix or the reason for none, and the test or run that covers it with its latest
 result. The reviews are those of the plan (D1 to D13), the second review of the plan (cases S1 to
 S3), the review of the first landed channel (R1 to R7), the review of its change (F1 to F4 and
-the open point), and what the model found (M1). Results name the run that made them; "CI" is ``signoff run`` in CI's run of
-``.ci/run`` on a clean clone (section 1 of the README names it), and a ``make`` target's record is
-the file that it writes in ``runs/``. Every figure is from the schematic unless it says extracted.
+the open point), what the model found (M1), the review of the channel in its application (A1 to
+A5), the review of the plan beyond the first channel (B1 to B7) and the review of this design
+change (L1 to L5). Results name the run that made them; "CI" is
+``signoff run`` in CI's run of ``.ci/run`` on a clean clone (section 1 of the README names it), and
+a ``make`` target's record is the file that it writes in ``runs/``. Every figure is from the
+schematic unless it says extracted.
+
+The results of D1 to M1 come from runs of the channel before its change for the application
+(the detector returned to VDD, the leakage servo, Rf at 1 nA, the load without its cascode and the
+smaller ota pairs); they were not rewritten. The rows of the changed channel, with their figures,
+are in section 4 of the datasheet, and the review runs were all made again after the change. The
+"signoff run of 19:08 UTC" of rows A1 to L5 is ``signoff run signoff/gadrix.toml`` on the working
+tree; CI's runs on a clean clone (ended 20:18 and 21:14 UTC) gave the same table.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +256,150 @@ the file that it writes in ``runs/``. Every figure is from the schematic unless 
        (runs/model-whatif.txt); the linearity bench (CI).
      - Model, extracted core (13:18 UTC): 99.35% at ss_hot, 99.38% at ss_cold, 99.42% at tt,
        99.45% at ff_hot, 99.49% at ff_cold. CI (13:43 UTC): linearity 99.43% at worst (ss_hot).
+
+   * - A1
+     - The supply entered the input as a 10.9 pF capacitor.
+     - M1's source is on VDD and the detector returned to VSS: 11.4 fC per mV of VDD step at tt.
+     - high
+     - The detector returns to VDD; QREF (FP's quiet level, 10 Mohm to VSS and 5 pF to VDD), VREF1,
+       VREF2, VGF, VB4 and Cc follow VDD in band; the shaper's resistors and SUM wires over VDD; the
+       otas' input pairs to 40/5 (failure log, section 8, items 1 and 2).
+     - The supply bench: rows supply_step (the IP's own capacitance at CSAIN), supply_step_budget
+       (with 38.6 fF of pad to VSS) and supply_noise; the VSS return printed.
+     - Signoff run of 19:08 UTC, extracted core: supply_step 0.166 to 0.186 fC (met);
+       supply_step_budget 0.538 to 0.564 fC (missed, pending); supply_noise 0.057 to 0.100%; with
+       the detector on VSS a 10 mV step reads 28 fC with OUT clipped.
+   * - A2
+     - The leakage window and the IBIAS window contradicted each other.
+     - At IBIAS 7 uA and ff_cold the CSA latched at 1.4 nA.
+     - high
+     - The servo lcomp senses SH1 against VREF1 and sinks the detector's DC current off CSAIN;
+       Rf's Isat halved to 1 nA, so at zero current it keeps 26 Mohm and tau_f 13 us.
+     - Rows gain_leak and peaking_leak (10 nA, IBIAS 7, 10 and 13 uA, five corners) and their
+       mismatch rows; enc_leak; ``make leak-window``, ``make leak-sweep``.
+     - Signoff run of 19:08 UTC, extracted core: gain 17.30 to 22.06 mV/fC and peaking 0.788 to
+       1.238 us with 10 nA; over 10 seeds 19.46 to 19.60 mV/fC; ENC 533.7 e at 10 nA (ss_hot),
+       363.0 e at 1 nA. ``make leak-window`` (19:12 UTC): a DC point up to 40 nA at every corner and
+       seed; CSAIN - CSAOUT at rest -7.8 to +12.8 mV over the seeds (failure log, section 8, item 7).
+   * - A3
+     - One sign of pole-zero error was invisible.
+     - Undershoot is floored at 0, so an under-compensated tail passed at any size.
+     - high
+     - OUT's residual 5 to 30 us after 50 fC against an ideal CR-RC^2 fitted to the measured pulse,
+       either side (benches/measure.py ``pz_residual``, with tests).
+     - Rows pz_residual, pz_residual_leak and pz_residual_mismatch; the planted fault
+       shaper_rp_missing.
+     - Signoff run of 19:08 UTC, extracted core: 0.327% at worst (ss_hot), 0.494% with 10 nA and
+       IBIAS 7 uA, 0.258% over 10 seeds. The fault (one Rp copy of eight out) reads 0.23 to 0.84%
+       and is not caught; it stays a listed miss (failure log, section 8, item 5).
+   * - A4
+     - The replica's loop had no stability bench.
+     - G to the M1 copy, D and the cascode is a feedback amplifier.
+     - medium
+     - A loop bench for it and for the leakage servo; the replica's loop opened at a port pair (G,
+       GD) joined one level up.
+     - Rows replica_pm and leak_pm (1 and 10 nA).
+     - Signoff run of 19:08 UTC, extracted core: replica 72.3 deg at worst (ff_cold); servo 85.3
+       deg at worst (ff_cold, 10 nA), crossing near 120 Hz at 10 nA and 16 Hz at 1 nA.
+   * - A5
+     - The pedestal assumed an idle level, wiring and headroom that the application won't give.
+     - 0.1 fC per mV of tester idle level; no coupling on the wires between csa_bias and the core;
+       M6 had 37 mV of Vsd - Vdsat at ff_hot.
+     - medium
+     - The datasheet states the idle level; estimated couplings of GQ, GT and TEST_EN to NG3 and
+       CSAIN in ip/csa.spice; M6 removed (L3).
+     - The pedestal rows; row load_headroom (the csa_headroom bench, 0.4 V tester step).
+     - Signoff run of 19:08 UTC, extracted core: pedestal 0.0384 fC at worst (ff_hot); M5 keeps
+       221.5 mV at ff_hot across the step.
+   * - B1
+     - M1's drain stayed on VSS, so the supply still entered the input as charge.
+     - FOLD = VB4 - Vgs4 with VB4 filtered to VSS: about 2.7 fC for 10 mV.
+     - high
+     - VB4's filter capacitor to VDD (10 pF, its rhigh over VDD); CSAIN's VSS capacitance budgeted.
+     - Rows supply_step and supply_step_budget.
+     - As A1. FOLD still follows VDD only 87%, through M4's body effect (failure log, section 8,
+       item 2), so the 40 fF budget is missed.
+   * - B2
+     - The threshold cannot follow OUT by following a rail, and OUT's rest spreads too far.
+     - OUT moves +0.40 V against VSS over 3.0 to 3.6 V; sigma 5.5 mV at OUT.
+     - high
+     - For the discriminator: VTH from a replica of OUT's rest, and a trim.
+     - The discriminator's benches, not built.
+     - Not built (signoff/pending, discriminator). The supply bench measures k, OUT's in-band
+       transfer from VDD: 0.92 to 0.95 V/V.
+   * - B3
+     - Hits at random cannot all be counted, and the servo moves the baseline with hit rate.
+     - 10 fC at 100 kHz is 1 nA of mean current, which the servo takes for leakage.
+     - medium
+     - Counting judged on a periodic train; dead time and baseline shift to be stated.
+     - The pulse-pair bench and the model's loss curve, not built.
+     - Not built; the baseline's shift with hit rate was not measured (datasheet, section 9).
+   * - B4
+     - A 1 MHz synchroniser drops short HIT pulses.
+     - 24 to 72% of near-threshold hits lost.
+     - high
+     - A Gray counter in HIT's own domain.
+     - The logic's self-checking bench, not built.
+     - Not built (no logic yet).
+   * - B5
+     - Saturation, clear-on-read and capture lose or tear counts.
+     - 16 bits saturate in 0.66 s at 100 kHz.
+     - high
+     - Capture and clear in one clk cycle; 24 bits with a sticky overflow.
+     - The logic's self-checking bench, not built.
+     - Not built (no logic yet).
+   * - B6
+     - Shared VREF1 and VREF2 carry one channel's overload to the other.
+     - 21 to 28 mV at OUT_B from a 500 fC hit in channel A.
+     - high
+     - Each channel its own filters from the replica's unfiltered nodes.
+     - The crosstalk bench, not built.
+     - Not built (signoff/pending, second_channel).
+   * - B7
+     - The logic pins and the shifters' power-up.
+     - A TEST_EN that comes up high injects up to 300 fC.
+     - high
+     - 1.2 V pins with stated ratings; a VDDD-good detector.
+     - Power-up benches with VDD and VDDD in either order, not built.
+     - Not built (no logic yet).
+   * - L1
+     - A fast servo leaves a slow tail on every hit.
+     - With a 1.6 kHz crossover at 10 nA the servo's 84 us term left 1.3 to 3.1% of the peak.
+     - high
+     - The servo crosses over near 120 Hz at 10 nA (20 pF, a 0.9 nA tail), so that it takes a
+       500 fC hit back below Rf's Isat.
+     - Row pz_residual_leak; the leak_loop bench.
+     - Signoff run of 19:08 UTC, extracted core: residual 0.494% at worst with 10 nA.
+   * - L2
+     - CSAIN's 40 fF budget to VSS cannot include a real pad.
+     - The kit's analog pad puts about 92 fF on VSS and its DCN diode 42 fF: 1.15 fC for 10 mV.
+     - high
+     - None in this change. The datasheet states 0.0098 fC per fF for a 10 mV step and an
+       allowance of 32.1 fF; M4's body effect (failure log, section 8, item 2) keeps even 40 fF out
+       of reach.
+     - Rows supply_step and supply_step_budget.
+     - As A1: 0.564 fC with 38.6 fF at ss_cold, pending.
+   * - L3
+     - The load and its cascode cannot both keep 100 mV at ff_hot.
+     - Vsg(M1) is 0.52 V at ff_hot, and two Vdsat of 0.14 V plus 100 mV each do not fit.
+     - medium
+     - M6 and its bias branch removed; M5 alone.
+     - Row load_headroom.
+     - As A5: 221.5 mV at ff_hot.
+   * - L4
+     - A 500 fC overload winds up a servo that senses CSAOUT.
+     - CSAOUT sits up to 1 V off for 500 us while Rf discharges at Isat.
+     - medium
+     - The servo senses SH1, which stays within 8*Isat*Rsh1 of VREF1 while Rf and Rp saturate, so
+       it integrates charge and not CSAOUT's excursion.
+     - ``make overload``: 10 fC probes 0.1 to 2 ms after 500 fC, at 1 and 10 nA.
+     - ``make overload`` (19:16 UTC), extracted core: OUT's rest within 0.16 fC of its level 0.1 to
+       2 ms after the overload at 1 and 10 nA; a 10 fC probe reads 2 to 3% low until 0.3 ms.
+   * - L5
+     - k from a ramp can hide part of a supply fault.
+     - A capacitance to VSS injects a steady current while VDD ramps.
+     - low
+     - k is read 4 to 5 us after the ramp has ended, when that current has stopped.
+     - The supply bench with 0 and 38.6 fF at CSAIN.
+     - Signoff run of 19:08 UTC: the 38.6 fF raised the figure by 0.0096 to 0.0098 fC per fF at
+       every corner, against 0.01 for its charge through Cf.

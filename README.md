@@ -1,76 +1,99 @@
 # gadrix
 
 gadrix is the charge readout channel of a wearable radiation dosimeter, on IHP SG13G2 with sg13_hv
-devices, for a 3.0 to 3.6 V supply over 0 to 70 C. A silicon diode's charge (10 pF, 1 nA of
-leakage) goes through a degenerated folded-cascode CSA, a pole-zero network, a CR-(RC)^2 shaper and
-an NMOS source follower, and comes out as a semi-Gaussian pulse of 20 mV/fC peaking at 1 us, with at
-most 650 electrons of noise. The CSA's NMOS current sources stand on rppd source-degeneration
-resistors, which divide the devices' own noise by (1+(gm+gmb)Rs)^2. A TEST_EN pin lets a tester
-inject a voltage step through a 0.1 pF capacitor on the input. The CSA's core is drawn and every
-bench of the channel simulates its extracted netlist. A Python model, whose parameters come from
-simulations of each block at the same corner, predicts the pulse, the linearity over a full record
-and ENC against the detector capacitance. doc/datasheet.md is the datasheet.
+devices, for a 3.0 to 3.6 V supply over 0 to 70 C. A silicon diode's charge (10 pF, returned to
+VDD, with 1 to 10 nA of leakage) goes through a degenerated folded-cascode CSA, a pole-zero network,
+a CR-(RC)^2 shaper and an NMOS source follower, and comes out as a semi-Gaussian pulse of 20 mV/fC
+peaking at 1 us, with at most 650 electrons of noise. The CSA's NMOS current sources stand on rppd
+source-degeneration resistors, which divide the devices' own noise by (1+(gm+gmb)Rs)^2. A slow
+servo takes the detector's leakage off the input, so the feedback resistor carries no DC current
+and the channel holds 10 nA at every corner. Every reference that sets a level against the input
+follows VDD in band, so a supply step moves OUT's rest level and puts almost no charge on the input.
+A TEST_EN pin lets a tester inject a voltage step through a 0.1 pF capacitor on the input. The CSA's
+core is drawn and every bench of the channel simulates its extracted netlist. A Python model, whose
+parameters come from simulations of each block at the same corner, predicts the pulse, the
+linearity over a full record and ENC against the detector capacitance. doc/datasheet.md is the
+datasheet.
 
 ```
- TEST_IN ─── SWT ─┐          (SWQ to VSS while TEST_EN = 0; break-before-make drivers in csa_bias)
+ TEST_IN ─── SWT ─┐          (SWQ to QREF while TEST_EN = 0; break-before-make drivers in csa_bias)
+ QREF (0 V, follows VDD in band) ─── SWQ ─┤
                   FP ══ Cinj 0.1 pF
  detector ──► CSAIN ──[ csa_core (drawn): M1 PMOS input, 12 M3 units on their Rs, Cf 0.5 pF ∥ Rf ]
- (Q, 10 pF, 1 nA)      [ csa_bias: M4 cascode, cascoded PMOS load, biases, gate filters, Cc ]──► CSAOUT
+ (Q, 10 pF to VDD,     [ csa_bias: M4 cascode, PMOS load, biases, gate filters, Cc, QREF ]──► CSAOUT
+  1 to 10 nA)  ▲
+               └──[ lcomp: sink on CSAIN ◄─ servo on SH1 - VREF1, ~120 Hz at 10 nA ]◄── SH1
  CSAOUT ─[ Cp ]─[ Rin1 ]─┬─ SUM1 ─[ ota #1 on VREF1, Rsh1 ∥ Csh1 ]─► SH1      (CR-RC, G1 = 6)
  CSAOUT ─[ Rp: 8 copies of Rf on VGF ]─┘
- SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.55)
- SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.6 V
- IBIAS (10 uA) ─[ bias ]─► 5 uA to each block     [ replica ] ─► VGF, VREF1 (copy of CSAIN), VREF2
+ SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.70)
+ SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.65 V
+ IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp
+ [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
 ```
 
 ## 1. Results
 
-The table below gives every row of the specification from CI's run of `.ci/run` on a clean clone
-with an empty HOME (started 2026-12-23 14:06 UTC, ended 14:21 UTC, 15 min 42 s on eight cores). It
-gave the same table of rows as the run that ended at 13:43 UTC, which the design review table and
-parts of the datasheet cite. Every bench simulated the extracted netlist of the drawn core
-`csa_core` and the schematics of the other blocks, which are not drawn. The model row compares the
-model (section 5) with a transistor run of the whole channel at the same corner. "Worst" is taken
-over the five corners, and for the CSA loop over three detector capacitances. The mismatch rows use
-10 fixed seeds at tt. doc/results.md (generated) holds the whole table with each row's least and
-greatest value.
+Every row of the specification and of the project, from CI's run on a clean clone described below:
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
-| function_tt: gain at tt | 17 to 23 mV/fC | 19.62 mV/fC | tt | extracted core |
-| gain at 40 fC | 17 to 23 mV/fC | 17.62 to 21.98 mV/fC | ss_hot, ff_cold | extracted core |
-| peaking time | 0.75 to 1.3 us | 0.797 to 1.191 us | ff_cold, ss_hot | extracted core |
-| linearity, 0 to 50 fC | at least 99% | 99.43% | ss_hot | extracted core |
+| function_tt: gain at tt | 17 to 23 mV/fC | 19.56 mV/fC | tt | extracted core |
+| gain at 40 fC | 17 to 23 mV/fC | 17.58 to 21.86 mV/fC | ss_hot, ff_cold | extracted core |
+| peaking time | 0.75 to 1.3 us | 0.804 to 1.201 us | ff_cold, ss_hot | extracted core |
+| linearity, 0 to 50 fC | at least 99% | 99.49% | ss_hot | extracted core |
 | undershoot, 5 to 30 us after 50 fC | at most 1% | 0% | all | extracted core |
-| ENC at 10 pF | at most 650 e | 361.0 e | ss_hot | extracted core |
-| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0100 fC | ff_hot | extracted core |
-| power | at most 1.6 mW | 1.474 mW | tt | extracted core |
-| CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.7 deg | ss_cold, Cd = 0 | extracted core |
-| shaper ota #1 phase margin | at least 60 deg | 75.5 deg | ff_hot | extracted core |
-| shaper ota #2 phase margin | at least 60 deg | 72.8 deg | ff_hot | extracted core |
-| model against transistors, peak at 40 fC | at most 3% | 0.67% | ff_hot | model and extracted core |
-| gain over mismatch | 17 to 23 mV/fC | 19.56 mV/fC | tt sample 7 | extracted core |
+| ENC at 10 pF, 1 nA | at most 650 e | 363.0 e | ss_hot | extracted core |
+| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0384 fC | ff_hot | extracted core |
+| power | at most 1.6 mW | 1.461 mW | tt | extracted core |
+| CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.8 deg | ss_cold, Cd = 0 | extracted core |
+| shaper ota #1 phase margin | at least 60 deg | 70.6 deg | ff_hot | extracted core |
+| shaper ota #2 phase margin | at least 60 deg | 69.7 deg | ff_hot | extracted core |
+| model against transistors, peak at 40 fC | at most 3% | 0.97% | ff_hot | model and extracted core |
+| gain over mismatch | 17 to 23 mV/fC | 19.47 mV/fC | tt sample 7 | extracted core |
 | undershoot over mismatch | at most 1% | 0% | all samples | extracted core |
-| pedestal over mismatch | at most 0.5 fC | 0.0076 fC | tt sample 3 | extracted core |
-| stretch: ENC at 10 pF | at most 450 e | 361.0 e | ss_hot | extracted core |
-| stretch: share of the degenerated sources in the output noise | at most 10% | 1.93% | tt | extracted core |
-| csa_core: fold-sink noise over the 4kT/Rs floor of its Rs | 0.85 to 1.2 | 1.040 to 1.052 | ff_hot, ss_cold | extracted core alone |
-| project: tester step against the detector hit | 0.85 to 1.15 | 0.910 to 1.102 | ff_cold, ss_cold | extracted core |
-| project: tester step with TEST_EN = 0 | at most 2% | 0.0027% | ss_cold | extracted core |
-| project: linearity over mismatch | at least 99% | 99.49% | tt sample 4 | extracted core |
-| project: filters and their references in the output noise | at most 3% | 1.72% | tt | extracted core |
-| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.60 to 21.95 mV/fC | ss_hot, ff_cold | extracted core |
+| pedestal over mismatch | at most 0.5 fC | 0.0233 fC | tt sample 1 | extracted core |
+| stretch: ENC at 10 pF | at most 450 e | 363.0 e | ss_hot | extracted core |
+| stretch: share of the degenerated sources in the output noise | at most 10% | 1.87% | tt | extracted core |
+| project: tester step against the detector hit | 0.85 to 1.15 | 0.910 to 1.103 | ff_cold, ss_hot | extracted core |
+| project: tester step with TEST_EN = 0 | at most 2% | 0.013% | ss_cold | extracted core |
+| project: linearity over mismatch | at least 99% | 99.49% | tt sample 9 | extracted core |
+| project: filters and their references in the output noise | at most 3% | 1.53% | tt | extracted core |
+| project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.56 to 21.83 mV/fC | ss_hot, ff_cold | extracted core |
+| A1 project: 10 mV VDD step, the IP's own capacitance at CSAIN | at most 0.5 fC | 0.186 fC | ss_cold | extracted core |
+| A1, L2 project: the same step with 38.6 fF of pad to VSS (the 40 fF budget) | at most 0.5 fC | **0.564 fC, missed** | ss_cold | extracted core |
+| A1 project: ENC's rise with 10 nV/rtHz on VDD | at most 5% | 0.100% | ss_cold | extracted core |
+| A2 project: gain with 10 nA, IBIAS 7 to 13 uA | 17 to 23 mV/fC | 17.30 to 22.06 mV/fC | ss_hot 7 uA, ff_cold 13 uA | extracted core |
+| A2 project: peaking with 10 nA, IBIAS 7 to 13 uA | 0.75 to 1.3 us | 0.788 to 1.238 us | ff_cold 13 uA, ss_hot 7 uA | extracted core |
+| A2 project: gain and peaking with 10 nA over mismatch | as above | 19.46 mV/fC, 0.987 us | tt | extracted core |
+| A2 stretch: ENC at 10 pF with 10 nA | at most 650 e | 533.7 e | ss_hot | extracted core |
+| A3 project: slow residual against the ideal tail, 50 fC | at most 1% | 0.327% | ss_hot | extracted core |
+| A3, L1 project: the same with 10 nA, IBIAS 7 and 13 uA | at most 1% | 0.494% | ss_hot, 7 uA | extracted core |
+| A3 project: the same over mismatch | at most 1% | 0.258% | tt sample 1 | extracted core |
+| A4 project: replica loop phase margin | at least 60 deg | 72.3 deg | ff_cold | extracted core |
+| A4 project: leakage servo phase margin, 1 and 10 nA | at least 60 deg | 85.3 deg | ff_cold, 10 nA | extracted core |
+| A5, L3 project: M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.5 mV | ff_hot | extracted core |
 
-The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 11 ports)
-and its row. The three planted faults (the switch drivers on the wrong phase, Rin2 drawn 289
-squares long instead of 389, and a shorted reference resistor in the layout) are each caught. The
-run's two verdicts were `SIGNOFF PASS csa_core` and `SIGNOFF PASS gadrix`.
+The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit afb657a,
+2026-12-23, started 20:54 and ended 21:14 UTC, 20.0 min on eight cores), which ended with exit
+status 0. An earlier such run on commit f9a62c5 (19:49 to 20:18 UTC), whose circuits and benches are
+the same, and a `signoff run signoff/gadrix.toml` on the working tree started at 19:08 UTC gave the
+same table to the last digit. Every bench simulated the extracted netlist of the drawn core
+`csa_core` and the schematics of the other blocks, which are not drawn. The model row compares the
+model (the datasheet, section 7) with a transistor run of the whole channel at the same corner.
+"Worst" is taken over the five corners, and over the values of IBIAS, leakage and capacitance that a
+row names. The mismatch rows use 10 fixed seeds at tt. doc/results.md (generated) holds the whole
+table with each row's least and greatest value. A1 to A5 and L1 to L5 name the findings of the
+design review (doc/design_review.rst) that a row tests.
 
-The specification's linearity is also met over the full record. Since Cf was doubled to 0.5 pF,
-the model's record of 0 to 50 fC in 1 fC steps reads 99.35% at ss_hot, the worst of the five
-corners (section 5, `make model-linearity`). With the first Cf of 0.25 pF it read 98.91%. The
-linearity bench in CI runs nine charges on the transistors and reads 99.43% at ss_hot.
-signoff/pending holds only its header, and CI printed it so.
+The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 12 ports)
+and its row. Of the four planted faults, three are caught (the switch drivers on the wrong phase,
+Rin2 drawn 289 squares long instead of 389, and a shorted reference resistor in the layout). The
+fourth, one of the eight Rp copies left out, moves the residual row to 0.23 to 0.84% and is not
+caught by its 1% (doc/failures.md, section 8, item 5). That miss and the supply step with the full
+40 fF budget stand in signoff/pending, so the run's verdicts were `SIGNOFF PASS csa_core` and
+`SIGNOFF OPEN gadrix`, and the channel is not signed off while they stand. The pad allowance that
+the supply step leaves (32.1 fF), and the operating window as a whole, are in section 3 of the
+datasheet.
 
 ## 2. Two commands
 
@@ -121,43 +144,49 @@ milliseconds (section 5).
 .include ip/ota.spice
 .include ip/shaper.spice
 .include ip/buffer.spice
+.include ip/lcomp.spice
 .include ip/gadrix.spice
 .options method=gear reltol=1e-4 gshunt=1e-15
 .param vdd=3.3
 
 VDD   vdd    0      {vdd}
 IBIAS vdd    ibias  10u
-CDET  csain  0      10p
-ILEAK 0      csain  1n
-IHIT  0      csain  pulse(0 4u 2u 1n 1n 9n 1)
+CDET  csain  vdd    10p
+ILEAK vdd    csain  1n
+IHIT  vdd    csain  pulse(0 4u 2u 1n 1n 9n 1)
 VTEN  test_en 0     0
 VTIN  test_in 0     0
 COUT  out    0      10p
 XDUT  csain out test_en test_in ibias vdd 0 gadrix
 ```
 
-The pins are CSAIN (the detector), OUT (the pulse, falling from about 1.6 V at tt), TEST_EN (high
+The pins are CSAIN (the detector), OUT (the pulse, falling from about 1.65 V at tt), TEST_EN (high
 connects the injection capacitor's far plate to TEST_IN), TEST_IN (the tester's step, 0 V when
-idle), IBIAS (10 uA sourced into the pin), VDD and VSS.
+idle), IBIAS (10 uA sourced into the pin), VDD and VSS. The detector's capacitance returns to VDD,
+as in the deck: returned to VSS, every mV of supply step reads as about 11 fC. What CSAIN sees to
+VSS besides (pad, ESD diode, wiring) costs 0.0098 fC per fF for a 10 mV step, and the tester's idle
+level on TEST_IN costs 0.1 fC per mV when TEST_EN toggles (the datasheet, section 3).
 
 ## 5. Windows and records
 
 The longer runs are make targets. Each one records its output under runs/, with its generator and
 the time it was generated, and keeps its failures. The figures below come from the records of
-2026-12-23 (times in UTC), on the extracted core, except `leak-sweep` and `d3-runs`, which run the
-schematic of csa_core. The record of `make leak-sweep` carries its date only.
+2026-12-23 (times in UTC), made after the change for the channel's application, on the extracted
+core, except `d3-runs`, which runs the schematic of csa_core.
 
 | target | what | record | result |
 |---|---|---|---|
-| `make power-up` | VDD and IBIAS ramped from 0 in 10 us until OUT is within 1 mV of its final level | 13:18 | 4.48 ms at tt, 6.45 ms at ss_cold, 2.77 ms at ff_hot |
-| `make leak-window` | the largest leakage with CSAIN - CSAOUT under 60 mV | 13:20 | 1.79 nA (ff_cold) to 2.00 nA (ss_hot); 1.71 to 2.04 nA over 10 seeds at tt |
-| `make d12-ibias` | pulse, undershoot and linearity with IBIAS at -30% and +30%, and linearity at +10% and +20% at ss_hot | 13:51 | every row met at 7 and 13 uA at the five corners; linearity at ss_hot reads 99.39% at 11 uA, 99.35% at 12 uA and 99.31% at 13 uA (the target exited 0) |
-| `make crossings` | pulse, undershoot, pedestal, csa_loop, shaper_loops, linearity and enc at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | 13:18 | all 60 row verdicts met: gain 18.01 to 21.46 mV/fC, peaking 0.825 to 1.157 us, linearity 99.37% at worst, ENC 350.2 e at worst, phase margins 67.0 deg at worst (CSA, Cd = 0) |
-| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes`, `leak-sweep` | the design review's runs | 13:22 to 14:01 | the design review table |
-| `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 13:18 | 99.35% (ss_hot) to 99.49% (ff_cold), against at least 99% |
-| `make model-whatif` | the model's linearity with one design parameter changed | 13:21 | at ss_hot, 99.353% as drawn, 99.511% with Cf a further 1.5 times and G1 to match, 99.565% with Cf doubled again (the datasheet, section 7.4) |
-| `make d4-model` | design review D4: the pulse bench and the model at Cd = 0, 10 and 30 pF, CSAOUT/Iin with and without the shaper | 13:29 | model within 0.34% of the transistors' peak; the shaper takes 0.68, 3.44 and 8.79% of CSAOUT in band |
-| `make enc-cd` | ENC against Cd from the model, against the enc bench at 0 and 30 pF | 13:33 | 276.8 and 537.9 e from the model against 276.8 and 531.8 e from the bench; ENC = 253.6 e + 8.91 e/pF x Cd at tt |
+| `make power-up` | VDD and IBIAS ramped from 0 in 10 us until OUT is within 1 mV of its final level | 19:08 | 145.7 ms at tt, 190.2 ms at ss_cold, 101.2 ms at ff_hot, set by the leakage servo (2.8 to 6.5 ms before it) |
+| `make leak-window` | CSAIN - CSAOUT at rest from 1 to 40 nA of leakage, at the five corners and 10 seeds | 19:12 | a DC point at every step to 40 nA; at most 4.8 mV at 30 nA (ff_hot); -7.8 to +12.8 mV over the seeds at 1 nA |
+| `make leak-sweep` | CSAIN - CSAOUT from 0 to 30 nA at tt, and the recovery after 50 and 500 fC | 20:26 | 0.36 to 0.56 mV; CSAOUT back within 1 mV 92.0 us after 50 fC and 530.7 us after 500 fC |
+| `make overload` | 10 fC probes 0.1 to 2 ms after 500 fC, at 1 and 10 nA (design review L4) | 19:16 | OUT's rest within 0.16 fC; probes 2 to 3% low until 0.3 ms |
+| `make d12-ibias` | pulse, undershoot, residual and linearity with IBIAS at 7 and 13 uA, at 1 and 10 nA, and linearity at 11 and 12 uA at ss_hot | 19:44 | every row met; gain 17.30 to 22.06 mV/fC; linearity 99.44% at worst (13 uA, ss_hot) |
+| `make crossings` | the channel's benches at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | 19:20 | all 80 row verdicts met: gain 17.77 to 21.50 mV/fC, linearity 99.41% at worst, ENC 352.6 e at worst, CSA margin 67.1 deg at worst |
+| `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes` | the design review's runs | 20:00 to 20:20 | the design review table; D8: ENC moves by -0.82% with the filter capacitors x10 |
+| `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 20:15 | 99.39% (ss_cold, ss_hot) to 99.49% (ff_cold, ff_hot), against at least 99% |
+| `make model-whatif` | the model's linearity with one design parameter changed | 20:17 | at ss_hot, 99.391% as drawn, 99.528% with Cf a further 1.5 times and G1 to match |
+| `make d4-model` | design review D4: the pulse bench and the model at Cd = 0, 10 and 30 pF, CSAOUT/Iin with and without the shaper | 20:21 | model within 0.66% of the transistors' peak; the shaper takes 0.68, 3.44 and 8.72% of CSAOUT in band |
+| `make enc-cd` | ENC against Cd from the model, against the enc bench at 0 and 30 pF | 20:44 | 277.9 and 537.0 e from the model against 279.4 and 531.4 e from the bench; ENC = 255.0 e + 8.83 e/pF x Cd at tt |
 
 ## 6. What is where
 
@@ -165,12 +194,12 @@ The repository is laid out as follows.
 
 | path | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer (the leaves), csa, shaper and gadrix (the levels above) |
+| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer, lcomp (the leakage servo) (the leaves), csa, shaper and gadrix (the levels above) |
 | layout/ | csa_core.py (gdstk, places and wires the kit's PCells that pcells.py draws in KLayout), plot.py (doc/csa_core_layout.png) |
 | benches/ | the plain ngspice decks, one a bench, and measure.py (the figures from their waveforms and spectra) |
-| signoff/ | gadrix.toml (cells, benches, project rows, the circuit fault), csa_core.toml (the drawn core), the locked limits and corners, and pending |
+| signoff/ | gadrix.toml (cells, benches, project rows, the circuit faults), csa_core.toml (the drawn core), the locked limits and corners, and pending |
 | runs/ | the records of the make targets, and review.toml and sweeps.toml, which configure them |
 | model/ | the model: blocks.py (the block simulations), channel.py (the equations, the pulse and ENC), run.py (the bench `model`), whatif.py, plot_enc.py |
 | tools/ | gmid/ (the gm/ID sweep of the kit's hv devices and its tables), plots.py (the datasheet's plots), results.py, wall_times.py, filter_caps.py |
-| tests/ | pytest on the measurements; decks in tests/cases/; the planted faults in tests/faults/ |
+| tests/ | pytest on the measurements and the model; decks in tests/cases/; the planted faults in tests/faults/ |
 | doc/ | datasheet.md, design_review.rst (every finding and its test), failures.md, results.md (generated), the plots |

@@ -4,24 +4,40 @@
 
 gadrix is the charge readout channel of a wearable radiation dosimeter on IHP SG13G2, built from
 sg13_hv devices for a 3.0 to 3.6 V supply over 0 to 70 C. It takes the charge of a silicon diode
-(10 pF, 1 nA of leakage) and returns a semi-Gaussian pulse of 20 mV/fC that peaks 1 us after the
-hit, with at most 650 electrons of equivalent noise charge. The chain is a folded-cascode CSA with a
-PMOS input, a pole-zero network, a CR-(RC)^2 shaper on two Miller OTAs and an NMOS source follower.
-The CSA's NMOS current sources stand on rppd source-degeneration resistors, which divide the
-devices' own noise by (1+(gm+gmb)Rs)^2 and leave mainly the 4kT/Rs of each resistor. A tester can
-inject a voltage step through a 0.1 pF capacitor on the input while TEST_EN is high.
+(10 pF, returned to VDD, with 1 to 10 nA of leakage) and returns a semi-Gaussian pulse of 20 mV/fC
+that peaks 1 us after the hit, with at most 650 electrons of equivalent noise charge. The chain is a
+folded-cascode CSA with a PMOS input, a pole-zero network, a CR-(RC)^2 shaper on two Miller OTAs and
+an NMOS source follower. The CSA's NMOS current sources stand on rppd source-degeneration resistors,
+which divide the devices' own noise by (1+(gm+gmb)Rs)^2 and leave mainly the 4kT/Rs of each
+resistor. A tester can inject a voltage step through a 0.1 pF capacitor on the input while TEST_EN
+is high.
 
 ```
- TEST_IN ─── SWT ─┐          (SWQ to VSS while TEST_EN = 0; break-before-make drivers in csa_bias)
+ TEST_IN ─── SWT ─┐          (SWQ to QREF while TEST_EN = 0; break-before-make drivers in csa_bias)
+ QREF (0 V, follows VDD in band) ─── SWQ ─┤
                   FP ══ Cinj 0.1 pF
  detector ──► CSAIN ──[ csa_core (drawn): M1 PMOS input, 12 M3 units on their Rs, Cf 0.5 pF ∥ Rf ]
- (Q, 10 pF, 1 nA)      [ csa_bias: M4 cascode, cascoded PMOS load, biases, gate filters, Cc ]──► CSAOUT
+ (Q, 10 pF to VDD,     [ csa_bias: M4 cascode, PMOS load, biases, gate filters, Cc, QREF ]──► CSAOUT
+  1 to 10 nA)  ▲
+               └──[ lcomp: sink on CSAIN ◄─ servo on SH1 - VREF1, ~120 Hz at 10 nA ]◄── SH1
  CSAOUT ─[ Cp ]─[ Rin1 ]─┬─ SUM1 ─[ ota #1 on VREF1, Rsh1 ∥ Csh1 ]─► SH1      (CR-RC, G1 = 6)
  CSAOUT ─[ Rp: 8 copies of Rf on VGF ]─┘
- SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.55)
- SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.6 V
- IBIAS (10 uA) ─[ bias ]─► 5 uA to each block     [ replica ] ─► VGF, VREF1 (copy of CSAIN), VREF2
+ SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.70)
+ SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.65 V
+ IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp
+ [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
 ```
+
+Two features fit the channel to its application. The leakage servo (ip/lcomp.spice) compares SH1
+with VREF1, whose difference is eight times Rf's current through Rsh1, and integrates it on 20 pF
+into the gate of an NMOS sink on CSAIN. Rf therefore carries no DC current, and its saturation
+current of about 1 nA is left to the hits whatever the leakage. At zero current Rf's small-signal
+resistance is Ut/Isat, about 26 Mohm, so tau_f stays near 13 us and the pole-zero network keeps its
+values. Because M1's source is on VDD, CSAIN follows the supply. The detector returns to VDD, and
+every node that sets a level against CSAIN follows VDD in band: FP's quiet level QREF (0 V at DC
+like an idle tester), VREF1, VREF2 and VGF, whose filter capacitors return to VDD, the cascode gate
+VB4, Cc, and the shaper's resistors and summing wires, which lie over an n-well on VDD. A supply
+step then moves OUT's rest level by k (0.92 to 0.95 V/V in band) and puts little charge on the input.
 
 The CSA core (csa_core) is drawn and every other block is a schematic with estimated wire loads.
 Every bench of the channel simulates the extracted netlist of csa_core (capacitances only) together
@@ -34,20 +50,26 @@ The top cell is `gadrix` in ip/gadrix.spice, with its ports in the order of the 
 
 | pin     | type          | level                                        | the user must provide                                           |
 |---------|---------------|----------------------------------------------|-----------------------------------------------------------------|
-| CSAIN   | analog input  | VDD - Vsg(M1), about 2.67 V at tt            | the detector, which sources its charge and leakage into the pin |
-| OUT     | analog output | rest 1.6173 V at tt, falls by 20 mV/fC       | a 10 pF load, as in every bench                                 |
+| CSAIN   | analog input  | VDD - Vsg(M1), about 2.67 V at tt            | the detector, returned to VDD, which sources its charge and leakage into the pin |
+| OUT     | analog output | rest 1.650 V at tt, falls by 20 mV/fC        | a 10 pF load, as in every bench                                 |
 | TEST_EN | CMOS input    | 0 V or VDD                                   | 0 V in normal operation, VDD while the tester injects           |
 | TEST_IN | analog input  | 0 V when idle, a 0.4 V step stands for 40 fC | 0 V unless a step is injected                                   |
 | IBIAS   | current input | one NMOS Vgs, about 1.0 V                    | 10 uA sourced into the pin                                      |
-| VDD     | supply        | 3.0 to 3.6 V                                 | the supply                                                      |
+| VDD     | supply        | 3.0 to 3.6 V                                 | the supply, which is also the detector's return                 |
 | VSS     | ground        | 0 V                                          | ground, which is also the NMOS body                             |
 
 CSAIN and IBIAS levels are the design values given in the schematics (ip/csa_core.spice,
-ip/bias.spice). The rest level of OUT is the operating point of the power-up record (section 5.4),
-which also gives 1.3526 V at ss_cold and 1.8966 V at ff_hot. The benches drive TEST_EN and TEST_IN
-through 50 ohm, with 5 ns edges where they switch (benches/pedestal.sp). TEST_EN drives
-CMOS inverters inside csa_bias and must never be left floating. The IP holds no pads and no ESD
+ip/bias.spice). The rest level of OUT is the pulse bench's baseline in the signoff run of section 4,
+which also gives 1.386 V at ss_cold and 1.928 V at ff_hot. The benches drive TEST_EN and TEST_IN
+through 50 ohm, with 5 ns edges where they switch (benches/pedestal.sp). TEST_EN drives CMOS
+inverters inside csa_bias and must never be left floating. The IP holds no pads and no ESD
 protection.
+
+The detector must return to VDD. Returned to VSS, it turns every mV of supply step into about
+11 fC at the input (design review A1); the supply bench reads 28 fC with OUT clipped for a 10 mV
+step. Whatever else CSAIN sees to VSS (the pad, its ESD diode, wiring) adds 0.0098 fC per fF to a
+10 mV step, and the IP's own share is about 1.4 fF. The tester's idle level on TEST_IN enters as
+0.1 fC per mV against VSS when TEST_EN toggles, because FP then moves from QREF (0 V) to TEST_IN.
 
 ## 3. Operating conditions and corners
 
@@ -63,56 +85,92 @@ models take the corner of the third column.
 | ff_cold | ff  | bcs           | 3.6     | 0               | phase margin, the most gm |
 | ff_hot  | ff  | bcs           | 3.6     | 70              | headroom of the otas      |
 
-The mismatch rows use 10 fixed seeds at tt. The benches use a detector of 10 pF with 1 nA of
-leakage, a hit made by a 10 ns current pulse with 1 ns edges, 10 uA of IBIAS from a current source
-with 10 Mohm across it, and 10 pF on OUT. The CSA loop is also run with 0 and 30 pF of detector
-capacitance. Four further crossings of supply, temperature and passives are recorded in section 5.3.
+The mismatch rows use 10 fixed seeds at tt. The benches use a detector of 10 pF to VDD with 1 nA of
+leakage (10 nA where a row says so), a hit made by a 10 ns current pulse with 1 ns edges, 10 uA of
+IBIAS from a current source with 10 Mohm across it, and 10 pF on OUT. The CSA loop is also run with
+0 and 30 pF of detector capacitance. Four further crossings of supply, temperature and passives are
+recorded in section 5.3.
+
+The table below gives the operating window in which the rows of section 4 hold, each limit with the
+run that shows it. Outside it nothing was run, or a row was missed.
+
+| condition | window | run |
+|---|---|---|
+| corner | the five corners above, and the four crossings of section 5.3 | signoff run of section 4; `make crossings` |
+| detector leakage | 0 to 10 nA for every row; the servo holds its DC point further (section 5.1) | rows gain_leak, peaking_leak, pz_residual_leak, leak_pm; `make leak-window` |
+| IBIAS | 7 to 13 uA, with 10 nA of leakage | rows gain_leak, peaking_leak, pz_residual_leak; `make d12-ibias` (section 5.2) |
+| supply noise | 10 nV/rtHz white on VDD raises ENC by 0.10% at most | row supply_noise |
+| supply step | 10 mV of either sign with 100 ns edges reads 0.186 fC at most with the IP alone | row supply_step |
+| capacitance from CSAIN to VSS | at most 32.1 fF beside the IP's own for a 10 mV step within 0.5 fC; the planned 40 fF reads 0.564 fC (missed) | rows supply_step, supply_step_budget |
+| tester idle level | 0.1 fC of pedestal per mV of TEST_IN against VSS; with TEST_EN high a 10 mV supply step reads 1.0 to 1.7 fC, as FP then follows the ground-referred pin | pedestal bench; supply bench (supply_step_tester_fc) |
+| power-up | see section 5.4 | `make power-up` |
+
+The figures of this table come from the signoff run of section 4 unless the table names a make
+target, whose record section 5 cites.
 
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (`signoff run signoff/gadrix.toml`, ended 2026-12-23 14:21
-UTC, verdict SIGNOFF PASS) as recorded in doc/results.md, on the extracted core. The row model_peak
-compares the model with the model bench's own transistor run (section 7.3). "Worst" is taken
-over the five corners, for csa_pm also over Cd = 0, 10 and 30 pF, and for the mismatch rows over the
-10 seeds. The generated table's status column reads "met on the schematic", which is signoff's
-wording. Its note on each run of a bench names the blocks that stayed schematic (bias, replica,
-buffer, csa_bias and ota), and csa_core is not among them.
+CI's run of `.ci/run` on a clean clone (commit afb657a, ended 2026-12-23 21:14 UTC), on the
+extracted core, as recorded in doc/results.md. A `signoff run signoff/gadrix.toml` on the working
+tree, started 19:08 UTC, gave the same table, and the design review table cites that run. The row model_peak compares the model with the model
+bench's own transistor run (section 7.3). "Worst" is taken over the five corners and over the
+detector capacitance, leakage, IBIAS and pad capacitance that a row names, and for the mismatch
+rows over the 10 seeds. The generated table's status column reads "met on the schematic", which is
+signoff's wording. Its note on each run of a bench names the blocks that stayed schematic (bias,
+replica, lcomp, buffer, csa_bias and ota), and csa_core is not among them.
 
-| row                 | quantity                                                    | limit           | worst                    | where           | least to greatest      | from                  |
-|---------------------|-------------------------------------------------------------|-----------------|--------------------------|-----------------|------------------------|-----------------------|
-| function_tt         | gain at 40 fC, tt                                           | 17 to 23 mV/fC  | 19.619                   | tt              | 19.619                 | extracted core, CI    |
-| gain                | gain at 40 fC, Cd = 10 pF, untrimmed                        | 17 to 23 mV/fC  | 17.621                   | ss_hot          | 17.621 to 21.978       | extracted core, CI    |
-| peaking             | peaking time                                                | 0.75 to 1.3 us  | 0.7974                   | ff_cold         | 0.7974 to 1.191        | extracted core, CI    |
-| linearity           | 1 - largest residual over 0 to 50 fC                        | at least 99 %   | 99.434                   | ss_hot          | 99.434 to 99.583       | extracted core, CI    |
-| undershoot          | 5 to 30 us after 50 fC, of the peak                         | at most 1 %     | 0                        | every corner    | 0                      | extracted core, CI    |
-| enc                 | ENC at Cd = 10 pF with the shot noise                       | at most 650 e   | 360.99                   | ss_hot          | 302.07 to 360.99       | extracted core, CI    |
-| pedestal            | TEST_EN toggle, input-referred, untrimmed                   | at most 0.5 fC  | 0.0099959                | ff_hot          | 0.0060808 to 0.0099959 | extracted core, CI    |
-| power               | power at tt                                                 | at most 1.6 mW  | 1.4745                   | tt              | 1.4745                 | extracted core, CI    |
-| csa_pm              | CSA phase margin, Cd 0 to 30 pF                             | at least 60 deg | 66.69                    | ss_cold, Cd = 0 | 66.69 to 101.04        | extracted core, CI    |
-| shaper1_pm          | phase margin of ota #1's integrator                         | at least 60 deg | 75.452                   | ff_hot          | 75.452 to 83.893       | extracted core, CI    |
-| shaper2_pm          | phase margin of ota #2's integrator                         | at least 60 deg | 72.777                   | ff_hot          | 72.777 to 82.112       | extracted core, CI    |
-| model_peak          | model against transistors, peak at 40 fC                    | at most 3 %     | 0.67266                  | ff_hot          | 0.066765 to 0.67266    | model, CI             |
-| gain_mismatch       | gain at 40 fC over mismatch                                 | 17 to 23 mV/fC  | 19.558                   | tt seed 7       | 19.558 to 19.668       | extracted core, CI    |
-| undershoot_mismatch | undershoot over mismatch                                    | at most 1 %     | 0                        | every seed      | 0                      | extracted core, CI    |
-| pedestal_mismatch   | pedestal over mismatch                                      | at most 0.5 fC  | 0.0075867                | tt seed 3       | 0.0074597 to 0.0075867 | extracted core, CI    |
-| enc_stretch         | ENC at Cd = 10 pF (stretch)                                 | at most 450 e   | 360.99                   | ss_hot          | 302.07 to 360.99       | extracted core, CI    |
-| csrc_noise          | degenerated sources, of the output noise power (stretch)    | at most 10 %    | 1.9319                   | tt              | 1.9319                 | extracted core, CI    |
-| test_injection      | 0.4 V tester step against a 40 fC hit                       | 0.85 to 1.15    | 1.1023                   | ss_cold         | 0.90994 to 1.1023      | extracted core, CI    |
-| test_isolation      | the same step with TEST_EN = 0                              | at most 2 %     | 0.0026796                | ss_cold         | 0.0026653 to 0.0026796 | extracted core, CI    |
-| linearity_mismatch  | linearity over mismatch                                     | at least 99 %   | 99.489                   | tt seed 4       | 99.489 to 99.536       | extracted core, CI    |
-| filter_noise        | six filters and their references, of the output noise power | at most 3 %     | 1.7214                   | tt              | 1.7214                 | extracted core, CI    |
-| user_deck           | the deck of section 8 at 40 fC                              | 17 to 23 mV/fC  | 17.603                   | ss_hot          | 17.603 to 21.954       | extracted core, CI    |
+| row | quantity | limit | worst | where | least to greatest | status |
+|---|---|---|---|---|---|---|
+| function_tt | gain at 40 fC, tt | 17 to 23 mV/fC | 19.557 | tt | 19.557 | met |
+| gain | gain at 40 fC, Cd = 10 pF, untrimmed | 17 to 23 mV/fC | 17.575 | ss_hot | 17.575 to 21.855 | met |
+| peaking | peaking time | 0.75 to 1.3 us | 0.80364 | ff_cold | 0.80364 to 1.2008 | met |
+| linearity | 1 - largest residual over 0 to 50 fC | at least 99 % | 99.485 | ss_hot | 99.485 to 99.605 | met |
+| undershoot | 5 to 30 us after 50 fC, of the peak | at most 1 % | 0 | tt | 0 | met |
+| enc | ENC at Cd = 10 pF with the shot noise | at most 650 e | 362.97 | ss_hot | 303.55 to 362.97 | met |
+| pedestal | TEST_EN toggle, input-referred, untrimmed | at most 0.5 fC | 0.038406 | ff_hot | 0.014832 to 0.038406 | met |
+| power | power at tt | at most 1.6 mW | 1.4607 | tt | 1.4607 | met |
+| csa_pm | CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.77 | ss_cold Cd = 0 | 66.77 to 101.43 | met |
+| shaper1_pm | phase margin of ota #1's integrator | at least 60 deg | 70.607 | ff_hot | 70.607 to 79.8 | met |
+| shaper2_pm | phase margin of ota #2's integrator | at least 60 deg | 69.74 | ff_hot | 69.74 to 80.65 | met |
+| model_peak | model against transistors, peak at 40 fC | at most 3 % | 0.97146 | ff_hot | 0.39671 to 0.97146 | met |
+| gain_mismatch | gain at 40 fC over mismatch | 17 to 23 mV/fC | 19.465 | tt sample 7 | 19.465 to 19.597 | met |
+| undershoot_mismatch | undershoot over mismatch | at most 1 % | 0 | tt sample 1 | 0 | met |
+| pedestal_mismatch | pedestal over mismatch | at most 0.5 fC | 0.023343 | tt sample 1 | 0.022324 to 0.023343 | met |
+| enc_stretch | ENC at Cd = 10 pF (stretch) | at most 450 e | 362.97 | ss_hot | 303.55 to 362.97 | met |
+| csrc_noise | degenerated sources, of the output noise power (stretch) | at most 10 % | 1.8739 | tt | 1.8739 | met |
+| test_injection | 0.4 V tester step against a 40 fC hit | 0.85 to 1.15 | 1.1025 | ss_hot | 0.90985 to 1.1025 | met |
+| test_isolation | the same step with TEST_EN = 0 | at most 2 % | 0.013426 | ss_cold | 0.013309 to 0.013426 | met |
+| linearity_mismatch | linearity over mismatch | at least 99 % | 99.486 | tt sample 9 | 99.486 to 99.613 | met |
+| filter_noise | filters and their references, of the output noise power | at most 3 % | 1.53 | tt | 1.53 | met |
+| user_deck | the deck of section 8 at 40 fC | 17 to 23 mV/fC | 17.561 | ss_hot | 17.561 to 21.833 | met |
+| supply_step | 10 mV VDD step, the IP's own capacitance at CSAIN, input-referred | at most 0.5 fC | 0.18614 | ss_cold | 0.16627 to 0.18614 | met |
+| supply_step_budget | the same with 38.6 fF more from CSAIN to VSS (40 fF budget) | at most 0.5 fC | 0.56376 | ss_cold 38.6 fF | 0.5384 to 0.56376 | missed |
+| supply_noise | ENC's rise with 10 nV/rtHz on VDD | at most 5 % | 0.099749 | ss_cold | 0.057474 to 0.099749 | met |
+| gain_leak | gain with 10 nA, IBIAS 7, 10, 13 uA | 17 to 23 mV/fC | 17.299 | ss_hot 7 uA 10 nA | 17.299 to 22.057 | met |
+| peaking_leak | peaking with 10 nA, IBIAS 7, 10, 13 uA | 0.75 to 1.3 us | 0.78809 | ff_cold 13 uA 10 nA | 0.78809 to 1.2378 | met |
+| gain_leak_mismatch | gain with 10 nA over mismatch | 17 to 23 mV/fC | 19.464 | tt 10 nA sample 7 | 19.464 to 19.596 | met |
+| peaking_leak_mismatch | peaking with 10 nA over mismatch | 0.75 to 1.3 us | 0.98696 | tt 10 nA sample 2 | 0.98696 to 0.98968 | met |
+| enc_leak | ENC with 10 nA (printed) | at most 650 e | 533.72 | ss_hot 10 nA | 436.98 to 533.72 | met |
+| replica_pm | replica's loop phase margin | at least 60 deg | 72.323 | ff_cold | 72.323 to 72.625 | met |
+| leak_pm | leakage servo's phase margin, 1 and 10 nA | at least 60 deg | 85.34 | ff_cold 10 nA | 85.34 to 91.558 | met |
+| pz_residual | slow residual 5 to 30 us after 50 fC, either side | at most 1 % | 0.32696 | ss_hot | 0.13179 to 0.32696 | met |
+| pz_residual_leak | the same, 10 nA, IBIAS 7 and 13 uA | at most 1 % | 0.49384 | ss_hot 7 uA 10 nA | 0.090548 to 0.49384 | met |
+| pz_residual_mismatch | the same over mismatch | at most 1 % | 0.25753 | tt sample 1 | 0.095117 to 0.25753 | met |
+| load_headroom | M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.46 | ff_hot | 221.46 to 451.5 | met |
 
-The stretch rows are printed and gate nothing. The drawn core has its own configuration
-(signoff/csa_core.toml), which passed in the same CI run with zero DRC errors, an LVS match of 38
-devices and 11 ports, and its fold_noise row (the noise of the twelve degenerated M3 units over
+The stretch rows (enc_stretch, csrc_noise, enc_leak) are printed and gate nothing. The row
+supply_step_budget is missed and stands in signoff/pending with its figure (section 9). The
+drawn core has its own configuration (signoff/csa_core.toml): zero DRC errors, an LVS match of 38
+devices and 12 ports, and its fold_noise row (the noise of the twelve degenerated M3 units over
 sqrt(12*4kT/Rs), limit 0.85 to 1.2) at 1.0398 to 1.0515 over the five corners (worst at ss_cold).
-The three planted faults (the switch drivers on the wrong phase, Rin2 drawn 289 squares long
-instead of 389, and a shorted reference resistor in the layout) were each caught in that run.
+Three of the four planted faults are caught (the switch drivers on the wrong phase, Rin2 drawn 289
+squares long instead of 389, and a shorted reference resistor in the layout). The fourth, one Rp
+copy of eight left out, reads 0.23 to 0.84% on pz_residual and is not caught (section 9).
 
-At tt the ENC is 325.602 e, from 1058.7 uV rms at OUT and 20.29 mV/fC for a 1 fC hit
-(runs/d8-caps.txt, `make d8-caps` of 2026-12-23 14:01 UTC, extracted core).
+The leakage servo draws 1 uA from the bias block and about 1 nA in its amplifier, 3.3 uW at 3.3 V by
+design, against its budget of 30 uW. The channel's power fell from 1.4745 to 1.4607 mW because the load's cascode
+bias branch (5 uA) was removed.
 
 ## 5. Measured windows
 
@@ -122,90 +180,123 @@ target and the time it was generated, and every figure is copied from it. The ot
 
 ### 5.1 Detector leakage
 
-The leakage window is the largest leakage for which CSAIN - CSAOUT stays below 60 mV on a DC
-continuation upward from 1 nA. The table below is from runs/leak-window.txt (`make leak-window`,
-2026-12-23 13:20 UTC, extracted core).
+The leakage servo takes the detector's DC current off CSAIN, so the channel's operating point no
+longer depends on Rf's saturation current. The table below gives CSAIN - CSAOUT at rest, which is
+Rf's voltage, from runs/leak-window.txt (`make leak-window`, 2026-12-23 19:12 UTC, extracted core).
+Each point is a plain operating point from ngspice's own DC iteration, and the DC continuation
+from 1 to 40 nA in 1 nA steps found a point at every step at the five corners and the 10 seeds.
 
-| corner       | CSAIN - CSAOUT at 1 nA (mV)   | leakage window (nA)             |
-|--------------|-------------------------------|---------------------------------|
-| tt           | 17.98                         | 1.8834                          |
-| ss_cold      | 17.937                        | 1.8142                          |
-| ss_hot       | 17.942                        | 1.9998                          |
-| ff_cold      | 18.206                        | 1.7873                          |
-| ff_hot       | 18.029                        | 1.9848                          |
-| tt, 10 seeds | 16.267 to 20.527 (sigma 1.26) | 1.7081 to 2.0356 (sigma 0.0975) |
+| corner | 1 nA (mV) | 10 nA (mV) | 20 nA (mV) | 30 nA (mV) |
+|---|---|---|---|---|
+| tt | 0.458 | 0.525 | 0.545 | 0.562 |
+| ss_cold | 1.652 | 1.693 | 1.707 | 1.716 |
+| ss_hot | 0.382 | 0.441 | 0.462 | 0.474 |
+| ff_cold | 0.824 | 1.357 | 1.544 | 1.664 |
+| ff_hot | 1.032 | 3.416 | 4.250 | 4.793 |
+| tt, 10 seeds at 1 nA | -7.83 to 12.81 (sigma 7.17) | | | |
 
-The same record holds plain operating points from ngspice's own DC iteration above the window. At
-2.5 nA the CSA was latched at every corner (CSAIN - CSAOUT of 1337.5 to 2276.8 mV), and at 2 nA it
-was latched at ss_cold (996.58 mV) and ff_cold (2008.4 mV) while tt gave 78.559 mV.
+Rf passes Isat (1 - exp(-V/Ut)), so a few mV leave it near zero current, and the 10 seeds leave it
+between -0.35 and +0.39 nA. The spread comes from the offsets of the servo's amplifier and of ota
+#1, which the servo sees against 8 Rsh1, 5.3 mV per nA of Rf's current. The rows of section 4 hold
+the gain, peaking, pole-zero residual and loop margin with 10 nA, and the record above shows the
+operating point up to 30 nA at every corner. The DC sweep of runs/leak_sweep.txt (`make
+leak-sweep`, 2026-12-23 20:26 UTC, tt) gives 0.360 mV at 50 pA, 0.458 mV at 1 nA, 0.523 mV at 10 nA and
+0.562 mV at 30 nA. In the same run CSAOUT came back within 1 mV of its rest 92.0 us after a 50 fC
+hit and 530.7 us after a 500 fC hit, which Rf discharges at its Isat of about 1 nA.
 
-The smallest window of the five corners is 1.7873 nA (ff_cold), and one of the 10 seeds at tt
-(sample 7) gave 1.7081 nA. The detector's leakage must therefore stay below 1.7081 nA. The sweep of
-runs/leak_sweep.txt (`make leak-sweep`, dated 2026-12-23 without a time) ran csa_core as a
-schematic, at tt. It gives CSAIN - CSAOUT of 0.6799 mV at 50 pA, 17.98 mV at 1 nA, 34.04 mV at
-1.5 nA and 78.52 mV at 2 nA. In the same run CSAOUT came back within 1 mV of its rest 85.7541 us
-after a 50 fC hit and 502.19 us after a 500 fC hit.
+The servo takes a hit's charge back over its own time constant, and a large hit is the case where
+that shows. The table below is from runs/overload.txt (`make overload`, 2026-12-23 19:16 UTC,
+extracted core): a 10 fC hit before a 500 fC overload is the reference, and 10 fC probes follow
+the overload by 0.1 to 2 ms. The shift is OUT's rest before each probe less the rest before the
+overload, in fC by the reference's gain, positive opposite to the pulses.
+
+| corner, leakage | shift at 0.1, 0.3, 1, 2 ms (fC) | probe gain over the reference at 0.1, 0.3, 1, 2 ms |
+|---|---|---|
+| tt, 1 nA | -0.074, -0.059, +0.029, +0.029 | 0.976, 0.976, 1.000, 1.000 |
+| tt, 10 nA | +0.024, +0.097, +0.135, +0.066 | 0.976, 0.976, 1.002, 1.001 |
+| ss_hot, 1 nA | -0.103, -0.084, +0.031, +0.032 | 0.970, 0.973, 1.000, 1.000 |
+| ss_hot, 10 nA | +0.007, +0.093, +0.154, +0.079 | 0.970, 0.973, 1.002, 1.001 |
+| ff_cold, 1 nA | -0.060, -0.042, +0.026, +0.025 | 0.981, 0.981, 1.001, 1.000 |
+| ff_cold, 10 nA | +0.023, +0.091, +0.115, +0.054 | 0.981, 0.981, 1.002, 1.001 |
+
+The baseline stays within 0.16 fC of its rest after the overload. For the first 0.3 ms a small hit
+reads 2 to 3% low, while Rf and its Rp copies are still saturated by the overload's charge.
 
 ### 5.2 Bias current
 
-The channel was run with IBIAS 30% below and above its 10 uA at the five corners, and linearity at
-ss_hot also at 11 and 12 uA. The table below is from runs/d12-ibias.txt (`make d12-ibias`,
-2026-12-23 13:51 UTC, extracted core), with each range taken over the five corners.
+The channel was run with IBIAS 30% below and above its 10 uA at the five corners, at 1 and at 10 nA
+of leakage, and linearity at ss_hot also at 11 and 12 uA. The table below is from
+runs/d12-ibias.txt (`make d12-ibias`, 2026-12-23 19:44 UTC, extracted core), with each range taken
+over the five corners.
 
-| IBIAS | gain (mV/fC)     | peaking (us)      | undershoot, worst (%) | linearity, worst (%) |
-|-------|------------------|-------------------|-----------------------|----------------------|
-| 7 uA  | 17.293 to 21.635 | 0.82275 to 1.2272 | 0                     | 99.564 (ss_hot)      |
-| 11 uA |                  |                   |                       | 99.392 (ss_hot only) |
-| 12 uA |                  |                   |                       | 99.35 (ss_hot only)  |
-| 13 uA | 17.861 to 22.219 | 0.78275 to 1.1709 | 0                     | 99.309 (ss_hot)      |
+| IBIAS | gain, 1 and 10 nA (mV/fC) | peaking (us) | undershoot (%) | residual, worst (%) | linearity, worst (%) |
+|-------|---------------------------|--------------|----------------|---------------------|----------------------|
+| 7 uA  | 17.299 to 21.514          | 0.8297 to 1.2378 | 0          | 0.494 (ss_hot)      | 99.544 (ss_hot)      |
+| 11 uA |                           |              |                |                     | 99.468 (ss_hot only) |
+| 12 uA |                           |              |                |                     | 99.452 (ss_hot only) |
+| 13 uA | 17.728 to 22.061          | 0.7881 to 1.1795 | 0          | 0.230 (ss_hot)      | 99.439 (ss_hot)      |
 
-Every point of the record is met, and the target ended with status 0. IBIAS must stay within 7 to
-13 uA, the range that was run. Only the measured points were simulated, and ENC, pedestal and the
-loops were not run away from 10 uA.
+Every point of the record is met, and the target ended with status 0. With the leakage servo the
+leakage no longer bounds IBIAS from below, and the window is 7 to 13 uA, the range that was run. ENC,
+the pedestal, the supply step and the loops were not run away from 10 uA.
 
 ### 5.3 Supply and temperature crossings
 
 Each block's shortest bench was run once at four crossings of the specification's ranges, beyond the
-five corners (runs/review.toml). The table below is from runs/crossings.txt (`make crossings`,
-2026-12-23 13:18 UTC, extracted core). All 60 row verdicts of the record were met and it ended with
-status 0.
+five corners (runs/review.toml), with every row of signoff/gadrix.toml that those benches carry. The
+table below is from runs/crossings.txt (`make crossings`, 2026-12-23 19:20 UTC, extracted core).
+All 80 row verdicts of the record were met and it ended with status 0.
 
-| figure                            | ss_cold_3v6      | ff_hot_3v0      | ss_bcs_hot_3v0   | ff_wcs_cold_3v6  |
-|-----------------------------------|------------------|-----------------|------------------|------------------|
-| MOS, passives                     | ss, wcs          | ff, bcs         | ss, bcs          | ff, wcs          |
-| VDD (V), temperature (C)          | 3.6, 0           | 3.0, 70         | 3.0, 70          | 3.6, 0           |
-| gain (mV/fC)                      | 18.0138          | 21.4648         | 21.122           | 18.263           |
-| peaking (us)                      | 1.15679          | 0.824659        | 0.829373         | 1.15167          |
-| undershoot (%)                    | 0                | 0               | 0                | 0                |
-| linearity (%)                     | 99.5678          | 99.4127         | 99.3684          | 99.5959          |
-| ENC (e rms)                       | 319.364          | 346.065         | 350.192          | 315.914          |
-| pedestal (fC)                     | 0.00601045       | 0.0101458       | 0.0102397        | 0.00593977       |
-| test_injection                    | 1.10278          | 0.910849        | 0.911029         | 1.10294          |
-| CSA phase margin, Cd = 0 (deg)    | 67.0402          | 68.8146         | 67.4097          | 68.2434          |
-| ota #1, ota #2 phase margin (deg) | 84.1862, 82.1319 | 75.396, 73.0374 | 75.3047, 73.2815 | 84.5191, 82.1244 |
+| figure                                   | ss_cold_3v6      | ff_hot_3v0       | ss_bcs_hot_3v0   | ff_wcs_cold_3v6  |
+|------------------------------------------|------------------|------------------|------------------|------------------|
+| MOS, passives                            | ss, wcs          | ff, bcs          | ss, bcs          | ff, wcs          |
+| VDD (V), temperature (C)                 | 3.6, 0           | 3.0, 70          | 3.0, 70          | 3.6, 0           |
+| gain (mV/fC)                             | 18.017           | 21.276           | 20.942           | 18.264           |
+| gain with 10 nA, IBIAS 7 and 13 uA       | 17.773, 18.167   | 20.879, 21.495   | 20.544, 21.179   | 18.023, 18.395   |
+| peaking (us)                             | 1.167            | 0.8303           | 0.8363           | 1.1603           |
+| undershoot (%)                           | 0                | 0                | 0                | 0                |
+| pole-zero residual, worst with 10 nA (%) | 0.397            | 0.199            | 0.208            | 0.375            |
+| linearity (%)                            | 99.601           | 99.458           | 99.413           | 99.634           |
+| ENC at 1 nA, 10 nA (e rms)               | 322.1, 499.5     | 347.1, 473.6     | 352.6, 477.6     | 317.0, 496.7     |
+| pedestal (fC)                            | 0.0180           | 0.0320           | 0.0311           | 0.0186           |
+| test_injection                           | 1.103            | 0.9107           | 0.9109           | 1.1032           |
+| CSA phase margin, Cd = 0 (deg)           | 67.11            | 68.71            | 67.48            | 68.24            |
+| ota #1, ota #2 phase margin (deg)        | 80.37, 80.69     | 70.22, 69.93     | 70.82, 71.17     | 80.06, 79.75     |
 
 ### 5.4 Power-up
 
 VDD and IBIAS rise from 0 in 10 us, and the power-up time is the time until OUT stays within 1 mV
 of the level of the deck's own DC operating point. The table below is from runs/power-up.txt
-(`make power-up`, 2026-12-23 13:18 UTC, extracted core).
+(`make power-up`, 2026-12-23 19:08 UTC, extracted core, 1 nA of leakage).
 
 | corner  | OUT at the operating point (V) | power-up time (ms) |
 |---------|--------------------------------|--------------------|
-| tt      | 1.6173                         | 4.4807             |
-| ss_cold | 1.3526                         | 6.4546             |
-| ff_hot  | 1.8966                         | 2.767              |
+| tt      | 1.6501                         | 145.7              |
+| ss_cold | 1.3863                         | 190.2              |
+| ff_hot  | 1.9262                         | 101.2              |
+
+The time is the leakage servo's. At power-up its sink is off, Rf saturates and SH1 stands only
+8 Isat Rsh1 (about 5 mV) from VREF1, so the servo's integrator ramps slowly until the sink carries
+the leakage. Before the change that added the servo the channel was up in 2.8 to 6.5 ms. The
+servo's speed is set by a 500 fC hit, which it must take back more slowly than Rf's Isat, so it was
+not raised to shorten the power-up (the failure log, section 8, item 6).
 
 ### 5.5 The tester step
 
 With TEST_EN high, a 0.4 V step on TEST_IN injects 40 fC through Cinj = 0.1 pF. The pedestal bench
 compares the injected pulse with a 40 fC detector hit in the same run (row test_injection, from the
-second review of the plan, case 1). In CI's run of 13:43 UTC the ratio was 0.90994 to 1.1023 over
-the five corners. With TEST_EN low the same step gave at most 0.0026796% of the pulse that 0.1 pF
-and the measured gain predict (row test_isolation). The crossings record shows that the ratio
-follows the corner of the passives and not that of the devices, with 1.10278 and 1.10294 for wcs
-passives and 0.910849 and 0.911029 for bcs. A gain calibrated with the tester step carries that
+second review of the plan, case 1). In the signoff run of section 4 the ratio was 0.90985 to 1.1025
+over the five corners. With TEST_EN low the same step gave at most 0.013426% of the pulse that
+0.1 pF and the measured gain predict (row test_isolation). The crossings record shows that the ratio
+follows the corner of the passives and not that of the devices, with 1.103 and 1.1032 for wcs
+passives and 0.9107 and 0.9109 for bcs. A gain calibrated with the tester step carries that
 spread.
+
+The tester's pin is referred to ground. While TEST_EN is low, FP rests on QREF, 0 V at DC, so a
+TEST_EN toggle leaves 0.1 fC of pedestal per mV that TEST_IN idles away from VSS. While TEST_EN is
+high, FP follows TEST_IN and not VDD, and a 10 mV supply step reads 1.0 to 1.7 fC
+(supply_step_tester_fc of the supply bench, section 4's run). Supply steps must therefore be kept
+away from a tester's measurement.
 
 ## 6. Plots
 
@@ -215,27 +306,28 @@ build/signoff/.
 
 ![OUT after hits of 5 to 50 fC](pulse_charges.png)
 
-Figure 1. OUT against the time from the charge, as an excursion from its 1.617 V baseline, for hits
+Figure 1. OUT against the time from the charge, as an excursion from its 1.650 V baseline, for hits
 of 5 to 50 fC in the linearity bench, with the peaks that benches/measure.py finds. Drawn by
-`make plots` (tools/plots.py, extracted core, tt, run of 2026-12-23 13:41 UTC outside CI).
+`make plots` (tools/plots.py, extracted core, tt, run of 2026-12-23 20:48 UTC outside CI).
 
 ![Residuals of the linear fit](linearity_residuals.png)
 
 Figure 2. The residuals of the least-squares line through the linearity bench's nine charges (0 to
 50 fC), in percent of the output swing, against the specification's limit of 1%. The run gives
-99.516% linearity and 19.533 mV/fC. Drawn by `make plots` (extracted core, tt, run of 2026-12-23
-13:41 UTC outside CI).
+99.595% linearity and 19.488 mV/fC. Drawn by `make plots` (extracted core, tt, run of 2026-12-23
+20:48 UTC outside CI).
 
 ![Output noise power by block](noise_by_block.png)
 
 Figure 3. The output noise power by block, from the enc bench's integrated noise of each source (1
-Hz to 100 MHz). The CSA core takes 44.92%, the two shaper networks 33.41%, ota #1 7.09% and the
-detector's shot noise 6.80%, and the blocks add up to ngspice's total of 1057 uV rms. Drawn by
-`make plots` (tools/plots.py, extracted core, tt, run of 2026-12-23 13:41 UTC outside CI).
+Hz to 100 MHz). The CSA core takes 37.34%, the two shaper networks 32.16%, ota #1 8.95%, the
+leakage servo 7.39% (its sink's shot noise, the leakage's own again) and the detector's shot noise
+6.85%, and the blocks add up to ngspice's total of 1058 uV rms. Drawn by `make plots`
+(tools/plots.py, extracted core, tt, run of 2026-12-23 20:48 UTC outside CI).
 
 ![The drawn CSA core](csa_core_layout.png)
 
-Figure 4. The drawn core csa_core, committed with the layout on 2026-12-23. Drawn by
+Figure 4. The drawn core csa_core, with the port QREF that this change added on the right edge. Drawn by
 `make layout-png` (layout/plot.py in KLayout) from build/gds/csa_core.gds.
 
 ## 7. The model
@@ -262,6 +354,11 @@ Cp-Rin1 node, SUM1, SH1, SUM2 and SH2, and M x' = f(x) + b i_hit(t) is integrate
 solver for the benches' 10 ns hit. OUT's amplitude and peaking time are measured by the benches'
 own peak finder (benches/measure.py).
 
+The leakage servo crosses over below 130 Hz, far under the shaper's band, so the model holds it at
+its DC point: in the CSA's block simulation a current source takes the leakage off CSAIN, and a
+second shot-noise source of 2qI stands for the sink's noise. Rf then rests at zero current, as in
+the channel.
+
 The noise is split into the CSA's input noise and the shaper's. The CSA's density referred to the
 detector current is simulated at Cd = 0, 10 and 30 pF and solved at each frequency for
 i_n^2 = i_p^2 + (w (Cd + C_x))^2 e_n^2. The series noise is fitted as e_n^2 = e_w^2 + A_f/f over
@@ -273,83 +370,86 @@ as in the enc bench.
 ### 7.2 Parameters
 
 The table below gives the parameters at the five corners, from runs/model-linearity.txt
-(`make model-linearity`, 2026-12-23 13:18 UTC, extracted core).
+(`make model-linearity`, 2026-12-23 20:15 UTC, extracted core).
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Cf (pF) | 0.4994 | 0.5490 | 0.5490 | 0.4498 | 0.4497 |
-| tau_f = Cf/g_f (us) | 12.323 | 13.919 | 12.942 | 11.703 | 10.707 |
-| gm of the CSA (mS) | 3.418 | 3.561 | 3.032 | 3.723 | 3.162 |
+| Cf (pF) | 0.4994 | 0.5490 | 0.5492 | 0.4497 | 0.4499 |
+| tau_f = Cf/g_f (us) | 13.215 | 14.150 | 14.932 | 11.736 | 12.393 |
+| gm of the CSA (mS) | 3.417 | 3.558 | 3.031 | 3.721 | 3.161 |
 | K at 10 pF (%) | 6.39 | 5.12 | 5.91 | 7.26 | 8.40 |
-| Cp (pF) | 3.839 | 4.224 | 4.224 | 3.454 | 3.454 |
-| Rin1 (kohm) | 113.1 | 123.7 | 125.3 | 101.5 | 102.8 |
-| Cp (Rp + Rin1) against tau_f (%) | -0.44 | -0.15 | +0.22 | -1.07 | -0.73 |
-| Cp Rin1 (us) | 0.4341 | 0.5223 | 0.5291 | 0.3505 | 0.3551 |
+| Cp (pF) | 3.839 | 4.223 | 4.225 | 3.453 | 3.455 |
+| Rin1 (kohm) | 113.1 | 123.7 | 125.2 | 101.5 | 102.7 |
+| Cp (Rp + Rin1) against tau_f (%) | -0.68 | -0.20 | -0.34 | -1.08 | -1.87 |
+| Cp Rin1 (us) | 0.4341 | 0.5224 | 0.5288 | 0.3506 | 0.3550 |
 | Rsh1 Csh1 (us) | 0.4286 | 0.5161 | 0.5226 | 0.3458 | 0.3502 |
-| Rsh2 Csh2 (us) | 0.4287 | 0.5162 | 0.5227 | 0.3459 | 0.3503 |
-| G1 = Rsh1/Rin1 | 5.900 | 5.910 | 5.907 | 5.892 | 5.888 |
-| G2 = Rsh2/Rin2 | 7.552 | 7.552 | 7.552 | 7.551 | 7.551 |
-| ota #1 GBW in its load (MHz) | 25.40 | 23.49 | 20.48 | 30.76 | 26.62 |
-| ota #2 GBW in its load (MHz) | 26.67 | 24.51 | 21.50 | 32.39 | 28.26 |
-| follower gain | 0.8396 | 0.8309 | 0.8274 | 0.8498 | 0.8471 |
-| series white e_w (nV/rtHz) | 1.945 | 1.845 | 2.250 | 1.737 | 2.113 |
-| flicker corner A_f/e_w^2 (kHz) | 139.9 | 129.4 | 121.4 | 168.7 | 168.8 |
-| parallel i_p (fA/rtHz) | 36.06 | 34.86 | 37.71 | 34.95 | 37.83 |
-| input's own capacitance C_x (pF) | 1.836 | 1.883 | 1.855 | 1.818 | 1.788 |
+| Rsh2 Csh2 (us) | 0.4286 | 0.5161 | 0.5226 | 0.3459 | 0.3502 |
+| G1 = Rsh1/Rin1 | 5.901 | 5.908 | 5.911 | 5.889 | 5.893 |
+| G2 = Rsh2/Rin2 | 7.700 | 7.700 | 7.701 | 7.699 | 7.700 |
+| ota #1 GBW in its load (MHz) | 20.54 | 18.92 | 16.73 | 24.68 | 21.70 |
+| ota #2 GBW in its load (MHz) | 21.63 | 19.77 | 17.60 | 26.06 | 23.11 |
+| follower gain | 0.8389 | 0.8300 | 0.8265 | 0.8493 | 0.8465 |
+| series white e_w (nV/rtHz) | 1.947 | 1.846 | 2.252 | 1.738 | 2.115 |
+| flicker corner A_f/e_w^2 (kHz) | 139.5 | 129.0 | 121.1 | 168.0 | 168.1 |
+| parallel i_p (fA/rtHz) | 35.63 | 35.04 | 36.60 | 34.94 | 36.56 |
+| input's own capacitance C_x (pF) | 1.830 | 1.878 | 1.850 | 1.813 | 1.783 |
+
+With the leakage taken off CSAIN, Rf rests at zero current with an Isat of about 1 nA, so its
+small-signal resistance Ut/Isat and tau_f stay where they were with 2 nA of Isat and 1 nA through Rf,
+and Cp was not retuned: the pole-zero is within 1.9% of tau_f at every corner.
 
 ### 7.3 Against the transistors
 
 The model's row model_peak compares its amplitude at 40 fC with the bench's own transistor run of
 the whole channel at the same corner. The table below is from the same record. In CI's run the row
-read 0.07 to 0.67%, worst at ff_hot (CI's runs of 2026-12-23 13:43 and 14:21 UTC).
+read 0.40 to 0.97%, worst at ff_hot (section 4).
 
 | corner | model (mV/fC) | transistors (mV/fC) | error (%) | model peaking (us) | transistors' peaking (us) |
 |---|---|---|---|---|---|
-| tt | 19.555 | 19.619 | 0.33 | 0.962 | 0.980 |
-| ss_cold | 17.722 | 17.736 | 0.08 | 1.142 | 1.160 |
-| ss_hot | 17.609 | 17.621 | 0.07 | 1.171 | 1.191 |
-| ff_cold | 21.837 | 21.978 | 0.64 | 0.781 | 0.797 |
-| ff_hot | 21.665 | 21.812 | 0.67 | 0.803 | 0.822 |
+| tt | 19.428 | 19.557 | 0.66 | 0.971 | 0.988 |
+| ss_cold | 17.672 | 17.743 | 0.40 | 1.154 | 1.170 |
+| ss_hot | 17.490 | 17.575 | 0.48 | 1.183 | 1.201 |
+| ff_cold | 21.656 | 21.856 | 0.91 | 0.788 | 0.804 |
+| ff_hot | 21.396 | 21.606 | 0.97 | 0.810 | 0.828 |
 
-Design review D4 is run by `make d4-model` (runs/d4-model.txt, 2026-12-23 13:29 UTC, extracted core, tt).
-The table below gives the pulse bench and the model at three detector capacitances, and the share
-of CSAOUT/Iin that the shaper's load takes at 1/(2 pi Rsh1 Csh1), on the transistors (with and
-without the shaper attached) and in the model.
+Design review D4 is run by `make d4-model` (runs/d4-model.txt, 2026-12-23 20:21 UTC, extracted
+core, tt). The table below gives the pulse bench and the model at three detector capacitances, and
+the share of CSAOUT/Iin that the shaper's load takes at 1/(2 pi Rsh1 Csh1), on the transistors
+(with and without the shaper attached) and in the model.
 
 | Cd (pF) | pulse bench (mV/fC) | model (mV/fC) | model's transistor run (mV/fC) | peaking, bench and model (us) | K (%) | loss in band, transistors (%) | loss in band, model (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 19.995 | 19.931 | 19.995 | 0.960, 0.942 | 1.2 | 0.68 | 0.66 |
-| 10 | 19.619 | 19.555 | 19.619 | 0.980, 0.962 | 6.4 | 3.44 | 3.42 |
-| 30 | 18.887 | 18.823 | 18.887 | 1.017, 0.999 | 16.7 | 8.79 | 8.77 |
+| 0 | 19.992 | 19.864 | 19.992 | 0.967, 0.951 | 1.2 | 0.68 | 0.66 |
+| 10 | 19.557 | 19.428 | 19.557 | 0.988, 0.971 | 6.4 | 3.44 | 3.42 |
+| 30 | 18.720 | 18.592 | 18.720 | 1.025, 1.009 | 16.8 | 8.72 | 8.70 |
 
 ### 7.4 Linearity over the full record
 
 The model's linearity over 0 to 50 fC in 1 fC steps, 51 charges, is given below for the five
 corners (runs/model-linearity.txt). It is the record of the specification's linearity, and its
-worst is 99.35% at ss_hot.
+worst is 99.39% at ss_cold and ss_hot.
 
 | corner | linearity, 51 charges (%) | slope (mV/fC) |
 |---|---|---|
-| tt | 99.42 | 19.421 |
-| ss_cold | 99.38 | 17.593 |
-| ss_hot | 99.35 | 17.473 |
-| ff_cold | 99.49 | 21.704 |
-| ff_hot | 99.45 | 21.523 |
+| tt | 99.44 | 19.298 |
+| ss_cold | 99.39 | 17.543 |
+| ss_hot | 99.39 | 17.362 |
+| ff_cold | 99.49 | 21.524 |
+| ff_hot | 99.49 | 21.265 |
 
-With the first Cf of 0.25 pF this record read 98.91% at ss_hot, although the linearity bench's nine
-charges read 99.25% on the transistors. The gain falls with the charge because Rf and its Rp copies
-saturate near Isat, and Rp's share of the CR's charge is about tau/tau_f. Cf was therefore doubled
-to 0.5 pF, with G1 doubled, which doubles tau_f and halves the CSAOUT swing (the failure log,
-section 7, item 4). The model's estimates of a further change are recorded by `make model-whatif`
-(runs/model-whatif.txt, 2026-12-23 13:21 UTC) and given below.
+With the first Cf of 0.25 pF this record read 98.91% at ss_hot. The gain falls with the charge
+because Rf and its Rp copies saturate near Isat, and Rp's share of the CR's charge is about
+tau/tau_f. Cf was therefore doubled to 0.5 pF, with G1 doubled, which doubles tau_f and halves the
+CSAOUT swing (the failure log, section 7, item 4). The model's estimates of a further change are
+recorded by `make model-whatif` (runs/model-whatif.txt, 2026-12-23 20:17 UTC) and given below.
 
 | change, in the model's equations only | tt (%) | ss_hot (%) |
 |---|---|---|
-| as drawn (Cf = 0.5 pF) | 99.422 | 99.353 |
-| Cf 1.5 times, G1 1.5 times, Cp and Rin1 for the same tau and tau_f | 99.558 | 99.511 |
-| Cf 2 times, G1 2 times, the same | 99.614 | 99.565 |
-| Rf's and Rp's headroom 1.5 times, Cp and Rin1 again | 99.257 | 99.161 |
-| the follower's gain held at its slope at rest | 99.683 | 99.652 |
+| as drawn (Cf = 0.5 pF) | 99.440 | 99.391 |
+| Cf 1.5 times, G1 1.5 times, Cp and Rin1 for the same tau and tau_f | 99.566 | 99.528 |
+| Cf 2 times, G1 2 times, the same | 99.614 | 99.569 |
+| Rf's and Rp's headroom 1.5 times, Cp and Rin1 again | 99.289 | 99.230 |
+| the follower's gain held at its slope at rest | 99.707 | 99.697 |
 
 ### 7.5 ENC against Cd
 
@@ -360,14 +460,16 @@ the model's ENC at 10 pF for the five corners (runs/model-linearity.txt).
 
 | corner | a (e) | b (e/pF) | largest residual of the line (e) | model ENC at 10 pF (e) | CSA's share of the noise power (%) |
 |---|---|---|---|---|---|
-| tt | 253.6 | 8.91 | 23.1 | 327.8 | 54.5 |
-| ss_cold | 261.3 | 7.33 | 20.1 | 321.6 | 53.9 |
-| ss_hot | 287.8 | 9.14 | 24.3 | 363.5 | 54.4 |
-| ff_cold | 226.8 | 9.18 | 22.9 | 303.8 | 55.0 |
-| ff_hot | 250.1 | 11.49 | 27.5 | 347.2 | 56.3 |
+| tt | 255.0 | 8.83 | 22.9 | 328.6 | 53.8 |
+| ss_cold | 264.7 | 7.24 | 19.8 | 324.4 | 53.7 |
+| ss_hot | 288.8 | 9.08 | 24.0 | 364.1 | 52.8 |
+| ff_cold | 227.7 | 9.11 | 22.7 | 304.1 | 54.9 |
+| ff_hot | 249.4 | 11.44 | 27.2 | 346.2 | 55.2 |
 
-`make enc-cd` (runs/enc-cd.txt, 2026-12-23 13:33 UTC, extracted core, tt) compares the model with the
-enc bench: 276.80 e from the model against 276.80 e at 0 pF (0.00%), and 537.94 e against 531.80 e at 30 pF (+1.15%). Figure 5 shows both.
+`make enc-cd` (runs/enc-cd.txt, 2026-12-23 20:44 UTC, extracted core, tt) compares the model with the enc bench: 277.89 e
+from the model against 279.44 e at 0 pF (-0.56%), and 536.96 e against 531.39 e at 30 pF (+1.05%).
+Figure 5 shows both. With 10 nA of leakage the enc bench reads 446.6 e at 0 pF and 640.9 e at 30 pF
+in the same record.
 
 ![ENC against Cd](enc_cd.png)
 
@@ -396,15 +498,16 @@ signoff replaces the deck's cells with its own netlist, which holds the extracte
 .include ip/ota.spice
 .include ip/shaper.spice
 .include ip/buffer.spice
+.include ip/lcomp.spice
 .include ip/gadrix.spice
 .options method=gear reltol=1e-4 gshunt=1e-15
 .param vdd=3.3
 
 VDD   vdd    0      {vdd}
 IBIAS vdd    ibias  10u
-CDET  csain  0      10p
-ILEAK 0      csain  1n
-IHIT  0      csain  pulse(0 4u 2u 1n 1n 9n 1)
+CDET  csain  vdd    10p
+ILEAK vdd    csain  1n
+IHIT  vdd    csain  pulse(0 4u 2u 1n 1n 9n 1)
 VTEN  test_en 0     0
 VTIN  test_in 0     0
 COUT  out    0      10p
@@ -433,36 +536,38 @@ settles over milliseconds (section 5.4).
 
 The following is not simulated, or not met, as stated.
 
+- The supply step with the whole 40 fF budget. With 38.6 fF of pad capacitance to VSS beside the
+  IP's own, a 10 mV step reads 0.538 to 0.564 fC against 0.5 (row supply_step_budget, pending).
+  M4's body is on VSS, so FOLD follows VDD only 87% in band, and M1's gate-drain overlap adds about
+  0.15 fC. The kit's analog pad cell alone puts about 92 fF on VSS (design review L2), so the
+  application must use a lower-capacitance pad and ESD structure (at most 32.1 fF beside the IP).
+- The planted pole-zero fault. One of the eight Rp copies left out (14% pole-zero error) reads 0.42
+  to 0.76% on the residual row and is not caught by its 1%. The row catches about twice that error.
+- Power-up. The servo's integrator needs a long time to take over the leakage from zero (section
+  5.4).
 - Periodic noise. ngspice has no PSS or PNOISE analysis, and the channel has no clock that would
   need one. ENC is integrated from `.noise` at the operating point, and the transients are
   noiseless.
 - Logic. The only digital signal is TEST_EN, which drives transistor-level switch drivers in
   csa_bias. There is no synthesized logic, so there is no logic bench, reset test or layout flow.
 - Start-up. The bias current comes from the IBIAS pin, so no self-biased block needs a start-up
-  circuit. The power-up time is recorded in section 5.4.
-- Linearity over the full record. Since Cf was doubled to 0.5 pF the model's record in 1 fC steps
-  meets the specification's 99%, with 99.35% at ss_hot, the worst of the five corners (section
-  7.4). The transistor bench runs nine charges only, and the record in 1 fC steps was not run on
-  the transistors.
+  circuit.
+- Linearity over the full record. The model's record in 1 fC steps is given in section 7.4. The
+  transistor bench runs nine charges only, and the record in 1 fC steps was not run on the
+  transistors.
 - ENC against Cd. The enc bench ran at 0 and 30 pF at tt only (`make enc-cd`), and at 10 pF at every
-  corner in CI. Elsewhere ENC against Cd comes from the model.
-- Leakage. The design review's test of CSAIN - CSAOUT below 60 mV up to 3 nA is not met. The window
-  of section 5.1 is stated instead.
-- Linearity margin. On CI's nine charges, linearity reads 99.434% at worst, at ss_hot (design
-  review R3). With IBIAS at 13 uA it reads 99.309% at ss_hot. The IBIAS window of section 5.2 is
-  therefore the range that was run, not a measured limit.
-- Phase margin. The CSA's phase margin is the thinnest of the three loops, 66.69 deg at worst
-  (ss_cold, Cd = 0) in CI's run of 13:43 UTC, against the 60 deg limit. CI's run of 13:10 UTC, with
-  Cf = 0.25 pF, read 74.352 deg there. A larger Cf raises the loop's feedback factor at Cd = 0
-  (gadrix design failures, section 5, item 8).
-- Layout. Only csa_core is drawn, and its extraction holds capacitances only. The other blocks are
-  schematics with estimated wire loads and have no DRC, LVS or extraction.
-- Schematic runs. The leakage sweep and recoveries of section 5.1 and the pole-zero currents of
-  design review D3 ran csa_core as a schematic.
-- Mismatch. Only 10 seeds at tt were run, for gain, undershoot, pedestal and linearity in CI and for
-  the leakage window and VREF1's level in the review runs. ENC and the phase margins were not.
-- Crossings. Power is judged at tt only, and neither power nor the user's deck was run at the
-  crossings of section 5.3.
-- Hit rate. Each charge is a separate run, and hits closer than the recovery times of section 5.1
-  were not simulated.
-- Supply rejection and substrate coupling. No bench disturbs VDD or VSS while the channel runs.
+  corner in the signoff run. Elsewhere ENC against Cd comes from the model.
+- Layout. Only csa_core is drawn, and its extraction holds capacitances only. The other blocks,
+  the servo among them, are schematics with estimated wire loads and couplings and have no DRC,
+  LVS or extraction. Their layout must honour the rules that the schematics assume: the shaper's
+  resistors and the SUM, SH1 and CSAIN-to-servo wires over an n-well on VDD.
+- Schematic runs. The pole-zero currents of design review D3 ran csa_core as a schematic.
+- Mismatch. Only 10 seeds at tt were run, for gain, peaking, undershoot, residual, pedestal and
+  linearity in the signoff run and for the leakage window and VREF1's level in the review runs.
+  ENC, the supply step and the phase margins were not.
+- Crossings. Power, the supply step and the user's deck were not run at the crossings of section
+  5.3.
+- Hit rate. Each charge is a separate run, except the probes after an overload (section 5.1).
+  The servo takes the mean current of the hits for leakage, and the baseline's shift with hit
+  rate was not measured.
+- Substrate coupling. No bench disturbs VSS while the channel runs.

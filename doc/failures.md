@@ -228,3 +228,69 @@ a line says otherwise.
    Fix, the third attempt: the second, drawn (Cf grows down and to the right, with Cinj and the switches moved
    right), with G2 lowered from 7.757 to 7.552 in the shaper and the replica to centre the gain at
    19.6 mV/fC again (22.55 mV/fC at ff_cold before, 21.98 after, extracted core).
+
+## 8. The channel in its application
+
+Figures are from `signoff sim signoff/gadrix.toml BENCH` runs on the extracted core (2026-12-23,
+between 17:10 and 18:25 UTC), unless a line says otherwise.
+
+1. **The supply step through SUM1 and SUM2.** With the detector, QREF, VREF1, VREF2, VGF, VB4 and Cc
+   returned to VDD, a 10 mV VDD step still read 1.02 fC at tt (0.5 allowed) and peaked 0.5 us after
+   the step, too early for a hit through the CR. Cause: SUM1 and SUM2 follow VDD in band, and what
+   they see to VSS (the otas' input gate-bulk capacitance, 0.34 pF a device, and the substrate
+   capacitance of Rin1, Rsh1, Rin2, Rsh2 and the SUM wires) is charged through Csh1 and Csh2 like a
+   hit. Three attempts:
+   - the four shaper resistors over an n-well on VDD (their third terminal) and the SUM and SH1
+     wires over VDD, VB4's filter 10 pF with its rhigh body on VDD: 0.64 fC at tt;
+   - the otas' input pair from 160/5 to 40/5 (gate-bulk 0.067 pF), Cc from 1.0 to 0.75 pF to keep
+     the otas' bandwidth, and G2 from 7.552 to 7.70 (Rsh2 770 kohm, Csh2 0.5565 pF) to centre the gain
+     again (19.55 mV/fC at tt): 0.25 fC at tt, shaper loop margins 69 deg at worst (ff_hot);
+   - the servo's wire to CSAIN over an n-well on VDD: 0.14 to 0.16 fC at the five corners, kept.
+2. **The full 40 fF budget at CSAIN is not met.** With the pad and its ESD diode taking 38.6 fF of
+   CSAIN's 40 fF to VSS, the step reads 0.512 to 0.536 fC (worst ss_cold). Cause: M4's body is on
+   VSS, so its threshold rises with FOLD and FOLD follows VB4 and VDD only 87% in band; M1's
+   gate-drain overlap and the core's CSAIN-FOLD wire (0.235 pF together) then take 0.15 fC, which
+   the plan's analysis (design review B1) had taken for zero. A fourth attempt, 0.34 pF from SUM1 to
+   VSS to draw an opposite charge, made the figure worse (0.67 fC with no pad at tt): that charge
+   skips the CR and peaks 0.5 us earlier than the charge at CSAIN, so the two do not cancel. It was
+   removed. A VB4 that moves 1.15 times VDD (an active stage) or a regulated cascode would remove the
+   cause, and neither is built. The row stands in signoff/pending with its figure (item 7).
+3. **The CSA loop bench read no margin.** With the leakage servo closed, the CSA's loop gain opened
+   at CSAFB rises from 0.06 at 1 Hz: below the servo's crossover the servo holds CSAIN's DC, and near
+   5 kHz the servo's loop around the opened CSA rings, so the unwrapped phase carried a whole turn to
+   the crossover (427 deg). Fix: the margin is read at falling crossings only, modulo a turn
+   (benches/measure.py `phase_margin`, with a test of a loop nested in a slower one): 66.8 deg at
+   ss_cold with Cd = 0, against 66.7 deg before the change.
+4. **The load's cascode cannot keep its headroom.** With the servo, CSAOUT rests at CSAIN, only
+   Vsg(M1) ~0.52 V below VDD at ff_hot, and a tester's falling edge lifts it 80 mV more; M5 and M6
+   need about 0.48 V for Vdsat plus 100 mV each (design review L3). Fix: M6 and its VB6 branch were
+   removed. M5 alone keeps 221 mV at ff_hot across a 0.4 V tester step (the csa_headroom bench), the
+   gain moved by less than 0.3% and the CSA's margin by 0.1 deg. One attempt.
+5. **The planted pole-zero fault is not caught.** One Rp copy of eight missing (Rp 14% high) reads
+   0.23% (ff_cold) to 0.84% (ss_hot) on the residual row, against its 1% (the signoff run's faults
+   check, 19:08 UTC), with the residual opposite to the pulse: a 50 fC hit saturates Rf,
+   which then discharges Cf at Isat for about 50 us, so the copy's error leaves a nearly flat
+   residual of about 0.5% of the peak rather than a tau_f tail. The row's 1% corresponds to about
+   twice that error. The fault stays in as a listed miss (signoff/pending).
+6. **Power-up is slow.** At power-up the servo's sink starts off and Rf saturates, so SH1 sits only
+   8*Isat*Rsh1 (~5 mV) from VREF1 and the servo's integrator ramps at about 4 V/s: OUT had not
+   settled within 50 ms (`make power-up`, 17:26 UTC). The run was lengthened to 300 ms: 145.7 ms at
+   tt, 190.2 ms at ss_cold and 101.2 ms at ff_hot (`make power-up`, 19:08 UTC). Not changed: a faster servo would take
+   back a 500 fC hit faster than Rf's Isat allows (design review L1, L4).
+7. **Rf's current at rest over mismatch.** Over the 10 seeds at tt, CSAIN - CSAOUT at rest spread
+   from -12.8 to +27.9 mV (sigma 12.4 mV), so Rf carried up to 0.66 nA of its 1 nA Isat (`signoff
+   sim runs/review.toml leak_window --samples 10`, 19:00 UTC). Cause: the servo nulls SH1 - VREF1,
+   which is 8*Rsh1 = 5.3 mV per nA of Rf's current, so each mV of offset in the servo's amplifier
+   or in ota #1 moves Rf by 0.19 nA; the servo's small devices gave about 2.1 mV of sigma. Fix: the
+   servo's pair to 20/20 um, its PMOS mirrors to 10/20 um and its NMOS mirror to 16/25 um: -7.8 to
+   +12.8 mV (sigma 7.2 mV), the rest being mostly ota #1's offset. One attempt; ota #1's own pair was
+   made smaller in item 1 and was not enlarged again. The larger servo pair on SH1 raised the supply
+   step of item 1 from 0.161 to 0.186 fC at worst, and with the pad's 38.6 fF from 0.536 to 0.564 fC
+   (signoff runs of 18:25 and 19:08 UTC), which leaves the pad 32.1 fF.
+8. **Review benches that named a node the change moved.** The D7 and linearity-by-node records
+   failed on "no such vector sh1" once SH1 became a port of the shaper, and the enc-cd record matched
+   two runs at Cd = 0 (the enc bench now also runs at 10 nA). Fix: v(xdut.xcore.sh1) in both decks,
+   and the enc-cd target and model/plot_enc.py take only the runs at the default leakage. The DC
+   continuation of the leak-window bench in 0.1 nA steps lost its point at ss_cold and in 4 of 10
+   seeds, while plain operating points at each leakage converged; the sweep now steps by 1 nA and
+   converges at every corner and seed. One attempt each.
