@@ -18,7 +18,7 @@ The results of D1 to M1 come from runs of the channel before its change for the 
 smaller ota pairs); they were not rewritten. The rows of the changed channel, with their figures,
 are in section 4 of the datasheet, and the review runs were all made again after the change. The
 "signoff run of 19:08 UTC" of rows A1 to L5 is ``signoff run signoff/gadrix.toml`` on the working
-tree; CI's runs on a clean clone (ended 20:18 and 21:14 UTC) gave the same table.
+tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same table.
 
 .. list-table::
    :header-rows: 1

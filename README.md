@@ -73,11 +73,10 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | A4 project: leakage servo phase margin, 1 and 10 nA | at least 60 deg | 85.3 deg | ff_cold, 10 nA | extracted core |
 | A5, L3 project: M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.5 mV | ff_hot | extracted core |
 
-The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit afb657a,
-2026-12-23, started 20:54 and ended 21:14 UTC, 20.0 min on eight cores), which ended with exit
-status 0. An earlier such run on commit f9a62c5 (19:49 to 20:18 UTC), whose circuits and benches are
-the same, and a `signoff run signoff/gadrix.toml` on the working tree started at 19:08 UTC gave the
-same table to the last digit. Every bench simulated the extracted netlist of the drawn core
+The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit 24d3c54,
+2026-12-23, started 22:00 and ended 22:12 UTC, 11.6 min on eight cores), which ended with exit
+status 0. A `signoff run signoff/gadrix.toml` on a working tree with the same circuits and benches,
+started at 19:08 UTC, gave the same table to the last digit. Every bench simulated the extracted netlist of the drawn core
 `csa_core` and the schematics of the other blocks, which are not drawn. The model row compares the
 model (the datasheet, section 7) with a transistor run of the whole channel at the same corner.
 "Worst" is taken over the five corners, and over the values of IBIAS, leakage and capacitance that a

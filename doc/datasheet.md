@@ -111,7 +111,7 @@ target, whose record section 5 cites.
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (commit afb657a, ended 2026-12-23 21:14 UTC), on the
+CI's run of `.ci/run` on a clean clone (commit 24d3c54, ended 2026-12-23 22:12 UTC), on the
 extracted core, as recorded in doc/results.md. A `signoff run signoff/gadrix.toml` on the working
 tree, started 19:08 UTC, gave the same table, and the design review table cites that run. The row model_peak compares the model with the model
 bench's own transistor run (section 7.3). "Worst" is taken over the five corners and over the
