@@ -3,7 +3,7 @@
 * ==================================================================================================
 * No cascodes are used. With L = 10 um (NMOS) and 5 um (PMOS) the outputs move less than 0.5 % over
 * 3.0 to 3.6 V.
-.subckt bias IBIAS IB_CSA IB_LOAD IB_REP IB_OTA1 IB_OTA2 IB_BUF IB_LC VDD VSS
+.subckt bias IBIAS IB_CSA IB_LOAD IB_REP IB_OTA1 IB_OTA2 IB_BUF IB_LC IB_DAC IB_CMP VDD VSS
 * reference diode, two NMOS units
 * NMOS unit W=6u L=10u, 5 uA: Vgs ~1.0 V, gm/ID ~4.8, Vdsat ~0.34 V, Va ~140 V (nmos_L10 table at
 * vgs 1.00, id_w 0.82 uA/um, gm_gds 680). Low gm/ID for matching, sigma(Vt) = 7 mV*um/sqrt(60 um^2)
@@ -26,6 +26,10 @@ XMP4 IB_OTA2 PREF VDD VDD sg13_hv_pmos w=15u l=5u ng=1
 XMP5 IB_BUF  PREF VDD VDD sg13_hv_pmos w=15u l=5u ng=1
 * 1 uA for the leakage servo, a fifth of a unit's W
 XMP6 IB_LC   PREF VDD VDD sg13_hv_pmos w=3u l=5u ng=1
+* threshold DAC (1.25 uA) and discriminator (2.5 uA), a quarter and a half of a unit. In gadrix
+* alone both drains sit on VDD and carry nothing
+XMP7 IB_DAC  PREF VDD VDD sg13_hv_pmos w=3.75u l=5u ng=1
+XMP8 IB_CMP  PREF VDD VDD sg13_hv_pmos w=7.5u l=5u ng=1
 * estimated wire loads
 XCW1 IBIAS VSS cparasitic c=20f
 XCW2 PREF VSS cparasitic c=20f
