@@ -6,7 +6,8 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops replica_loop leak_loop supply csa_headroom user_deck model
+BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops replica_loop leak_loop supply csa_headroom user_deck \
+           dac hit_threshold hit_once pulse_pair hit_step model
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps gmid gmid-build layout layout-png plots typical test pytest signoff leak-sweep clean
@@ -38,11 +39,13 @@ layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/csa_core_layout.png
 
 # the datasheet's plots of the transistor runs at tt (doc/pulse_charges.png, linearity_residuals.png,
-# noise_by_block.png)
+# noise_by_block.png, hit_threshold.png)
 plots: layout
 	signoff sim signoff/gadrix.toml linearity --corner tt --samples 0
 	signoff sim signoff/gadrix.toml enc --corner tt --samples 0
 	$(PY) tools/plots.py
+	signoff sim signoff/gadrix.toml dac hit_threshold hit_once model --corner tt --samples 0 --out build/signoff/gadrix.sim.hit
+	$(PY) tools/plot_hit.py
 
 # the main job: every bench of the channel at the typical corner
 typical: layout

@@ -8,7 +8,7 @@
 .include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice
-XDUT csain out test_en test_in ibias vdd 0 csaout csafb gadrix_core
+XDUT csain out test_en test_in ibias vdd 0 csaout csafb vdd vdd gadrix_core
 * The loop is opened only at the joint of CSAOUT and CSAFB, so the shaper stays on as the load.
 * The probe is in series from CSAOUT (amplifier side) to CSAFB (feedback side), zero volts at DC
 VPRB csafb csaout dc 0 ac 0

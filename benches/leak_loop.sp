@@ -11,7 +11,7 @@
 *** channel with the servo's loop opened
 * The loop CSAIN -> CSA -> Rp -> SH1 -> servo -> sink -> CSAIN is opened at the servo's input, so
 * ota #2 and the follower still load SH1.
-xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd 0 bias
+xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd vdd vdd 0 bias
 xcsa  csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa
 xrep  ib_rep vgf vref1 vref2 grep grep vdd 0 replica
 xsh   csaout sh1 sh2 vgf vref1 vref2 ib_ota1 ib_ota2 vdd 0 shaper

@@ -924,17 +924,17 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (in the run folder, or with SIGNOFF_DIR set)")
+def main(argv, benches=BENCHES, program="measure.py"):
+    if len(argv) != 2 or argv[1] not in benches:
+        sys.exit(f"usage: {program} {{{'|'.join(benches)}}}  (in the run folder, or with SIGNOFF_DIR set)")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         text = read_log(folder)
-        BENCHES[argv[1]](folder, text)
+        benches[argv[1]](folder, text)
     except NoValue as e:
         print(f"no value: {e}")
     except (Unreadable, KeyError, ValueError, OSError) as e:
-        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+        print(f"{program} {argv[1]}: {e}", file=sys.stderr)
         sys.exit(1)
 
 

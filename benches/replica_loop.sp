@@ -11,7 +11,7 @@
 *** channel with the replica's loop opened
 * The loop G -> M1 copy -> D -> cascode -> G is opened between its driven end GD and its loads G, so
 * the replica's own VREF1, VREF2 and VGF stay connected to the channel.
-xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd 0 bias
+xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd vdd vdd 0 bias
 xcsa  csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa
 xrep  ib_rep vgf vref1 vref2 g gd vdd 0 replica
 VPRB  g gd dc 0 ac 0

@@ -9,7 +9,7 @@
 .include ip/shaper.spice
 * The channel is built here from the shaper's own shnet1 and shnet2, so that a probe can open each
 * ota's loop between its output and its network, with the next stage still as its load.
-xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd 0 bias
+xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd vdd vdd 0 bias
 xcsa csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa
 xrep ib_rep vgf vref1 vref2 grep grep vdd 0 replica
 xn1 csaout sum1 sh1 vgf vdd 0 shnet1

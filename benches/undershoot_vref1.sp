@@ -9,7 +9,7 @@
 .include ip/shaper.spice
 
 *** channel with an offset between the replica and the shaper
-xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd 0 bias
+xbias ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd vdd vdd 0 bias
 xcsa  csain csaout csaout test_en test_in vgf ib_csa ib_load vdd 0 csa
 xrep  ib_rep vgf vref1_replica vref2 grep grep vdd 0 replica
 * test stimulus: VREF1 at the shaper is the replica's VREF1 plus vref1_offset

@@ -18,7 +18,7 @@ set numdgt=12
 {body}
 .endc"""
 
-BIAS = """XB ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd 0 bias
+BIAS = """XB ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd vdd vdd 0 bias
 {sinks}"""
 
 # ILC takes the leakage off CSAIN as the servo (lcomp) does at DC, and RLC makes its shot noise

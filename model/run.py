@@ -10,12 +10,15 @@ import numpy as np
 
 import blocks
 import channel
+import hit
 from spice import ROOT, Runner, SimulationFailed, measure
 
 Q_PEAK = 40e-15                # C, the charge of the model_peak row
 LINEARITY_FC = np.arange(0, 51)
 ENC_CDET = np.arange(0, 31, 5) * 1e-12
 T_Q = 3e-6                     # s, the hit of the transistor run
+HIT_FC = [2.5, 3, 4, 5, 10, 20, 30, 40, 50]
+HIT_RATES = np.logspace(3, 6, 13)
 
 TRANSISTORS = """.param cdet={cdet} ileak=1n ibias=10u qin={q} tq={tq}
 {include}
@@ -179,6 +182,45 @@ def main():
     emit("enc_b_e_pf", b)
     emit("enc_fit_residual_e", float(np.max(np.abs(np.polyval([b, a], ENC_CDET * 1e12) - encs))))
 
+    # the discriminator: threshold against code, time over threshold, loss at random arrivals
+    d = hit.dac(runner)
+    gain = amp / Q_PEAK
+    emit("dac_lsb_mv", d["lsb"] * 1e3)
+    emit("disc_hysteresis_mv", d["hysteresis"] * 1e3)
+    for code in (0, 7, 36, 127):
+        emit(f"model_threshold_{code}_fc", hit.threshold(d, code) / gain * 1e15)
+    # HIT's width: OUT's time beyond the trips, plus the discriminator's release delay less its
+    # firing delay, both measured on the block at the slopes of the modelled 20 fC pulse
+    fire = hit.threshold(d, hit.CODE_TOT)
+    release = fire - d["hysteresis"]
+    t, out = model.pulse(hit.Q_TOT)
+    excursion = out[0] - out
+    slope = np.gradient(excursion, t)
+    t_fire = hit.crossing(t, excursion, fire, rising=True)
+    t_release = t_fire + hit.time_over(t, out, out[0], fire, release)
+    delay_fire, delay_release = hit.delays(runner, d, hit.CODE_TOT,
+                                           float(np.interp(t_fire, t, slope)),
+                                           -float(np.interp(t_release, t, slope)))
+    emit("disc_fire_delay_ns", delay_fire * 1e9)
+    emit("disc_release_delay_ns", delay_release * 1e9)
+    tot_fc = [q for q in HIT_FC if q * 1e-15 * gain > 1.2 * fire]
+    tots = []
+    for q in tot_fc:
+        t, out = model.pulse(q * 1e-15)
+        tots.append(hit.time_over(t, out, out[0], fire, release) + delay_release - delay_fire)
+    tot_m = tots[tot_fc.index(hit.Q_TOT * 1e15)]
+    tot_t = hit.transistors(runner, cdet, hit.Q_TOT, hit.CODE_TOT)
+    emit("model_tot_us", tot_m * 1e6)
+    emit("transistor_tot_us", tot_t * 1e6)
+    emit("tot_error_pct", 100 * abs(tot_m - tot_t) / tot_t)
+    emit("loss_100khz_pct", 100 * float(hit.loss(1e5, tot_m)))
+
+    # design review B3: the servo nulls SH1's mean, so a steady rate of hits moves OUT's baseline
+    # by the rate times the pulse's area; 10 fC at 100 kHz
+    t, out = model.pulse(10e-15)
+    area = float(measure.integrate(t, out[0] - out))
+    emit("baseline_shift_fc", 1e5 * area / gain * 1e15)
+
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         json.dump(saved(p), handle)
 
@@ -187,7 +229,9 @@ def main():
         json.dump({"cdet": cdet, "enc_cdet_pf": list(ENC_CDET * 1e12), "enc_e": encs,
                    "enc_a_e": a, "enc_b_e_pf": b, "linearity_fc": LINEARITY_FC.tolist(),
                    "linearity_mv": [x * 1e3 for x in amps], "pulse_t_us": list(t * 1e6),
-                   "pulse_out_v": list(out)}, handle)
+                   "pulse_out_v": list(out), "tot_fc": tot_fc, "tot_us": [x * 1e6 for x in tots],
+                   "loss_rate_hz": list(HIT_RATES), "loss": list(hit.loss(HIT_RATES, tot_m))},
+                  handle)
 
 
 if __name__ == "__main__":
