@@ -7,8 +7,8 @@ severity, the fix or the reason for none, and the test or run that covers it wit
 result. The reviews are those of the plan (D1 to D13), the second review of the plan (cases S1 to
 S3), the review of the first landed channel (R1 to R7), the review of its change (F1 to F4 and
 the open point), what the model found (M1), the review of the channel in its application (A1 to
-A5), the review of the plan beyond the first channel (B1 to B7) and the review of this design
-change (L1 to L5). Results name the run that made them; "CI" is
+A5), the review of the plan beyond the first channel (B1 to B7), what the discriminator's design
+found (H1 to H7) and the review of the application's design change (L1 to L5). Results name the run that made them; "CI" is
 ``signoff run`` in CI's run of ``.ci/run`` on a clean clone (section 1 of the README names it), and
 a ``make`` target's record is the file that it writes in ``runs/``. Every figure is from the
 schematic unless it says extracted.
@@ -323,17 +323,19 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - The threshold cannot follow OUT by following a rail, and OUT's rest spreads too far.
      - OUT moves +0.40 V against VSS over 3.0 to 3.6 V; sigma 5.5 mV at OUT.
      - high
-     - For the discriminator: VTH from a replica of OUT's rest, and a trim.
-     - The discriminator's benches, not built.
-     - Not built (signoff/pending, discriminator). The supply bench measures k, OUT's in-band
-       transfer from VDD: 0.92 to 0.95 V/V.
+     - VTH from VREST, a 1/10 copy of the follower on its own 0.8 VDD divider filtered to VDD; a
+       5-bit trim of 1.8 mV steps; 7 bits of 5 mV.
+     - Rows threshold_supply, threshold_trimmed (10 seeds), trim_step, trim_range, dac_range_high.
+     - Runs of 23:30 to 23:47 UTC: 0.130 fC at worst from 3.0 to 3.6 V (ss_cold); sigma 0.024 fC
+       after trim against 0.322 fC before; trim steps up to 1.85 mV over +-27.4 mV.
    * - B3
      - Hits at random cannot all be counted, and the servo moves the baseline with hit rate.
      - 10 fC at 100 kHz is 1 nA of mean current, which the servo takes for leakage.
      - medium
-     - Counting judged on a periodic train; dead time and baseline shift to be stated.
-     - The pulse-pair bench and the model's loss curve, not built.
-     - Not built; the baseline's shift with hit rate was not measured (datasheet, section 9).
+     - Counting judged on a periodic train; dead time and baseline shift stated.
+     - Rows pulse_pair and one_hit; the model's loss and baseline shift (datasheet, section 9.5).
+     - Two 20 fC hits are resolved from 2.83 to 3.95 us apart; the model loses 27% of random hits at
+       100 kHz at tt and moves the baseline 1.74 fC for 10 fC hits at 100 kHz (model only).
    * - B4
      - A 1 MHz synchroniser drops short HIT pulses.
      - 24 to 72% of near-threshold hits lost.
@@ -362,6 +364,60 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - 1.2 V pins with stated ratings; a VDDD-good detector.
      - Power-up benches with VDD and VDDD in either order, not built.
      - Not built (no logic yet).
+   * - H1
+     - The DAC's LSB is a bias current times a poly resistance.
+     - With a fixed IBIAS, IB times R follows rppd's sheet: -10% at bcs and +11% at wcs, outside the
+       slope row's 10%.
+     - high
+     - IBIAS is to be made as a reference voltage over rppd on the same die; the datasheet asks for
+       it and the discriminator's benches feed it so.
+     - Row dac_slope at every corner.
+     - Run of 23:14 UTC: +1.9 to +3.1%.
+   * - H2
+     - A trim made of pull-down currents cannot move VTH up.
+     - With the trim at mid, code 0 would sit 16 trim steps (29 mV, 1.4 fC) below VREST.
+     - medium
+     - A PMOS copy pushes 16 trim steps into VTH: code 0 sits one LSB below VREST at mid trim.
+     - Rows dac_range_low and trim_range.
+     - Run of 23:14 UTC: 0.222 fC at 23 mV/fC; half-ranges of at least 27.4 mV.
+   * - H3
+     - The plan's 1/20 copy of the follower cannot carry the DAC's steered currents.
+     - 2.6 uA against 1.5 uA (failure log, section 9, item 1).
+     - medium
+     - A 1/10 copy at 3.15 uA, with the sources steered between VTH and VREST.
+     - The DAC's scratch decks; row threshold_supply.
+     - VREST within 4 mV of OUT's rest at every corner (scratch, without mismatch).
+   * - H4
+     - Hysteresis from the ratio of small cross-coupled loads does not survive mismatch.
+     - 0.1 to 9.6 mV over 10 seeds, and failed operating points (failure log, section 9, item 3).
+     - high
+     - A switched current of about 0.1 IB on diode loads, Ih/gm of the pair.
+     - Rows hysteresis and hysteresis_mismatch.
+     - Run of 23:14 UTC: 4.21 to 5.73 mV over 10 seeds at each corner.
+   * - H5
+     - A hit near threshold can give two HITs.
+     - At 1.16 to 1.19 times the threshold the switch's charge kicked NB and HIT glitched (failure
+       log, section 9, item 4).
+     - high
+     - A dummy switch on NCB cancels the charge.
+     - Row one_hit (1.2 times the threshold to 500 fC); scratch decks from 1.085 to 1.25 times.
+     - Runs of 23:30 UTC: no extra edge at any corner.
+   * - H6
+     - The discriminator fires past its DC trip on a 1 us pulse.
+     - About 2 mV (0.1 fC) at small overdrive; a hit at 1.1 times the DC threshold at code 4 did not
+       fire at ff_cold (failure log, section 9, item 5).
+     - low
+     - The second stage's copies 1:1; the confirmation allows 0.2 fC.
+     - Row hit_confirm.
+     - Run of 23:40 UTC: no error at codes 4, 36 and 100 at any corner.
+   * - H7
+     - Operating points taken near the discriminator's trip sometimes fail.
+     - Up to 3 of 10 seeds in the dac bench (failure log, section 9, item 6).
+     - medium
+     - ``itl1=500``; every DC sweep starts far from the trip. A user's deck needs the same
+       option (datasheet, section 9.6).
+     - Every bench of the discriminator; transient fallbacks void a run.
+     - Runs of 23:14 to 23:47 UTC: no fallback in 55 runs of the dac bench or in the others.
    * - L1
      - A fast servo leaves a slow tail on every hit.
      - With a 1.6 kHz crossover at 10 nA the servo's 84 us term left 1.3 to 3.1% of the peak.

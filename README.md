@@ -12,8 +12,9 @@ follows VDD in band, so a supply step moves OUT's rest level and puts almost no 
 A TEST_EN pin lets a tester inject a voltage step through a 0.1 pF capacitor on the input. The CSA's
 core is drawn and every bench of the channel simulates its extracted netlist. A Python model, whose
 parameters come from simulations of each block at the same corner, predicts the pulse, the
-linearity over a full record and ENC against the detector capacitance. doc/datasheet.md is the
-datasheet.
+linearity over a full record and ENC against the detector capacitance. `gadrix_hit` adds a
+leading-edge discriminator on OUT, whose 7-bit threshold DAC (5 mV, 0.25 fC, a step) stands below a
+replica of OUT's rest level and has a 5-bit offset trim. doc/datasheet.md is the datasheet.
 
 ```
  TEST_IN ─── SWT ─┐          (SWQ to QREF while TEST_EN = 0; break-before-make drivers in csa_bias)
@@ -27,8 +28,13 @@ datasheet.
  CSAOUT ─[ Rp: 8 copies of Rf on VGF ]─┘
  SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.70)
  SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.65 V
- IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp
+ IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp, 1.25 uA to thdac, 2.5 uA to the discriminator
  [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
+
+ gadrix_hit, the channel with its discriminator:
+ D0..D6, T0..T4 ─► [ thdac: VREST (a copy of OUT's rest) less (code + 1) x 5 mV, trim 16 x 1.8 mV ]─► VTH
+ OUT ─► [ discriminator: PMOS pair, hysteresis ~5 mV by a switched current ]◄─ VTH
+                                                              └─► HIT (rises while OUT < VTH)
 ```
 
 ## 1. Results
@@ -72,6 +78,19 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | A4 project: replica loop phase margin | at least 60 deg | 72.3 deg | ff_cold | extracted core |
 | A4 project: leakage servo phase margin, 1 and 10 nA | at least 60 deg | 85.3 deg | ff_cold, 10 nA | extracted core |
 | A5, L3 project: M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.5 mV | ff_hot | extracted core |
+| H1 project: the DAC's LSB against 5.0 mV | within 10% | +1.9 to +3.1% | ss_hot, ff_cold | DAC schematic |
+| project: the DAC's DNL, and over mismatch | at most 0.5 LSB | 0.0018 LSB; 0.141 LSB | ss_cold | DAC schematic |
+| project: the threshold range at 23 mV/fC, codes 0 and 127 | 0.5 fC or less; 15 fC or more | 0.222 fC; 28.36 fC | ss_cold, ss_hot | DAC schematic |
+| project: trim step and half-range | 2 mV or less; 25 mV or more | 1.846 mV; 27.43 mV | ff_cold, ss_hot | DAC schematic |
+| H4 project: hysteresis, and over mismatch | 2 to 10 mV | 4.34 to 5.46 mV; 4.21 to 5.73 mV | ss_cold, ff_hot | discriminator schematic |
+| B2 project: threshold at 3.0 and 3.6 V against 3.3 V | at most 0.25 fC | 0.130 fC | ss_cold | whole channel |
+| B2 project: threshold spread after trim (10 seeds) | at most 0.1 fC | 0.024 fC (0.322 fC untrimmed) | tt | whole channel |
+| H6 project: hits at 0.9 and 1.1 times the DC threshold plus 0.2 fC, codes 4, 36, 100 | no error | 0 | all | whole channel |
+| H5 project: one HIT a hit, 1.2 times the threshold to 500 fC | no extra edge | 0 | all | whole channel |
+| B3 project: two 20 fC hits 10 us apart | 2 HITs | 2 | all | whole channel |
+| project: 10 mV supply step, threshold about 2 fC | no HIT | 0 | all | whole channel |
+| project: DAC and discriminator power; gadrix_hit's power | 90 uW; 1.6 mW at tt | 62.0 uW; 1.554 mW | tt | whole channel |
+| project: model against transistors, HIT's width at 20 fC | at most 5% | 0.73% | tt | model and whole channel |
 
 The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit 24d3c54,
 2026-12-23, started 22:00 and ended 22:12 UTC, 11.6 min on eight cores), which ended with exit
@@ -85,9 +104,9 @@ table with each row's least and greatest value. A1 to A5 and L1 to L5 name the f
 design review (doc/design_review.rst) that a row tests.
 
 The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 12 ports)
-and its row. Of the four planted faults, three are caught (the switch drivers on the wrong phase,
-Rin2 drawn 289 squares long instead of 389, and a shorted reference resistor in the layout). The
-fourth, one of the eight Rp copies left out, moves the residual row to 0.23 to 0.84% and is not
+and its row. Of the five planted faults, four are caught (the switch drivers on the wrong phase,
+Rin2 drawn 289 squares long instead of 389, the threshold DAC's bits 5 and 6 swapped, and a shorted
+reference resistor in the layout). The fifth, one of the eight Rp copies left out, moves the residual row to 0.23 to 0.84% and is not
 caught by its 1% (doc/failures.md, section 8, item 5). That miss and the supply step with the full
 40 fF budget stand in signoff/pending, so the run's verdicts were `SIGNOFF PASS csa_core` and
 `SIGNOFF OPEN gadrix`, and the channel is not signed off while they stand. The pad allowance that
@@ -193,12 +212,12 @@ The repository is laid out as follows.
 
 | path | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer, lcomp (the leakage servo) (the leaves), csa, shaper and gadrix (the levels above) |
+| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer, lcomp (the leakage servo), thdac (the threshold DAC) and discriminator (the leaves), csa, shaper, gadrix and gadrix_hit (the levels above) |
 | layout/ | csa_core.py (gdstk, places and wires the kit's PCells that pcells.py draws in KLayout), plot.py (doc/csa_core_layout.png) |
-| benches/ | the plain ngspice decks, one a bench, and measure.py (the figures from their waveforms and spectra) |
+| benches/ | the plain ngspice decks, one a bench, measure.py and hit_measure.py (the figures from their waveforms and spectra), and lib/ (the fixtures, the host's bias reference and code registers) |
 | signoff/ | gadrix.toml (cells, benches, project rows, the circuit faults), csa_core.toml (the drawn core), the locked limits and corners, and pending |
 | runs/ | the records of the make targets, and review.toml and sweeps.toml, which configure them |
-| model/ | the model: blocks.py (the block simulations), channel.py (the equations, the pulse and ENC), run.py (the bench `model`), whatif.py, plot_enc.py |
-| tools/ | gmid/ (the gm/ID sweep of the kit's hv devices and its tables), plots.py (the datasheet's plots), results.py, wall_times.py, filter_caps.py |
+| model/ | the model: blocks.py (the block simulations), channel.py (the equations, the pulse and ENC), hit.py (the discriminator's threshold, HIT's width and the loss at random arrivals), run.py (the bench `model`), whatif.py, plot_enc.py |
+| tools/ | gmid/ (the gm/ID sweep of the kit's hv devices and its tables), plots.py and plot_hit.py (the datasheet's plots), results.py, wall_times.py, filter_caps.py |
 | tests/ | pytest on the measurements and the model; decks in tests/cases/; the planted faults in tests/faults/ |
 | doc/ | datasheet.md, design_review.rst (every finding and its test), failures.md, results.md (generated), the plots |

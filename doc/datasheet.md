@@ -24,8 +24,13 @@ is high.
  CSAOUT ─[ Rp: 8 copies of Rf on VGF ]─┘
  SH1 ─[ Rin2 ]─ SUM2 ─[ ota #2 on VREF2, Rsh2 ∥ Csh2 ]─► SH2                 (RC, G2 = 7.70)
  SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.65 V
- IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp
+ IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp, 1.25 uA to thdac, 2.5 uA to the discriminator
  [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
+
+ gadrix_hit, the channel with its discriminator:
+ D0..D6, T0..T4 ─► [ thdac: VREST (a copy of OUT's rest) less (code + 1) x 5 mV, trim 16 x 1.8 mV ]─► VTH
+ OUT ─► [ discriminator: PMOS pair, hysteresis ~5 mV by a switched current ]◄─ VTH
+                                                              └─► HIT (rises while OUT < VTH)
 ```
 
 Two features fit the channel to its application. The leakage servo (ip/lcomp.spice) compares SH1
@@ -160,13 +165,13 @@ replica, lcomp, buffer, csa_bias and ota), and csa_core is not among them.
 | load_headroom | M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.46 | ff_hot | 221.46 to 451.5 | met |
 
 The stretch rows (enc_stretch, csrc_noise, enc_leak) are printed and gate nothing. The row
-supply_step_budget is missed and stands in signoff/pending with its figure (section 9). The
+supply_step_budget is missed and stands in signoff/pending with its figure (section 10). The
 drawn core has its own configuration (signoff/csa_core.toml): zero DRC errors, an LVS match of 38
 devices and 12 ports, and its fold_noise row (the noise of the twelve degenerated M3 units over
 sqrt(12*4kT/Rs), limit 0.85 to 1.2) at 1.0398 to 1.0515 over the five corners (worst at ss_cold).
-Three of the four planted faults are caught (the switch drivers on the wrong phase, Rin2 drawn 289
-squares long instead of 389, and a shorted reference resistor in the layout). The fourth, one Rp
-copy of eight left out, reads 0.23 to 0.84% on pz_residual and is not caught (section 9).
+Four of the five planted faults are caught (the switch drivers on the wrong phase, Rin2 drawn 289
+squares long instead of 389, the threshold DAC's bits 5 and 6 swapped, caught by dac_dnl, and a
+shorted reference resistor in the layout). The fifth, one Rp copy of eight left out, reads 0.23 to 0.84% on pz_residual and is not caught (section 10).
 
 The leakage servo draws 1 uA from the bias block and about 1 nA in its amplifier, 3.3 uW at 3.3 V by
 design, against its budget of 30 uW. The channel's power fell from 1.4745 to 1.4607 mW because the load's cascode
@@ -532,7 +537,146 @@ line cuts ngspice's transient fallback to 20 ps, so a failed operating point lea
 unsettled and visibly wrong. A failed operating point must never be used, because the channel
 settles over milliseconds (section 5.4).
 
-## 9. What is not checked
+## 9. The discriminator and its threshold DAC
+
+### 9.1 Design
+
+`gadrix_hit` (ip/gadrix_hit.spice) is the channel with a leading-edge discriminator on OUT. It holds
+gadrix's own blocks, a threshold DAC (ip/thdac.spice) and a continuous-time comparator with
+hysteresis (ip/discriminator.spice), both biased from gadrix's bias block (1.25 uA and 2.5 uA, drawn
+from VDD-side mirrors that carry nothing in gadrix alone). gadrix keeps its pins and rows.
+
+The DAC makes VTH below VREST, a replica of OUT's rest level. VREST is a 1/10 copy of the output
+follower on its own 0.8 VDD divider of the replica's rppd units, filtered by 10 Mohm into 5 pF to
+VDD, so it follows the supply as OUT does in band and at DC. Between VREST and VTH lies 256 kohm of
+rppd, through which the code's and the trim's current sources draw:
+
+    VTH = VREST - R (code + 1) I_LSB - R (trim - 16) I_T,    I_LSB = IB/64,  I_T = 0.36 I_LSB
+
+so that the LSB is 5.0 mV at OUT (0.25 fC at 20 mV/fC) and the trim step 1.8 mV. Each source is
+steered by two NMOS switches either to VTH or straight to VREST, so the follower's current does not
+move with the code. A PMOS copy pushes 16 trim steps into VTH, which puts code 0 one LSB below VREST
+at the trim's mid code and lets the trim move VTH both ways. Code 0 is the lowest threshold.
+
+The LSB is IB R/64, a current from IBIAS times an rppd resistance. **IBIAS must therefore be made as
+a reference voltage over an rppd resistor on the same die** (the host's bandgap over 120 kohm, 10
+uA at tt), which makes the LSB a ratio of rppd resistors times that voltage. The benches of this
+section feed IBIAS so (benches/lib/host.spice). With a fixed IBIAS the LSB follows rppd's sheet
+resistance, which moves by -10% (bcs) to +11% (wcs).
+
+The comparator is a PMOS pair on NMOS diode loads, a second stage of diode copies into a PMOS
+mirror, and two inverters. While HIT is high a current of about 0.1 IB is drawn from the VTH side's
+diode, which moves the release trip about 5 mV above the firing trip. HIT rises when OUT falls
+below VTH and falls when OUT has returned above VTH plus that hysteresis.
+
+### 9.2 Pins
+
+gadrix_hit's ports are those of gadrix with the code, the trim and HIT added, in this order.
+
+| pin | type | level | the user must provide |
+|---|---|---|---|
+| CSAIN, OUT, TEST_EN, TEST_IN, VDD, VSS | as gadrix | section 2 | as gadrix |
+| IBIAS | current input | one NMOS Vgs | 10 uA made as a reference voltage over rppd (section 9.1) |
+| D0 to D6 | CMOS inputs | 0 V or VDD | the threshold code, D0 the LSB, static while counting |
+| T0 to T4 | CMOS inputs | 0 V or VDD | the trim code, T0 the LSB, mid code 16 |
+| HIT | CMOS output | 0 V or VDD | a load of up to 50 fF (the benches' load) |
+
+The code and trim inputs drive hv inverters and must never float. The control logic and its level
+shifters, which will drive them from a 1.2 V domain, are not built.
+
+### 9.3 Characteristics
+
+The table below gives the discriminator's rows. The figures come from `signoff sim` runs on the
+working tree of 2026-12-23 (the dac bench at 23:14 UTC, the others between 23:30 and 23:47 UTC),
+with the schematics of thdac and discriminator and the extracted CSA core. CI's run of section 4
+holds the same rows. Mismatch is over 10 seeds; the dac bench's mismatch rows were run at every
+corner here and bind at tt in CI.
+
+| row | quantity | limit | result | where |
+|---|---|---|---|---|
+| dac_dnl | DNL over codes 0 to 127 | at most 0.5 LSB | 0.0018 LSB | ss_cold |
+| dnl_mismatch | the same over mismatch | at most 0.5 LSB | 0.141 LSB | ss_cold, sample 9 |
+| dac_slope | LSB against 5.0 mV | within 10% | +1.9 to +3.1% (5.10 to 5.16 mV) | ss_hot, ff_cold |
+| dac_range_low | code 0 at 23 mV/fC | at most 0.5 fC | 0.222 fC | ss_cold |
+| dac_range_high | code 127 at 23 mV/fC | at least 15 fC | 28.36 fC | ss_hot |
+| trim_step | largest trim step | at most 2 mV | 1.846 mV | ff_cold |
+| trim_range | smaller half-range of the trim | at least 25 mV | 27.43 mV | ss_hot |
+| hysteresis | release less firing trip | 2 to 10 mV | 4.34 to 5.46 mV | ss_cold, ff_hot |
+| hysteresis_mismatch | the same over mismatch | 2 to 10 mV | 4.21 to 5.73 mV | ss_cold, ff_hot |
+| hit_power | DAC and discriminator with their bias | at most 90 uW at tt | 62.0 uW (17.7 and 44.4) | tt |
+| hit_channel_power | gadrix_hit at rest, with IBIAS | at most 1.6 mW at tt | 1.554 mW | tt |
+| hit_confirm | hits at 0.9 and at 1.1 times the DC threshold plus 0.2 fC, codes 4, 36, 100 | no error | 0 | all |
+| threshold_supply | threshold at 3.0 and 3.6 V against 3.3 V | at most 0.25 fC | 0.130 fC | ss_cold |
+| threshold_trimmed | sigma after a trim search to 2 fC | at most 0.1 fC | 0.024 fC | tt |
+| threshold_untrimmed | sigma at trim 16 (printed) | at most 0.1 fC | 0.322 fC, missed (stretch) | tt |
+| one_hit | edges other than one rise and one fall, 1.2 times the threshold to 500 fC, and any at 0.8 times | none | 0 | all |
+| pulse_pair | HITs from two 20 fC hits 10 us apart | 2 | 2 | all |
+| step_no_hit | HIT edges from a 10 mV supply step, threshold about 2 fC | none | 0 | all |
+| model_tot | model against transistors, HIT's width at 20 fC | at most 5% | see section 9.5 | ff_hot |
+
+The threshold against code, from the whole channel's DC trips (the hit_threshold bench, VPROBE in
+series with the discriminator's input) and each corner's gain at 40 fC, is given below.
+
+| corner | gain (mV/fC) | code 4 (fC) | code 36 (fC) | code 100 (fC) | slope (fC a code) |
+|---|---|---|---|---|---|
+| tt | 19.56 | 1.336 | 9.919 | 27.07 | 0.268 |
+| ss_cold | 17.69 | 1.460 | 10.92 | 29.83 | 0.296 |
+| ss_hot | 17.51 | 1.572 | 11.10 | 30.13 | 0.297 |
+| ff_cold | 21.95 | 1.113 | 8.807 | 24.19 | 0.240 |
+| ff_hot | 21.71 | 1.132 | 8.877 | 24.36 | 0.242 |
+
+The LSB at OUT holds within 3.1% of 5.0 mV, but the threshold in fC also carries the channel's
+gain, whose spread (17.5 to 22.0 mV/fC, the MIM capacitor of Cf) moves it by -11% to +13%. On a
+1 us pulse the discriminator fires about 2 mV (0.1 fC) past its DC trip, because its delay grows at
+small overdrive (445 ns at 1.2 times a 10 mV threshold at tt). The trim is set per channel; the
+hit_trim bench finds it from one DC trip at trim 16 and the measured trim step, and its codes over
+the 10 seeds ran from 6 to 16.
+
+### 9.4 Time over threshold and dead time
+
+HIT stays high while the pulse is above the threshold, so each hit makes the channel deaf for HIT's
+width and a little more. The table below gives HIT's width against charge at code 7 (threshold
+about 2 fC, found by bisection on the charge with hits), from the hit_once bench, and the shortest
+spacing of two 20 fC hits that still gives two HITs, from the pulse_pair bench (runs of 23:30 UTC).
+
+| corner | threshold (fC) | 1.2x thr (us) | 5 fC (us) | 20 fC (us) | 50 fC (us) | 200 fC (us) | 500 fC (us) | two 20 fC hits resolved from (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.242 | 1.13 | 1.97 | 3.13 | 3.72 | 4.59 | 6.16 | 3.39 |
+| ss_cold | 2.430 | 1.32 | 2.22 | 3.64 | 4.37 | 5.27 | 6.91 | 3.95 |
+| ss_hot | 2.523 | 1.35 | 2.22 | 3.69 | 4.44 | 5.42 | 7.22 | 3.95 |
+| ff_cold | 1.914 | 0.90 | 1.72 | 2.62 | 3.09 | 3.88 | 5.26 | 2.83 |
+| ff_hot | 1.961 | 0.96 | 1.76 | 2.68 | 3.17 | 4.07 | 5.57 | 2.83 |
+
+### 9.5 The model
+
+The model (section 7) adds the discriminator from block simulations at the same corner: the DAC's
+threshold at code 0 and its LSB, the comparator's firing offset and hysteresis from DC sweeps, and
+its firing and release delays from ramps at the slopes of the modelled pulse. HIT's width is then
+OUT's time beyond the firing and release levels plus the release delay less the firing delay. The
+model's threshold in fC at code 7 is 2.08 fC at tt. Hits arriving at random are lost while HIT is
+high or the pulse is above threshold, a paralysable dead time tau, so a fraction 1 - exp(-r tau) of
+them is lost at a rate r: 26% at 100 kHz at tt (22% at ff, 30% at ss) with tau the 20 fC width.
+The leakage servo takes the hits' mean current for leakage and moves OUT's baseline by the rate
+times the pulse's area: 1.74 fC at tt for 10 fC hits at 100 kHz (1.41 to 2.11 fC over the corners),
+which shifts every threshold by as much. Both figures come from the model only.
+
+![Threshold against code and HIT's width against charge](hit_threshold.png)
+
+Figure 5. Left, the threshold against code at tt from the DAC alone (VREST - VTH over the channel's
+gain) and from the whole channel's DC trips. Right, HIT's width against charge at code 7 from the
+transistors (hit_once) and from the model. Drawn by `make plots` (tools/plot_hit.py), schematic of
+the DAC and discriminator with the extracted core, tt.
+
+### 9.6 Using gadrix_hit in a deck
+
+A deck instantiates `gadrix_hit` as gadrix (section 8), includes ip/thdac.spice,
+ip/discriminator.spice and ip/gadrix_hit.spice as well, drives D0 to D6 and T0 to T4 from VDD-level
+sources and feeds IBIAS as section 9.1 asks. The option `itl1=500` must be added to the deck's
+`.options`: with fewer Newton iterations an operating point taken within about 30 mV of the
+discriminator's trip sometimes failed (the failure log, section 9). The benches start every DC sweep
+of the discriminator's input well away from its trip.
+
+## 10. What is not checked
 
 The following is not simulated, or not met, as stated.
 
@@ -548,17 +692,18 @@ The following is not simulated, or not met, as stated.
 - Periodic noise. ngspice has no PSS or PNOISE analysis, and the channel has no clock that would
   need one. ENC is integrated from `.noise` at the operating point, and the transients are
   noiseless.
-- Logic. The only digital signal is TEST_EN, which drives transistor-level switch drivers in
-  csa_bias. There is no synthesized logic, so there is no logic bench, reset test or layout flow.
+- Logic. TEST_EN, the code D0 to D6 and the trim T0 to T4 are VDD-level static inputs that drive
+  hv inverters. The control logic that will count HIT and hold the code, its level shifters and
+  its flow are not built, so there is no logic bench, reset test or layout flow yet.
 - Start-up. The bias current comes from the IBIAS pin, so no self-biased block needs a start-up
-  circuit.
+  circuit. The DAC's and the discriminator's power-up was not run.
 - Linearity over the full record. The model's record in 1 fC steps is given in section 7.4. The
   transistor bench runs nine charges only, and the record in 1 fC steps was not run on the
   transistors.
 - ENC against Cd. The enc bench ran at 0 and 30 pF at tt only (`make enc-cd`), and at 10 pF at every
   corner in the signoff run. Elsewhere ENC against Cd comes from the model.
 - Layout. Only csa_core is drawn, and its extraction holds capacitances only. The other blocks,
-  the servo among them, are schematics with estimated wire loads and couplings and have no DRC,
+  the servo, the DAC and the discriminator among them, are schematics with estimated wire loads and couplings and have no DRC,
   LVS or extraction. Their layout must honour the rules that the schematics assume: the shaper's
   resistors and the SUM, SH1 and CSAIN-to-servo wires over an n-well on VDD.
 - Schematic runs. The pole-zero currents of design review D3 ran csa_core as a schematic.
@@ -567,7 +712,14 @@ The following is not simulated, or not met, as stated.
   ENC, the supply step and the phase margins were not.
 - Crossings. Power, the supply step and the user's deck were not run at the crossings of section
   5.3.
-- Hit rate. Each charge is a separate run, except the probes after an overload (section 5.1).
-  The servo takes the mean current of the hits for leakage, and the baseline's shift with hit
-  rate was not measured.
+- Hit rate. Each charge is a separate run, except the probes after an overload (section 5.1) and
+  the pulse pairs of section 9.4. The loss of hits at random arrivals and the baseline's shift
+  with hit rate (section 9.5) come from the model only; no train of hits was run on the
+  transistors.
+- The discriminator's kickback. During a 1.3 V overload the comparator's input pair pulls VTH
+  down by up to 4.9 mV for a few us (scratch decks, 23:20 UTC), while HIT is already high; it
+  recovers through the DAC's 0.5 us RC and no bench shows a miscount from it.
+- The discriminator over mismatch. Only its DC trips (the dac bench) and the trimmed threshold ran
+  over 10 seeds; HIT's edges per hit, the pulse pairs and the supply step ran at the corners
+  without mismatch.
 - Substrate coupling. No bench disturbs VSS while the channel runs.

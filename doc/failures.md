@@ -294,3 +294,47 @@ between 17:10 and 18:25 UTC), unless a line says otherwise.
    continuation of the leak-window bench in 0.1 nA steps lost its point at ss_cold and in 4 of 10
    seeds, while plain operating points at each leakage converged; the sweep now steps by 1 nA and
    converges at every corner and seed. One attempt each.
+
+## 9. The discriminator and its threshold DAC (first cut)
+
+Figures are from `signoff sim signoff/gadrix.toml BENCH` runs and scratch decks on the schematics
+of thdac and discriminator (2026-12-23, between 22:30 and 23:30 UTC).
+
+1. **A 1/20 follower cannot feed the DAC.** The plan's VREST was a 1/20 copy of the output follower
+   at 1.5 uA, but the code and trim sources draw 2.6 uA from its source at every code, since each
+   bit steers its current between VTH and VREST rather than switching it off. Fix: a 1/10 copy
+   (one 20u/1u finger of XMF) at 3.15 uA, with the sink made up to 1/10 of XMS's measured 31.5 uA.
+   VREST then sits within 4 mV of OUT's rest at every corner. One attempt.
+2. **The DAC's first unit sources matched poorly.** W = 1u, L = 50u at gm/ID 11 gave a DNL of up to
+   0.31 LSB over mismatch. Fix: strong inversion at the same area (W = 0.5u, L = 120u, gm/ID 5.5):
+   0.04 to 0.14 LSB over 10 seeds at each corner. One attempt.
+3. **The hysteresis rested on the ratio of small devices.** The first comparator had an Allstot
+   load, whose two cross devices were 1.03 and 1.09 times their diodes (1.7u/2u). Over 10 seeds at
+   tt the hysteresis read 0.1, 1.1, 5.9 and 9.6 mV, and in the other six seeds the operating point
+   fell back to ngspice's transient method. Fix: diode loads with no cross-coupling, and a current
+   Ih of about 0.1 IB, mirrored through a 1u/10u device and switched by HIT, drawn from the VTH
+   side. The hysteresis is Ih/gm of the pair: 4.2 to 5.7 mV over 10 seeds at each corner. One
+   attempt.
+4. **A hit near threshold gave two HITs.** With the switched current, hits of 1.16 to 1.19 times
+   the threshold gave two rising edges at tt and ff_cold (scratch decks with a CR-RC^2 dip on OUT).
+   When HIT rose, the switch's gate charge kicked NB up by 3 mV through the sink, NC fell back
+   through the first inverter's threshold and HIT glitched. Two attempts:
+   - a Schmitt trigger as the first inverter gave one clean edge at every amplitude, but its
+     internal feedback made 1 to 3 of 10 seeds fail their operating point, and it slowed HIT by
+     150 ns near threshold;
+   - a dummy switch on NH driven by NCB, whose charge cancels the switch's: one clean edge from
+     1.085 to 1.25 times the threshold at tt, ss_hot and ff_cold, kept.
+5. **Slow at small overdrive.** At 1.2 times a 10 mV threshold HIT rose 640 ns after OUT crossed,
+   so a hit at 1.1 times the DC threshold at code 4 (1.1 fC, ff_cold) did not fire. Fix: the second
+   stage's copies of the diodes 1:1 instead of 1:2, 445 ns. The discriminator still fires about
+   2 mV past its DC trip on a 1 us pulse, which the confirmation row allows for (0.2 fC). One
+   attempt.
+6. **Operating points near the trip.** DC sweeps of the discriminator's input that started within
+   about 30 mV of its trip failed their operating point in up to 3 of 10 seeds, even with the
+   circuit unchanged from an operating point that had just converged. `itl1=500` (500 Newton
+   iterations before gmin stepping) cleared the cases of the first comparator but not all of the
+   second. Each DC analysis started its operating point afresh (ngspice's log shows gmin stepping
+   at each), so sweeping back to a converged state first did not help. Fix in the benches: every
+   DC sweep starts far from the trip and crosses it in one sweep (the dac bench from VDD - 1.3 V
+   down, and from 0.3 V below VTH up; the channel's trip sweeps from at least 15 mV above it in
+   50 uV steps). The option stays in the configuration for every bench.
