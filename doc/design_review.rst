@@ -18,7 +18,8 @@ The results of D1 to M1 come from runs of the channel before its change for the 
 smaller ota pairs); they were not rewritten. The rows of the changed channel, with their figures,
 are in section 4 of the datasheet, and the review runs were all made again after the change. The
 "signoff run of 19:08 UTC" of rows A1 to L5 is ``signoff run signoff/gadrix.toml`` on the working
-tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same table.
+tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same table. "CI (00:14
+UTC)" in rows B2, B3 and H1 to H7 is CI's run on a clean clone of commit 406f6f9.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +327,7 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - VTH from VREST, a 1/10 copy of the follower on its own 0.8 VDD divider filtered to VDD; a
        5-bit trim of 1.8 mV steps; 7 bits of 5 mV.
      - Rows threshold_supply, threshold_trimmed (10 seeds), trim_step, trim_range, dac_range_high.
-     - Runs of 23:30 to 23:47 UTC: 0.130 fC at worst from 3.0 to 3.6 V (ss_cold); sigma 0.024 fC
+     - CI (00:14 UTC): 0.130 fC at worst from 3.0 to 3.6 V (ss_cold); sigma 0.024 fC
        after trim against 0.322 fC before; trim steps up to 1.85 mV over +-27.4 mV.
    * - B3
      - Hits at random cannot all be counted, and the servo moves the baseline with hit rate.
@@ -372,14 +373,14 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - IBIAS is to be made as a reference voltage over rppd on the same die; the datasheet asks for
        it and the discriminator's benches feed it so.
      - Row dac_slope at every corner.
-     - Run of 23:14 UTC: +1.9 to +3.1%.
+     - CI (00:14 UTC): +1.9 to +3.1%.
    * - H2
      - A trim made of pull-down currents cannot move VTH up.
      - With the trim at mid, code 0 would sit 16 trim steps (29 mV, 1.4 fC) below VREST.
      - medium
      - A PMOS copy pushes 16 trim steps into VTH: code 0 sits one LSB below VREST at mid trim.
      - Rows dac_range_low and trim_range.
-     - Run of 23:14 UTC: 0.222 fC at 23 mV/fC; half-ranges of at least 27.4 mV.
+     - CI (00:14 UTC): 0.222 fC at 23 mV/fC; half-ranges of at least 27.4 mV.
    * - H3
      - The plan's 1/20 copy of the follower cannot carry the DAC's steered currents.
      - 2.6 uA against 1.5 uA (failure log, section 9, item 1).
@@ -393,7 +394,8 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - high
      - A switched current of about 0.1 IB on diode loads, Ih/gm of the pair.
      - Rows hysteresis and hysteresis_mismatch.
-     - Run of 23:14 UTC: 4.21 to 5.73 mV over 10 seeds at each corner.
+     - CI (00:14 UTC): 4.34 to 5.46 mV at the corners, 4.62 to 5.03 mV over 10 seeds at tt;
+       4.21 to 5.73 mV over 10 seeds at each corner (signoff sim, 23:14 UTC).
    * - H5
      - A hit near threshold can give two HITs.
      - At 1.16 to 1.19 times the threshold the switch's charge kicked NB and HIT glitched (failure
@@ -401,7 +403,7 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - high
      - A dummy switch on NCB cancels the charge.
      - Row one_hit (1.2 times the threshold to 500 fC); scratch decks from 1.085 to 1.25 times.
-     - Runs of 23:30 UTC: no extra edge at any corner.
+     - CI (00:14 UTC): no extra edge at any corner.
    * - H6
      - The discriminator fires past its DC trip on a 1 us pulse.
      - About 2 mV (0.1 fC) at small overdrive; a hit at 1.1 times the DC threshold at code 4 did not
@@ -409,7 +411,7 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - low
      - The second stage's copies 1:1; the confirmation allows 0.2 fC.
      - Row hit_confirm.
-     - Run of 23:40 UTC: no error at codes 4, 36 and 100 at any corner.
+     - CI (00:14 UTC): no error at codes 4, 36 and 100 at any corner.
    * - H7
      - Operating points taken near the discriminator's trip sometimes fail.
      - Up to 3 of 10 seeds in the dac bench (failure log, section 9, item 6).
@@ -417,7 +419,8 @@ tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same 
      - ``itl1=500``; every DC sweep starts far from the trip. A user's deck needs the same
        option (datasheet, section 9.6).
      - Every bench of the discriminator; transient fallbacks void a run.
-     - Runs of 23:14 to 23:47 UTC: no fallback in 55 runs of the dac bench or in the others.
+     - CI (00:14 UTC): no fallback in any run; 55 runs of the dac bench over seeds at every corner
+       (signoff sim, 23:14 UTC) had none.
    * - L1
      - A fast servo leaves a slow tail on every hit.
      - With a 1.6 kHz crossover at 10 nA the servo's 84 us term left 1.3 to 3.1% of the peak.

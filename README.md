@@ -1,20 +1,14 @@
 # gadrix
 
-gadrix is the charge readout channel of a wearable radiation dosimeter, on IHP SG13G2 with sg13_hv
-devices, for a 3.0 to 3.6 V supply over 0 to 70 C. A silicon diode's charge (10 pF, returned to
-VDD, with 1 to 10 nA of leakage) goes through a degenerated folded-cascode CSA, a pole-zero network,
-a CR-(RC)^2 shaper and an NMOS source follower, and comes out as a semi-Gaussian pulse of 20 mV/fC
-peaking at 1 us, with at most 650 electrons of noise. The CSA's NMOS current sources stand on rppd
-source-degeneration resistors, which divide the devices' own noise by (1+(gm+gmb)Rs)^2. A slow
-servo takes the detector's leakage off the input, so the feedback resistor carries no DC current
-and the channel holds 10 nA at every corner. Every reference that sets a level against the input
-follows VDD in band, so a supply step moves OUT's rest level and puts almost no charge on the input.
-A TEST_EN pin lets a tester inject a voltage step through a 0.1 pF capacitor on the input. The CSA's
-core is drawn and every bench of the channel simulates its extracted netlist. A Python model, whose
-parameters come from simulations of each block at the same corner, predicts the pulse, the
-linearity over a full record and ENC against the detector capacitance. `gadrix_hit` adds a
-leading-edge discriminator on OUT, whose 7-bit threshold DAC (5 mV, 0.25 fC, a step) stands below a
-replica of OUT's rest level and has a 5-bit offset trim. doc/datasheet.md is the datasheet.
+gadrix is the charge readout channel of a wearable radiation dosimeter on IHP SG13G2 (sg13_hv
+devices, 3.0 to 3.6 V, 0 to 70 C). A silicon diode's charge (10 pF returned to VDD, 1 to 10 nA of
+leakage) goes through a degenerated folded-cascode CSA, a pole-zero network, a CR-(RC)^2 shaper and
+a source follower, and leaves as a 20 mV/fC semi-Gaussian pulse peaking at 1 us, with at most 650 e
+of noise. A slow servo takes the leakage off the input, every reference follows VDD in band, and a
+tester injects through 0.1 pF on TEST_EN. The CSA's core is drawn, and every bench simulates its
+extracted netlist. A Python model predicts the pulse, the linearity and ENC from block simulations.
+`gadrix_hit` adds a leading-edge discriminator, whose 7-bit DAC (0.25 fC a step) stands below a
+replica of OUT's rest, with a 5-bit trim. doc/datasheet.md is the datasheet.
 
 ```
  TEST_IN ─── SWT ─┐          (SWQ to QREF while TEST_EN = 0; break-before-make drivers in csa_bias)
@@ -30,11 +24,8 @@ replica of OUT's rest level and has a 5-bit offset trim. doc/datasheet.md is the
  SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.65 V
  IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp, 1.25 uA to thdac, 2.5 uA to the discriminator
  [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
-
- gadrix_hit, the channel with its discriminator:
- D0..D6, T0..T4 ─► [ thdac: VREST (a copy of OUT's rest) less (code + 1) x 5 mV, trim 16 x 1.8 mV ]─► VTH
- OUT ─► [ discriminator: PMOS pair, hysteresis ~5 mV by a switched current ]◄─ VTH
-                                                              └─► HIT (rises while OUT < VTH)
+ D0..D6, T0..T4 ─[ thdac: VREST - (code + 1) x 5 mV - (trim - 16) x 1.8 mV ]─► VTH ─┐  (gadrix_hit)
+ OUT ─────────────[ discriminator: hysteresis ~5 mV by a switched current ]◄────────┘─► HIT
 ```
 
 ## 1. Results
@@ -49,20 +40,20 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | linearity, 0 to 50 fC | at least 99% | 99.49% | ss_hot | extracted core |
 | undershoot, 5 to 30 us after 50 fC | at most 1% | 0% | all | extracted core |
 | ENC at 10 pF, 1 nA | at most 650 e | 363.0 e | ss_hot | extracted core |
-| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0384 fC | ff_hot | extracted core |
+| pedestal of a TEST_EN toggle | at most 0.5 fC | 0.0385 fC | ff_hot | extracted core |
 | power | at most 1.6 mW | 1.461 mW | tt | extracted core |
 | CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.8 deg | ss_cold, Cd = 0 | extracted core |
 | shaper ota #1 phase margin | at least 60 deg | 70.6 deg | ff_hot | extracted core |
 | shaper ota #2 phase margin | at least 60 deg | 69.7 deg | ff_hot | extracted core |
-| model against transistors, peak at 40 fC | at most 3% | 0.97% | ff_hot | model and extracted core |
-| gain over mismatch | 17 to 23 mV/fC | 19.47 mV/fC | tt sample 7 | extracted core |
-| undershoot over mismatch | at most 1% | 0% | all samples | extracted core |
-| pedestal over mismatch | at most 0.5 fC | 0.0233 fC | tt sample 1 | extracted core |
+| model against transistors, peak at 40 fC | at most 3% | 0.95% | ff_hot | model and extracted core |
+| gain over mismatch | 17 to 23 mV/fC | 19.43 mV/fC | tt sample 6 | extracted core |
+| undershoot over mismatch | at most 1% | 0.038% | tt sample 6 | extracted core |
+| pedestal over mismatch | at most 0.5 fC | 0.0238 fC | tt sample 8 | extracted core |
 | stretch: ENC at 10 pF | at most 450 e | 363.0 e | ss_hot | extracted core |
 | stretch: share of the degenerated sources in the output noise | at most 10% | 1.87% | tt | extracted core |
 | project: tester step against the detector hit | 0.85 to 1.15 | 0.910 to 1.103 | ff_cold, ss_hot | extracted core |
 | project: tester step with TEST_EN = 0 | at most 2% | 0.013% | ss_cold | extracted core |
-| project: linearity over mismatch | at least 99% | 99.49% | tt sample 9 | extracted core |
+| project: linearity over mismatch | at least 99% | 99.46% | tt sample 5 | extracted core |
 | project: filters and their references in the output noise | at most 3% | 1.53% | tt | extracted core |
 | project: the user's deck of section 4, at 40 fC | 17 to 23 mV/fC | 17.56 to 21.83 mV/fC | ss_hot, ff_cold | extracted core |
 | A1 project: 10 mV VDD step, the IP's own capacitance at CSAIN | at most 0.5 fC | 0.186 fC | ss_cold | extracted core |
@@ -70,19 +61,19 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | A1 project: ENC's rise with 10 nV/rtHz on VDD | at most 5% | 0.100% | ss_cold | extracted core |
 | A2 project: gain with 10 nA, IBIAS 7 to 13 uA | 17 to 23 mV/fC | 17.30 to 22.06 mV/fC | ss_hot 7 uA, ff_cold 13 uA | extracted core |
 | A2 project: peaking with 10 nA, IBIAS 7 to 13 uA | 0.75 to 1.3 us | 0.788 to 1.238 us | ff_cold 13 uA, ss_hot 7 uA | extracted core |
-| A2 project: gain and peaking with 10 nA over mismatch | as above | 19.46 mV/fC, 0.987 us | tt | extracted core |
+| A2 project: gain and peaking with 10 nA over mismatch | as above | 19.43 mV/fC, 0.987 us | tt | extracted core |
 | A2 stretch: ENC at 10 pF with 10 nA | at most 650 e | 533.7 e | ss_hot | extracted core |
 | A3 project: slow residual against the ideal tail, 50 fC | at most 1% | 0.327% | ss_hot | extracted core |
 | A3, L1 project: the same with 10 nA, IBIAS 7 and 13 uA | at most 1% | 0.494% | ss_hot, 7 uA | extracted core |
-| A3 project: the same over mismatch | at most 1% | 0.258% | tt sample 1 | extracted core |
+| A3 project: the same over mismatch | at most 1% | 0.293% | tt sample 5 | extracted core |
 | A4 project: replica loop phase margin | at least 60 deg | 72.3 deg | ff_cold | extracted core |
 | A4 project: leakage servo phase margin, 1 and 10 nA | at least 60 deg | 85.3 deg | ff_cold, 10 nA | extracted core |
 | A5, L3 project: M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.5 mV | ff_hot | extracted core |
 | H1 project: the DAC's LSB against 5.0 mV | within 10% | +1.9 to +3.1% | ss_hot, ff_cold | DAC schematic |
-| project: the DAC's DNL, and over mismatch | at most 0.5 LSB | 0.0018 LSB; 0.141 LSB | ss_cold | DAC schematic |
+| project: the DAC's DNL, and over mismatch | at most 0.5 LSB | 0.0018 LSB; 0.134 LSB | ss_cold; tt sample 9 | DAC schematic |
 | project: the threshold range at 23 mV/fC, codes 0 and 127 | 0.5 fC or less; 15 fC or more | 0.222 fC; 28.36 fC | ss_cold, ss_hot | DAC schematic |
 | project: trim step and half-range | 2 mV or less; 25 mV or more | 1.846 mV; 27.43 mV | ff_cold, ss_hot | DAC schematic |
-| H4 project: hysteresis, and over mismatch | 2 to 10 mV | 4.34 to 5.46 mV; 4.21 to 5.73 mV | ss_cold, ff_hot | discriminator schematic |
+| H4 project: hysteresis, and over mismatch | 2 to 10 mV | 4.34 to 5.46 mV; 4.62 to 5.03 mV | ss_cold, ff_hot; tt | discriminator schematic |
 | B2 project: threshold at 3.0 and 3.6 V against 3.3 V | at most 0.25 fC | 0.130 fC | ss_cold | whole channel |
 | B2 project: threshold spread after trim (10 seeds) | at most 0.1 fC | 0.024 fC (0.322 fC untrimmed) | tt | whole channel |
 | H6 project: hits at 0.9 and 1.1 times the DC threshold plus 0.2 fC, codes 4, 36, 100 | no error | 0 | all | whole channel |
@@ -90,13 +81,15 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | B3 project: two 20 fC hits 10 us apart | 2 HITs | 2 | all | whole channel |
 | project: 10 mV supply step, threshold about 2 fC | no HIT | 0 | all | whole channel |
 | project: DAC and discriminator power; gadrix_hit's power | 90 uW; 1.6 mW at tt | 62.0 uW; 1.554 mW | tt | whole channel |
-| project: model against transistors, HIT's width at 20 fC | at most 5% | 0.73% | tt | model and whole channel |
+| project: model against transistors, HIT's width at 20 fC | at most 5% | 1.63% | ss_hot | model and whole channel |
 
-The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit 24d3c54,
-2026-12-23, started 22:00 and ended 22:12 UTC, 11.6 min on eight cores), which ended with exit
-status 0. A `signoff run signoff/gadrix.toml` on a working tree with the same circuits and benches,
-started at 19:08 UTC, gave the same table to the last digit. Every bench simulated the extracted netlist of the drawn core
-`csa_core` and the schematics of the other blocks, which are not drawn. The model row compares the
+The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit 406f6f9,
+started 2026-12-23 23:54 and ended 2026-12-24 00:14 UTC, 19.8 min on eight cores), which ended with
+exit status 0. Every bench simulated the extracted netlist of the drawn core `csa_core` and the
+schematics of the other blocks, which are not drawn. "Whole channel" means gadrix_hit with the
+extracted core and the schematics of the DAC and the discriminator. The two new bias outputs
+(idle in gadrix) and their devices moved the channel's rows by their last digits and shifted the
+mismatch samples' draws, so the mismatch rows name other samples than before. The model row compares the
 model (the datasheet, section 7) with a transistor run of the whole channel at the same corner.
 "Worst" is taken over the five corners, and over the values of IBIAS, leakage and capacitance that a
 row names. The mismatch rows use 10 fixed seeds at tt. doc/results.md (generated) holds the whole
@@ -184,6 +177,11 @@ idle), IBIAS (10 uA sourced into the pin), VDD and VSS. The detector's capacitan
 as in the deck: returned to VSS, every mV of supply step reads as about 11 fC. What CSAIN sees to
 VSS besides (pad, ESD diode, wiring) costs 0.0098 fC per fF for a 10 mV step, and the tester's idle
 level on TEST_IN costs 0.1 fC per mV when TEST_EN toggles (the datasheet, section 3).
+
+`gadrix_hit` (ip/gadrix_hit.spice) takes gadrix's pins, the code D0 to D6, the trim T0 to T4 and
+gives HIT. Its deck also includes ip/thdac.spice, ip/discriminator.spice and ip/gadrix_hit.spice,
+adds `itl1=500` to the options, and feeds IBIAS as a reference voltage over rppd, on which the DAC's
+LSB rests (the datasheet, section 9).
 
 ## 5. Windows and records
 

@@ -26,11 +26,8 @@ is high.
  SH2 ─[ buffer: NMOS follower ]─► OUT (10 pF)        OUT falls by 20 mV/fC from ~1.65 V
  IBIAS (10 uA) ─[ bias ]─► 5 uA to each block, 1 uA to lcomp, 1.25 uA to thdac, 2.5 uA to the discriminator
  [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
-
- gadrix_hit, the channel with its discriminator:
- D0..D6, T0..T4 ─► [ thdac: VREST (a copy of OUT's rest) less (code + 1) x 5 mV, trim 16 x 1.8 mV ]─► VTH
- OUT ─► [ discriminator: PMOS pair, hysteresis ~5 mV by a switched current ]◄─ VTH
-                                                              └─► HIT (rises while OUT < VTH)
+ D0..D6, T0..T4 ─[ thdac: VREST - (code + 1) x 5 mV - (trim - 16) x 1.8 mV ]─► VTH ─┐  (gadrix_hit)
+ OUT ─────────────[ discriminator: hysteresis ~5 mV by a switched current ]◄────────┘─► HIT
 ```
 
 Two features fit the channel to its application. The leakage servo (ip/lcomp.spice) compares SH1
@@ -47,7 +44,7 @@ step then moves OUT's rest level by k (0.92 to 0.95 V/V in band) and puts little
 The CSA core (csa_core) is drawn and every other block is a schematic with estimated wire loads.
 Every bench of the channel simulates the extracted netlist of csa_core (capacitances only) together
 with the schematics of the other blocks, and this combination is called "extracted core" below.
-Only section 7 and the row model_peak come from the model.
+Only section 7, section 9.5 and the rows model_peak and model_tot come from the model.
 
 ## 2. Pins
 
@@ -104,6 +101,7 @@ run that shows it. Outside it nothing was run, or a row was missed.
 | corner | the five corners above, and the four crossings of section 5.3 | signoff run of section 4; `make crossings` |
 | detector leakage | 0 to 10 nA for every row; the servo holds its DC point further (section 5.1) | rows gain_leak, peaking_leak, pz_residual_leak, leak_pm; `make leak-window` |
 | IBIAS | 7 to 13 uA, with 10 nA of leakage | rows gain_leak, peaking_leak, pz_residual_leak; `make d12-ibias` (section 5.2) |
+| IBIAS of gadrix_hit | 1.2 V over 120 kohm of rppd (10 uA at tt, 9.0 to 11.2 uA over the corners, from the kit's rppd at each), so that the DAC's LSB holds | the discriminator's benches (section 9) |
 | supply noise | 10 nV/rtHz white on VDD raises ENC by 0.10% at most | row supply_noise |
 | supply step | 10 mV of either sign with 100 ns edges reads 0.186 fC at most with the IP alone | row supply_step |
 | capacitance from CSAIN to VSS | at most 32.1 fF beside the IP's own for a 10 mV step within 0.5 fC; the planned 40 fF reads 0.564 fC (missed) | rows supply_step, supply_step_budget |
@@ -116,10 +114,12 @@ target, whose record section 5 cites.
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (commit 24d3c54, ended 2026-12-23 22:12 UTC), on the
-extracted core, as recorded in doc/results.md. A `signoff run signoff/gadrix.toml` on the working
-tree, started 19:08 UTC, gave the same table, and the design review table cites that run. The row model_peak compares the model with the model
-bench's own transistor run (section 7.3). "Worst" is taken over the five corners and over the
+CI's run of `.ci/run` on a clean clone (commit 406f6f9, ended 2026-12-24 00:14 UTC), on the
+extracted core, as recorded in doc/results.md. The rows of the discriminator are in section 9.3.
+The design review table cites, for A1 to L5, a `signoff run signoff/gadrix.toml` on the working
+tree started 19:08 UTC, before the bias block gained the discriminator's two idle outputs, which
+moved the rows by their last digits and the mismatch rows to other samples. The row model_peak
+compares the model with the model bench's own transistor run (section 7.3). "Worst" is taken over the five corners and over the
 detector capacitance, leakage, IBIAS and pad capacitance that a row names, and for the mismatch
 rows over the 10 seeds. The generated table's status column reads "met on the schematic", which is
 signoff's wording. Its note on each run of a bench names the blocks that stayed schematic (bias,
@@ -132,36 +132,36 @@ replica, lcomp, buffer, csa_bias and ota), and csa_core is not among them.
 | peaking | peaking time | 0.75 to 1.3 us | 0.80364 | ff_cold | 0.80364 to 1.2008 | met |
 | linearity | 1 - largest residual over 0 to 50 fC | at least 99 % | 99.485 | ss_hot | 99.485 to 99.605 | met |
 | undershoot | 5 to 30 us after 50 fC, of the peak | at most 1 % | 0 | tt | 0 | met |
-| enc | ENC at Cd = 10 pF with the shot noise | at most 650 e | 362.97 | ss_hot | 303.55 to 362.97 | met |
-| pedestal | TEST_EN toggle, input-referred, untrimmed | at most 0.5 fC | 0.038406 | ff_hot | 0.014832 to 0.038406 | met |
+| enc | ENC at Cd = 10 pF with the shot noise | at most 650 e | 362.97 | ss_hot | 303.53 to 362.97 | met |
+| pedestal | TEST_EN toggle, input-referred, untrimmed | at most 0.5 fC | 0.038513 | ff_hot | 0.014793 to 0.038513 | met |
 | power | power at tt | at most 1.6 mW | 1.4607 | tt | 1.4607 | met |
 | csa_pm | CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.77 | ss_cold Cd = 0 | 66.77 to 101.43 | met |
 | shaper1_pm | phase margin of ota #1's integrator | at least 60 deg | 70.607 | ff_hot | 70.607 to 79.8 | met |
 | shaper2_pm | phase margin of ota #2's integrator | at least 60 deg | 69.74 | ff_hot | 69.74 to 80.65 | met |
-| model_peak | model against transistors, peak at 40 fC | at most 3 % | 0.97146 | ff_hot | 0.39671 to 0.97146 | met |
-| gain_mismatch | gain at 40 fC over mismatch | 17 to 23 mV/fC | 19.465 | tt sample 7 | 19.465 to 19.597 | met |
-| undershoot_mismatch | undershoot over mismatch | at most 1 % | 0 | tt sample 1 | 0 | met |
-| pedestal_mismatch | pedestal over mismatch | at most 0.5 fC | 0.023343 | tt sample 1 | 0.022324 to 0.023343 | met |
-| enc_stretch | ENC at Cd = 10 pF (stretch) | at most 450 e | 362.97 | ss_hot | 303.55 to 362.97 | met |
+| model_peak | model against transistors, peak at 40 fC | at most 3 % | 0.94573 | ff_hot | 0.39669 to 0.94573 | met |
+| gain_mismatch | gain at 40 fC over mismatch | 17 to 23 mV/fC | 19.432 | tt sample 6 | 19.432 to 19.701 | met |
+| undershoot_mismatch | undershoot over mismatch | at most 1 % | 0.038082 | tt sample 6 | 0 to 0.038082 | met |
+| pedestal_mismatch | pedestal over mismatch | at most 0.5 fC | 0.023786 | tt sample 8 | 0.022415 to 0.023786 | met |
+| enc_stretch | ENC at Cd = 10 pF (stretch) | at most 450 e | 362.97 | ss_hot | 303.53 to 362.97 | met |
 | csrc_noise | degenerated sources, of the output noise power (stretch) | at most 10 % | 1.8739 | tt | 1.8739 | met |
 | test_injection | 0.4 V tester step against a 40 fC hit | 0.85 to 1.15 | 1.1025 | ss_hot | 0.90985 to 1.1025 | met |
-| test_isolation | the same step with TEST_EN = 0 | at most 2 % | 0.013426 | ss_cold | 0.013309 to 0.013426 | met |
-| linearity_mismatch | linearity over mismatch | at least 99 % | 99.486 | tt sample 9 | 99.486 to 99.613 | met |
-| filter_noise | filters and their references, of the output noise power | at most 3 % | 1.53 | tt | 1.53 | met |
+| test_isolation | the same step with TEST_EN = 0 | at most 2 % | 0.013429 | ss_cold | 0.01331 to 0.013429 | met |
+| linearity_mismatch | linearity over mismatch | at least 99 % | 99.456 | tt sample 5 | 99.456 to 99.594 | met |
+| filter_noise | filters and their references, of the output noise power | at most 3 % | 1.5297 | tt | 1.5297 | met |
 | user_deck | the deck of section 8 at 40 fC | 17 to 23 mV/fC | 17.561 | ss_hot | 17.561 to 21.833 | met |
 | supply_step | 10 mV VDD step, the IP's own capacitance at CSAIN, input-referred | at most 0.5 fC | 0.18614 | ss_cold | 0.16627 to 0.18614 | met |
-| supply_step_budget | the same with 38.6 fF more from CSAIN to VSS (40 fF budget) | at most 0.5 fC | 0.56376 | ss_cold 38.6 fF | 0.5384 to 0.56376 | missed |
-| supply_noise | ENC's rise with 10 nV/rtHz on VDD | at most 5 % | 0.099749 | ss_cold | 0.057474 to 0.099749 | met |
+| supply_step_budget | the same with 38.6 fF more from CSAIN to VSS (40 fF budget) | at most 0.5 fC | 0.56376 | ss_cold 38.6 fF | 0.53841 to 0.56376 | missed |
+| supply_noise | ENC's rise with 10 nV/rtHz on VDD | at most 5 % | 0.09995 | ss_cold | 0.058177 to 0.09995 | met |
 | gain_leak | gain with 10 nA, IBIAS 7, 10, 13 uA | 17 to 23 mV/fC | 17.299 | ss_hot 7 uA 10 nA | 17.299 to 22.057 | met |
 | peaking_leak | peaking with 10 nA, IBIAS 7, 10, 13 uA | 0.75 to 1.3 us | 0.78809 | ff_cold 13 uA 10 nA | 0.78809 to 1.2378 | met |
-| gain_leak_mismatch | gain with 10 nA over mismatch | 17 to 23 mV/fC | 19.464 | tt 10 nA sample 7 | 19.464 to 19.596 | met |
-| peaking_leak_mismatch | peaking with 10 nA over mismatch | 0.75 to 1.3 us | 0.98696 | tt 10 nA sample 2 | 0.98696 to 0.98968 | met |
-| enc_leak | ENC with 10 nA (printed) | at most 650 e | 533.72 | ss_hot 10 nA | 436.98 to 533.72 | met |
+| gain_leak_mismatch | gain with 10 nA over mismatch | 17 to 23 mV/fC | 19.432 | tt 10 nA sample 6 | 19.432 to 19.701 | met |
+| peaking_leak_mismatch | peaking with 10 nA over mismatch | 0.75 to 1.3 us | 0.98663 | tt 10 nA sample 1 | 0.98663 to 0.98922 | met |
+| enc_leak | ENC with 10 nA (printed) | at most 650 e | 533.72 | ss_hot 10 nA | 436.97 to 533.72 | met |
 | replica_pm | replica's loop phase margin | at least 60 deg | 72.323 | ff_cold | 72.323 to 72.625 | met |
-| leak_pm | leakage servo's phase margin, 1 and 10 nA | at least 60 deg | 85.34 | ff_cold 10 nA | 85.34 to 91.558 | met |
-| pz_residual | slow residual 5 to 30 us after 50 fC, either side | at most 1 % | 0.32696 | ss_hot | 0.13179 to 0.32696 | met |
-| pz_residual_leak | the same, 10 nA, IBIAS 7 and 13 uA | at most 1 % | 0.49384 | ss_hot 7 uA 10 nA | 0.090548 to 0.49384 | met |
-| pz_residual_mismatch | the same over mismatch | at most 1 % | 0.25753 | tt sample 1 | 0.095117 to 0.25753 | met |
+| leak_pm | leakage servo's phase margin, 1 and 10 nA | at least 60 deg | 85.34 | ff_cold 10 nA | 85.34 to 91.557 | met |
+| pz_residual | slow residual 5 to 30 us after 50 fC, either side | at most 1 % | 0.32728 | ss_hot | 0.13177 to 0.32728 | met |
+| pz_residual_leak | the same, 10 nA, IBIAS 7 and 13 uA | at most 1 % | 0.49387 | ss_hot 7 uA 10 nA | 0.090602 to 0.49387 | met |
+| pz_residual_mismatch | the same over mismatch | at most 1 % | 0.29341 | tt sample 5 | 0.11915 to 0.29341 | met |
 | load_headroom | M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.46 | ff_hot | 221.46 to 451.5 | met |
 
 The stretch rows (enc_stretch, csrc_noise, enc_leak) are printed and gate nothing. The row
@@ -586,23 +586,24 @@ shifters, which will drive them from a 1.2 V domain, are not built.
 
 ### 9.3 Characteristics
 
-The table below gives the discriminator's rows. The figures come from `signoff sim` runs on the
-working tree of 2026-12-23 (the dac bench at 23:14 UTC, the others between 23:30 and 23:47 UTC),
-with the schematics of thdac and discriminator and the extracted CSA core. CI's run of section 4
-holds the same rows. Mismatch is over 10 seeds; the dac bench's mismatch rows were run at every
-corner here and bind at tt in CI.
+The table below gives the discriminator's rows from CI's run of section 4 (commit 406f6f9, ended
+2026-12-24 00:14 UTC), with the schematics of thdac and discriminator and the extracted CSA core.
+Mismatch is over 10 seeds at tt. The dac bench was also run over 10 seeds at every corner outside
+CI (`signoff sim signoff/gadrix.toml dac --samples 10` at all five corners, 2026-12-23 23:14 UTC):
+DNL 0.141 LSB at worst (ss_cold), hysteresis 4.21 to 5.73 mV, and no failed operating point in 55
+runs.
 
 | row | quantity | limit | result | where |
 |---|---|---|---|---|
 | dac_dnl | DNL over codes 0 to 127 | at most 0.5 LSB | 0.0018 LSB | ss_cold |
-| dnl_mismatch | the same over mismatch | at most 0.5 LSB | 0.141 LSB | ss_cold, sample 9 |
+| dnl_mismatch | the same over mismatch | at most 0.5 LSB | 0.134 LSB | tt, sample 9 |
 | dac_slope | LSB against 5.0 mV | within 10% | +1.9 to +3.1% (5.10 to 5.16 mV) | ss_hot, ff_cold |
 | dac_range_low | code 0 at 23 mV/fC | at most 0.5 fC | 0.222 fC | ss_cold |
 | dac_range_high | code 127 at 23 mV/fC | at least 15 fC | 28.36 fC | ss_hot |
 | trim_step | largest trim step | at most 2 mV | 1.846 mV | ff_cold |
 | trim_range | smaller half-range of the trim | at least 25 mV | 27.43 mV | ss_hot |
 | hysteresis | release less firing trip | 2 to 10 mV | 4.34 to 5.46 mV | ss_cold, ff_hot |
-| hysteresis_mismatch | the same over mismatch | 2 to 10 mV | 4.21 to 5.73 mV | ss_cold, ff_hot |
+| hysteresis_mismatch | the same over mismatch | 2 to 10 mV | 4.62 to 5.03 mV | tt, samples 7 and 8 |
 | hit_power | DAC and discriminator with their bias | at most 90 uW at tt | 62.0 uW (17.7 and 44.4) | tt |
 | hit_channel_power | gadrix_hit at rest, with IBIAS | at most 1.6 mW at tt | 1.554 mW | tt |
 | hit_confirm | hits at 0.9 and at 1.1 times the DC threshold plus 0.2 fC, codes 4, 36, 100 | no error | 0 | all |
@@ -612,7 +613,7 @@ corner here and bind at tt in CI.
 | one_hit | edges other than one rise and one fall, 1.2 times the threshold to 500 fC, and any at 0.8 times | none | 0 | all |
 | pulse_pair | HITs from two 20 fC hits 10 us apart | 2 | 2 | all |
 | step_no_hit | HIT edges from a 10 mV supply step, threshold about 2 fC | none | 0 | all |
-| model_tot | model against transistors, HIT's width at 20 fC | at most 5% | see section 9.5 | ff_hot |
+| model_tot | model against transistors, HIT's width at 20 fC | at most 5% | 1.63% | ss_hot |
 
 The threshold against code, from the whole channel's DC trips (the hit_threshold bench, VPROBE in
 series with the discriminator's input) and each corner's gain at 40 fC, is given below.
@@ -637,7 +638,8 @@ the 10 seeds ran from 6 to 16.
 HIT stays high while the pulse is above the threshold, so each hit makes the channel deaf for HIT's
 width and a little more. The table below gives HIT's width against charge at code 7 (threshold
 about 2 fC, found by bisection on the charge with hits), from the hit_once bench, and the shortest
-spacing of two 20 fC hits that still gives two HITs, from the pulse_pair bench (runs of 23:30 UTC).
+spacing of two 20 fC hits that still gives two HITs, from the pulse_pair bench (CI's run of
+section 4).
 
 | corner | threshold (fC) | 1.2x thr (us) | 5 fC (us) | 20 fC (us) | 50 fC (us) | 200 fC (us) | 500 fC (us) | two 20 fC hits resolved from (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -651,21 +653,26 @@ spacing of two 20 fC hits that still gives two HITs, from the pulse_pair bench (
 
 The model (section 7) adds the discriminator from block simulations at the same corner: the DAC's
 threshold at code 0 and its LSB, the comparator's firing offset and hysteresis from DC sweeps, and
-its firing and release delays from ramps at the slopes of the modelled pulse. HIT's width is then
-OUT's time beyond the firing and release levels plus the release delay less the firing delay. The
-model's threshold in fC at code 7 is 2.08 fC at tt. Hits arriving at random are lost while HIT is
-high or the pulse is above threshold, a paralysable dead time tau, so a fraction 1 - exp(-r tau) of
-them is lost at a rate r: 26% at 100 kHz at tt (22% at ff, 30% at ss) with tau the 20 fC width.
-The leakage servo takes the hits' mean current for leakage and moves OUT's baseline by the rate
-times the pulse's area: 1.74 fC at tt for 10 fC hits at 100 kHz (1.41 to 2.11 fC over the corners),
-which shifts every threshold by as much. Both figures come from the model only.
+its firing and release delays from ramps at the slopes of the modelled pulse (106 and 244 ns at tt
+for 20 fC at code 7). HIT's width is OUT's time beyond the firing and release levels, plus the
+release delay, less the firing delay. At 20 fC it is within 0.73% of the transistors' at tt, 0.20%
+at ff_cold and 1.63% at ss_hot (row model_tot, CI's run of section 4). The model's threshold at code 7 is 2.08 fC at tt, against 2.24 fC found with hits on
+the transistors, because the model leaves out the delay's growth at small overdrive.
+
+Hits arriving at random are lost while HIT is high or the pulse is still above the threshold, a
+paralysable dead time tau, so a fraction 1 - exp(-r tau) of them is lost at a rate r. With tau the
+model's 20 fC width, that is 27% at 100 kHz at tt, 23% at ff_cold and 31% at ss_hot. The leakage
+servo takes the hits' mean current for leakage and moves OUT's baseline by the rate times the
+pulse's area, 1.74 fC at tt for 10 fC hits at 100 kHz (1.41 to 2.11 fC over the corners), which
+shifts every threshold by as much. Both figures come from the model only.
 
 ![Threshold against code and HIT's width against charge](hit_threshold.png)
 
 Figure 5. Left, the threshold against code at tt from the DAC alone (VREST - VTH over the channel's
 gain) and from the whole channel's DC trips. Right, HIT's width against charge at code 7 from the
-transistors (hit_once) and from the model. Drawn by `make plots` (tools/plot_hit.py), schematic of
-the DAC and discriminator with the extracted core, tt.
+transistors (hit_once) and from the model. Drawn by `make plots` (tools/plot_hit.py) from runs at
+tt started 2026-12-23 23:54 UTC outside CI, schematic of the DAC and discriminator with the
+extracted core.
 
 ### 9.6 Using gadrix_hit in a deck
 
