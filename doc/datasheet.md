@@ -567,7 +567,9 @@ resistance, which moves by -10% (bcs) to +11% (wcs).
 The comparator is a PMOS pair on NMOS diode loads, a second stage of diode copies into a PMOS
 mirror, and two inverters. While HIT is high a current of about 0.1 IB is drawn from the VTH side's
 diode, which moves the release trip about 5 mV above the firing trip. HIT rises when OUT falls
-below VTH and falls when OUT has returned above VTH plus that hysteresis.
+below VTH and falls when OUT has returned above VTH plus that hysteresis. Neither block holds a
+negative-feedback amplifier (VREST comes from a source follower, and the hysteresis is positive
+feedback by design), so neither has a phase-margin row.
 
 ### 9.2 Pins
 
@@ -629,7 +631,8 @@ series with the discriminator's input) and each corner's gain at 40 fC, is given
 The LSB at OUT holds within 3.1% of 5.0 mV, but the threshold in fC also carries the channel's
 gain, whose spread (17.5 to 22.0 mV/fC, the MIM capacitor of Cf) moves it by -11% to +13%. On a
 1 us pulse the discriminator fires about 2 mV (0.1 fC) past its DC trip, because its delay grows at
-small overdrive (445 ns at 1.2 times a 10 mV threshold at tt). The trim is set per channel; the
+small overdrive (447 ns at 1.19 times a 10 mV threshold at tt, scratch decks of the discriminator
+alone with a CR-RC^2 dip on OUT, 2026-12-23 23:20 UTC). The trim is set per channel; the
 hit_trim bench finds it from one DC trip at trim 16 and the measured trim step, and its codes over
 the 10 seeds ran from 6 to 16.
 

@@ -337,4 +337,5 @@ of thdac and discriminator (2026-12-23, between 22:30 and 23:30 UTC).
    at each), so sweeping back to a converged state first did not help. Fix in the benches: every
    DC sweep starts far from the trip and crosses it in one sweep (the dac bench from VDD - 1.3 V
    down, and from 0.3 V below VTH up; the channel's trip sweeps from at least 15 mV above it in
-   50 uV steps). The option stays in the configuration for every bench.
+   50 uV steps). The option stays in the configuration for every bench. Two attempts (the option,
+   then the sweeps).
