@@ -7,10 +7,10 @@ PY    := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops replica_loop leak_loop supply csa_headroom user_deck \
-           dac hit_threshold hit_once pulse_pair hit_step model
+           dac hit_threshold hit_once pulse_pair hit_step shift_timing vddd_good power_order count ctrl_bench reset_bench model
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps gmid gmid-build layout layout-png plots typical test pytest signoff leak-sweep clean
+.PHONY: all deps gmid gmid-build layout layout-png cosim logic flow plots typical test pytest signoff leak-sweep clean
 
 all: typical
 
@@ -20,7 +20,7 @@ $(PY):
 
 deps: $(PY)
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib gdstk pytest
-	@for tool in ngspice klayout magic netgen signoff; do \
+	@for tool in ngspice klayout magic netgen iverilog vvp yosys openroad signoff; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not installed" >&2; exit 1; }; done
 
 # gm/ID tables: committed, and rebuilt for signoff's comparison
@@ -38,6 +38,25 @@ layout: deps
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/csa_core.gds -rd png=doc/csa_core_layout.png
 
+# the control logic and the counting bench's SPI host, compiled for ngspice's d_cosim
+RTL := $(wildcard rtl/*.sv)
+cosim: build/cosim/count_host.vvp
+
+build/cosim/count_host.vvp: $(RTL) benches/lib/count_host.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s count_host $^
+
+# the logic's own benches in Icarus, and its stock OpenROAD flow with the picture of its layout
+# (doc/ctrl_layout.png), by hand
+logic:
+	bash rtl/tb/run.sh ctrl
+	bash rtl/tb/run.sh reset
+
+flow:
+	bash flow/run.sh
+	klayout -zz -r layout/plot.py -rd gds=build/flow/results/ihp-sg13g2/gadrix_ctrl/base/6_final.gds \
+	  -rd png=doc/ctrl_layout.png -rd size=450x450
+
 # the datasheet's plots of the transistor runs at tt (doc/pulse_charges.png, linearity_residuals.png,
 # noise_by_block.png, hit_threshold.png)
 plots: layout
@@ -47,8 +66,9 @@ plots: layout
 	signoff sim signoff/gadrix.toml dac hit_threshold hit_once model --corner tt --samples 0 --out build/signoff/gadrix.sim.hit
 	$(PY) tools/plot_hit.py
 
-# the main job: every bench of the channel at the typical corner
-typical: layout
+# the main job: every bench of the channel, its shifters and its logic at the typical corner (the
+# flow is make flow)
+typical: layout cosim
 	@for bench in $(BENCHES); do signoff sim signoff/gadrix.toml $$bench --corner tt || exit 1; done
 
 # what CI runs
@@ -56,7 +76,7 @@ pytest: deps
 	$(PY) -m pytest -q tests
 
 # Each configuration's own exit status stands: OPEN and PASS exit 0, FAIL 1, ERROR 2.
-signoff: gmid-build layout
+signoff: gmid-build layout cosim
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=$$?; \
