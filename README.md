@@ -8,7 +8,10 @@ of noise. A slow servo takes the leakage off the input, every reference follows 
 tester injects through 0.1 pF on TEST_EN. The CSA's core is drawn, and every bench simulates its
 extracted netlist. A Python model predicts the pulse, the linearity and ENC from block simulations.
 `gadrix_hit` adds a leading-edge discriminator, whose 7-bit DAC (0.25 fC a step) stands below a
-replica of OUT's rest, with a 5-bit trim. doc/datasheet.md is the datasheet.
+replica of OUT's rest, with a 5-bit trim. The control logic `gadrix_ctrl` (SystemVerilog on the
+kit's 1.2 V cells, supplied by VDDD) holds the codes and counts the hits in 24-bit counters that a
+host reads over SPI, and `gadrix_io` carries its signals to and from the 3.3 V channel through level
+shifters that hold a safe code while VDDD or the logic is absent. doc/datasheet.md is the datasheet.
 
 ```
  TEST_IN ─── SWT ─┐          (SWQ to QREF while TEST_EN = 0; break-before-make drivers in csa_bias)
@@ -26,6 +29,10 @@ replica of OUT's rest, with a 5-bit trim. doc/datasheet.md is the datasheet.
  [ replica ] ─► VGF (Isat of Rf ~1 nA), VREF1 (copy of CSAIN), VREF2; their filters return to VDD
  D0..D6, T0..T4 ─[ thdac: VREST - (code + 1) x 5 mV - (trim - 16) x 1.8 mV ]─► VTH ─┐  (gadrix_hit)
  OUT ─────────────[ discriminator: hysteresis ~5 mV by a switched current ]◄────────┘─► HIT
+ host core (1.2 V): clk, rst_n, sclk, csn, mosi ─► [ gadrix_ctrl on VDDD: SPI registers; HIT's own
+   Gray counter ─► 2 flops on clk ─► 24-bit count, captured and cleared in one clk cycle ] ─► miso
+ gadrix_ctrl ─ code, trim, TEST_EN, ready ─► [ gadrix_io: shift_up, hold gates; vddd_good: D = 127,
+   T = 16, TEST_EN = 0 while VDDD or ready is low ] ─► D0..D6, T0..T4, TEST_EN ;  HIT ─► shift_down ─► hit[0]
 ```
 
 ## 1. Results
@@ -108,15 +115,18 @@ datasheet.
 
 ## 2. Two commands
 
-On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45, KLayout, Magic, netgen and
-`signoff` on the PATH:
+On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45, KLayout, Magic, netgen,
+Icarus Verilog, Yosys, OpenROAD with its flow scripts at `$FLOW_HOME`, and `signoff` on the PATH:
 
-    make typical     # draws the core and runs every bench of the channel at the typical corner
+    make typical     # draws the core and runs every bench of the channel and its logic at tt
     make test        # what CI runs (.ci/run): installs, builds, tests, and `signoff run` on signoff/*
 
 `make test` installs numpy, scipy, matplotlib, gdstk and pytest into build/venv from PyPI, rebuilds
-the gm/ID tables from the kit, runs pytest, draws the core into build/gds (never committed), runs
-`signoff run` on each configuration in signoff/ and keeps each one's own exit status. It then
+the gm/ID tables from the kit, runs pytest, draws the core into build/gds (never committed),
+compiles the logic and the counting bench's SPI host for ngspice's d_cosim (build/cosim), runs
+`signoff run` on each configuration in signoff/ and keeps each one's own exit status. The logic's
+Icarus benches and its OpenROAD flow run as benches of signoff/gadrix.toml; `make logic` and
+`make flow` run them alone. It then
 prints signoff/pending and each bench's wall time from signoff's logs. It exits non-zero on
 SIGNOFF FAIL or ERROR.
 
@@ -210,9 +220,11 @@ The repository is laid out as follows.
 
 | path | what |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer, lcomp (the leakage servo), thdac (the threshold DAC) and discriminator (the leaves), csa, shaper, gadrix and gadrix_hit (the levels above) |
-| layout/ | csa_core.py (gdstk, places and wires the kit's PCells that pcells.py draws in KLayout), plot.py (doc/csa_core_layout.png) |
-| benches/ | the plain ngspice decks, one a bench, measure.py and hit_measure.py (the figures from their waveforms and spectra), and lib/ (the fixtures, the host's bias reference and code registers) |
+| ip/ | one block a file, hand-written SPICE: bias, csa_core (drawn), csa_bias, replica, ota, buffer, lcomp (the leakage servo), thdac (the threshold DAC), discriminator, shift_up, shift_down, vddd_good and hold_gate (the leaves), csa, shaper, gadrix, gadrix_hit and gadrix_io (the levels above) |
+| rtl/ | gadrix_ctrl.sv (the control logic), tb/ (the self-checking bench, the reset test and run.sh, which prints their figures) |
+| flow/ | run.sh (the stock OpenROAD flow, static timing at the slow and fast Liberty with a 5% derate, the kit's DRC), config.mk, constraint.sdc and the flow's hooks |
+| layout/ | csa_core.py (gdstk, places and wires the kit's PCells that pcells.py draws in KLayout), plot.py (doc/csa_core_layout.png and doc/ctrl_layout.png) |
+| benches/ | the plain ngspice decks, one a bench, measure.py and hit_measure.py (the figures from their waveforms and spectra), and lib/ (the fixtures, the host's bias reference and code registers, and count_host.sv, the counting bench's SPI host in Icarus) |
 | signoff/ | gadrix.toml (cells, benches, project rows, the circuit faults), csa_core.toml (the drawn core), the locked limits and corners, and pending |
 | runs/ | the records of the make targets, and review.toml and sweeps.toml, which configure them |
 | model/ | the model: blocks.py (the block simulations), channel.py (the equations, the pulse and ENC), hit.py (the discriminator's threshold, HIT's width and the loss at random arrivals), run.py (the bench `model`), whatif.py, plot_enc.py |

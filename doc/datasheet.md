@@ -583,8 +583,8 @@ gadrix_hit's ports are those of gadrix with the code, the trim and HIT added, in
 | T0 to T4 | CMOS inputs | 0 V or VDD | the trim code, T0 the LSB, mid code 16 |
 | HIT | CMOS output | 0 V or VDD | a load of up to 50 fF (the benches' load) |
 
-The code and trim inputs drive hv inverters and must never float. The control logic and its level
-shifters, which will drive them from a 1.2 V domain, are not built.
+The code and trim inputs drive hv inverters and must never float. gadrix_io (section 10) drives
+them from the control logic's 1.2 V domain and holds them at a safe code while the logic is absent.
 
 ### 9.3 Characteristics
 
@@ -686,7 +686,180 @@ sources and feeds IBIAS as section 9.1 asks. The option `itl1=500` must be added
 discriminator's trip sometimes failed (the failure log, section 9). The benches start every DC sweep
 of the discriminator's input well away from its trip.
 
-## 10. What is not checked
+## 10. The control logic and its level shifters
+
+### 10.1 Design
+
+The control logic (rtl/gadrix_ctrl.sv, module `gadrix_ctrl`) is synthesisable SystemVerilog on the
+kit's 1.2 V standard cells, supplied by VDDD. It holds an SPI slave with the registers of both
+channels (threshold code, trim, TEST_EN, a counter enable) and a 24-bit hit counter per channel
+with a sticky overflow flag. Its pins are 1.2 V signals from the host chip's core; the IP has no
+pads. The channel's side is `gadrix_io` (ip/gadrix_io.spice), one a channel, which holds the level
+shifters and the safe state:
+
+```
+ host core (1.2 V) ── clk, rst_n, sclk, csn, mosi ──► [ gadrix_ctrl on VDDD ] ──► miso
+                                                        │ code_a, trim_a, test_en[0], ready
+                                                        ▼
+  [ gadrix_io: 14 shift_up ─► hold gates ] ─► D0..D6, T0..T4, TEST_EN ─► gadrix_hit (VDD)
+  [ vddd_good: GOOD = VDDD above ~0.85 V ] ─► EN = GOOD and RDY, else D = 127, T = 16, TEST_EN = 0
+  [ shift_down ] ◄── HIT (VDD) ; HITL (1.2 V) ──► hit[0] of gadrix_ctrl
+ hit[0] ─► [ 4-bit Gray counter clocked by HIT ] ─► two flops on clk ─► difference ─► 24-bit sum
+ CAPTURE (SPI) ─► toggle ─► two flops on clk ─► both sums captured and cleared in one clk cycle
+```
+
+HIT is counted in its own domain (design review B4): a 4-bit Gray counter clocked by HIT's rising
+edge, whose code two flops bring into clk. Each clk cycle adds the difference of the synchronised
+code from the last (mod 16) to the count, so no HIT is lost however short it is, as long as fewer
+than 16 HIT edges fall in one clk period. A CAPTURE command toggles a bit in the sclk domain; two
+clk flops later both channels' counts are copied to their read registers and cleared in the same
+clk cycle, so that no hit falls between capture and clear (B5). The read registers then hold still
+until the next capture, and FLAGS bit 7 (PENDING) stays high until the capture is taken.
+
+The up-shifter (ip/shift_up.spice) is a cross-coupled hv PMOS pair over two hv NMOS pull-downs
+whose gates are A and its complement at VDDD level; no 1.2 V gate sees VDD and no state draws
+current. The down-shifter (ip/shift_down.spice) is an hv inverter on VDDD, whose gate alone meets
+HIT at VDD, followed by a 1.2 V inverter. An unpowered up-shifter settles at random, so every
+output passes a hold gate (ip/hold_gate.spice) that gives the safe level while EN is low. EN is
+GOOD and RDY: GOOD comes from a detector in the VDD domain (ip/vddd_good.spice) whose sense NMOS is
+gated by VDDD, and RDY is the logic's `ready`, low in reset. The safe state is the reset state of
+the registers: code 127 (the highest threshold), trim 16, TEST_EN low, so a TEST_EN that would come
+up high and then clear (up to 300 fC on CSAIN, design review B7) cannot occur.
+
+### 10.2 Pins and absolute ratings
+
+| pin | direction | level | the user must provide |
+|---|---|---|---|
+| VDDD | supply | 1.08 to 1.32 V | the host core's supply; either order against VDD |
+| clk | input | VDDD CMOS | 1 MHz nominal, at most 10 MHz |
+| rst_n | input | VDDD CMOS | low at least until VDDD is up; asynchronous, active low |
+| sclk, csn, mosi | input | VDDD CMOS | SPI mode 0, sclk at most 10 MHz, idle low |
+| miso | output | VDDD CMOS | driven low while csn is high (no three-state) |
+| HIT (of gadrix_hit) | into gadrix_io | VDD | through the down-shifter to hit[0] |
+
+Absolute ratings: every logic pin between VSS - 0.3 V and VDDD + 0.3 V, VDDD at most 1.32 V in
+operation. The pins go straight to 1.2 V cells: a 3.3 V host signal overstresses them, and a 3.3 V
+host cannot read a 1.08 V miso (B7). VDD and VDDD may come up in either order (section 10.6).
+
+### 10.3 Register map
+
+A frame is csn low, a command byte (bit 7 = 1 to read, bits 6:0 the address), then data bytes;
+the address increments after each data byte. Writes take effect at the eighth rising sclk edge of
+each byte. Reads shift out MSB first on falling edges, starting with the byte after the command.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x00 | ID | read | 0x47 | 0x47 |
+| 0x01 | CTRL | read, write | bit 0 COUNT_EN, bit 1 TEST_EN_A, bit 2 TEST_EN_B | 0x00 |
+| 0x02 | CODE_A | read, write | bits 6:0, the threshold code of channel A | 127 |
+| 0x03 | TRIM_A | read, write | bits 4:0, the trim of channel A | 16 |
+| 0x04 | CODE_B | read, write | bits 6:0 | 127 |
+| 0x05 | TRIM_B | read, write | bits 4:0 | 16 |
+| 0x06 | CAPTURE | write | any byte: capture and clear both counts | none |
+| 0x08 | FLAGS | read | bit 0 OVF_A, bit 1 OVF_B, bit 7 PENDING | 0x00 |
+| 0x09 to 0x0B | COUNT_A | read | the captured count of A, MSB first | 0 |
+| 0x0C to 0x0E | COUNT_B | read | the captured count of B, MSB first | 0 |
+
+Other addresses read 0 and ignore writes.
+
+### 10.4 SPI timing and counting limits
+
+| quantity | value | from |
+|---|---|---|
+| sclk, clk | at most 10 MHz each (100 ns in the flow's constraints) | the flow's timing, section 10.7 |
+| a read after CAPTURE | at least 4 clk periods after the frame that wrote it, or FLAGS' PENDING low | the design: two flops and one capture cycle |
+| HIT rate | fewer than 16 HIT edges in one clk period; a HIT at least 0.1 us wide | the Gray counter's range; the self-checking bench's widths |
+| HIT to count | 2 to 3 clk periods | the synchroniser |
+| saturation | 16 777 215 (167.8 s at 100 kHz), then OVF stays set until the next capture | the 24-bit sum |
+
+The self-checking bench (rtl/tb/ctrl_tb.sv, `make logic`) runs random SPI traffic and HIT trains
+with fixed seeds against a model of the registers and counters in SystemVerilog: HIT widths from
+0.1 to 10 us at every phase against clk, at clk periods of 1 us and 100 ns, reads while hits arrive,
+and every read checked. The 24-bit saturation was checked on a copy of the counter with 6 bits
+(the bench's own instance), not at 24 bits, whose 16.8 million hits it would take too long to run.
+The reset test (rtl/tb/reset_tb.sv) fails on any unknown output bit after reset.
+
+### 10.5 Counting in the channel
+
+The count bench (benches/count.sp) runs gadrix_hit and gadrix_io on transistors with the logic and
+an SPI host in Icarus through ngspice's d_cosim (build/cosim/count_host.vvp, `make cosim`, from
+benches/lib/count_host.sv). The host writes COUNT_EN, code 7 and trim 16, reads CODE_A and TRIM_A
+back around each of six hits 10 us apart (4, 0.8, 20, 0.5, 50 and 8 fC; the threshold at code 7
+is about 2 fC), so that clk and sclk run while HIT rises and falls, then captures and reads FLAGS and
+COUNT_A. The clk (1 MHz) and sclk (5 MHz) run inside Icarus, since the logic pins meet no
+transistor of the IP; HIT comes back through the down-shifter and the code, trim, TEST_EN and RDY
+leave through a standard cell's 1 kohm into the up-shifters.
+
+Hits that arrive at random fall inside the dead time of section 9.4 and are lost there, which is
+the discriminator's doing and not the logic's: the loss against rate is the model's 1 - exp(-r tau)
+of section 9.5 (27% at 100 kHz at tt), and the count bench runs a periodic train only.
+
+### 10.6 Characteristics
+
+The table below gives the rows of the shifters, the detector, the power-up and the counting run
+(`signoff sim signoff/gadrix.toml` at the five corners, 2026-12-24 04:29 to 04:55 UTC, schematics
+with the extracted CSA core in the channel). The corners carry VDDD as 1.08 V at ss, 1.2 V at tt
+and 1.32 V at ff. Delays are from half swing to half swing into the loads of the benches (a hold
+gate and a DAC bit input; a flop's clock input); duty is the change of a 1 MHz square's high time.
+
+| row | quantity | limit | result | where |
+|---|---|---|---|---|
+| shift_up_delay | up-shifter's delay, the later edge | at most 10 ns | 2.38 to 4.58 ns | ff_cold, ss_hot |
+| shift_up_duty | its change of the high time | at most 2% | 0.21 to 0.40% | ff_cold, ss_hot |
+| shift_down_delay | down-shifter's delay, the later edge | at most 10 ns | 0.92 to 1.24 ns | ff_hot, ss_cold |
+| shift_down_duty | its change of the high time | at most 2% | 0.12 to 0.13% | all |
+| shift_down_width | change of a 0.1 us HIT's width | at most 10 ns | 1.22 to 1.31 ns | all |
+| shift_static_vdd | both shifters at rest, from VDD | at most 1 nA | 0.070 nA | ff_hot |
+| shift_static_vddd | the same from VDDD | at most 10 nA | 3.84 nA | ff_hot |
+| vddd_good_rise | VDDD at which GOOD rises | 0.6 to 1.0 V | 0.842 to 0.869 V | ss_hot, ss_cold |
+| vddd_good_hysteresis | GOOD's rise less its fall | at least 20 mV | 47.7 mV | ff_cold |
+| vddd_good_off | GOOD with VDDD at 0, VDD ramps of 1 and 10 us | at most 0.3 V | 0.051 V | ff_cold |
+| power_order_testen | TEST_EN's highest level, either order | at most 0.3 V | 0.028 V | ss_cold |
+| power_order_safe | samples off the safe code while VDDD or RDY is low | 0 | 0 | all |
+| power_order_release | samples off the logic's code once RDY is high | 0 | 0 | all |
+| power_order_fp | charge on CSAIN from TEST_EN at power-up | at most 0.1 fC | 0.0009 fC | ff_hot |
+| count_train | hits counted of the 4 above threshold | 4 | 4 | all five corners |
+| count_spi, count_flags | wrong read-backs; FLAGS with the count | 0; 0 | 0; 0 | all five corners |
+
+The detector itself draws 0.15 to 0.36 uA from VDD while GOOD is high (the shift_timing bench) and
+nothing while it is low; the shifters draw leakage only. In both power-up orders the logic is
+unreset until VDDD reaches 0.5 V (the worst case, an output following VDDD up), and RDY rises 3 us
+after the later supply. FP of either channel moves by about 65 fC times 0.1 pF at power-up whatever
+the shifters do (QREF rises with VDD through its capacitor), which the channel settles as in
+section 5.4; power_order_fp is the difference from an idle channel, the shifters' own share.
+
+### 10.7 Layout flow
+
+The logic goes through the kit's stock OpenROAD flow (flow/run.sh, `make flow`; ORFS at $FLOW_HOME,
+platform ihp-sg13g2, flow/config.mk) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty. Static timing on the routed netlist and its SPEF at each corner uses a 5% derate on cells
+and nets. HIT's Gray code and the capture toggle cross into clk, and the captured counts back to
+sclk, under a bound of 10 ns on each path (flow/constraint.sdc). The kit's KLayout DRC runs on the
+final GDS without its density rules, which the host chip's fill answers.
+
+The table below is from `signoff sim signoff/gadrix.toml ctrl_flow --corner tt` (2026-12-24 04:29
+UTC, 304 s on two cores); its figures do not depend on the transistor corner.
+
+| row | quantity | limit | result |
+|---|---|---|---|
+| ctrl_setup_slow | worst setup slack, slow Liberty | at least 0 | 7.87 ns |
+| ctrl_hold_slow | worst hold slack, slow Liberty | at least 0 | 0.384 ns |
+| ctrl_setup_fast | worst setup slack, fast Liberty | at least 0 | 8.99 ns |
+| ctrl_hold_fast | worst hold slack, fast Liberty | at least 0 | 0.131 ns |
+| ctrl_route_violations | detailed router's violations | 0 | 0 |
+| ctrl_antenna | antenna violations | 0 | 0 |
+| ctrl_drc | the kit's DRC on the final GDS | 0 | 0 |
+
+The routed block holds 1227 cells besides fill and taps, on a die of 50 180 um2 (core 34 940 um2, 50%
+utilisation). The clocks are constrained at 100 ns (10 MHz), and the SPI pins at 20 ns of input and
+output delay against sclk.
+
+![The routed control logic](ctrl_layout.png)
+
+Figure 6. The routed gadrix_ctrl, drawn by `make flow` (layout/plot.py) from the flow's final GDS
+of the run named in the table.
+
+## 11. What is not checked
 
 The following is not simulated, or not met, as stated.
 
@@ -702,9 +875,11 @@ The following is not simulated, or not met, as stated.
 - Periodic noise. ngspice has no PSS or PNOISE analysis, and the channel has no clock that would
   need one. ENC is integrated from `.noise` at the operating point, and the transients are
   noiseless.
-- Logic. TEST_EN, the code D0 to D6 and the trim T0 to T4 are VDD-level static inputs that drive
-  hv inverters. The control logic that will count HIT and hold the code, its level shifters and
-  its flow are not built, so there is no logic bench, reset test or layout flow yet.
+- Logic. Only channel A's counter runs in ngspice (the count bench); channel B's is exercised in
+  Icarus only, since the second channel is not built. The 24-bit saturation was checked on a 6-bit
+  copy of the counter. The shifters and the hold gates are schematics, not drawn, and the routed
+  logic was not simulated with its extracted delays beside the transistors. Metastability is not
+  simulated: the synchronisers' two flops are assumed to resolve within a clk period.
 - Start-up. The bias current comes from the IBIAS pin, so no self-biased block needs a start-up
   circuit. The DAC's and the discriminator's power-up was not run.
 - Linearity over the full record. The model's record in 1 fC steps is given in section 7.4. The

@@ -339,3 +339,40 @@ of thdac and discriminator (2026-12-23, between 22:30 and 23:30 UTC).
    down, and from 0.3 V below VTH up; the channel's trip sweeps from at least 15 mV above it in
    50 uV steps). The option stays in the configuration for every bench. Two attempts (the option,
    then the sweeps).
+
+## 10. The control logic, its level shifters and the counting run
+
+Figures are from Icarus runs of rtl/tb and from `signoff sim signoff/gadrix.toml BENCH` runs and
+scratch decks on the schematics (2026-12-24, between 02:40 and 05:00 UTC).
+
+1. **A frame that never began.** The first SPI bench set csn to 1 in its declaration, so the
+   slave's frame reset saw no falling edge of its own at time zero and the first frame's bit count
+   started from an unknown state. Fix: the benches' inputs start unknown and are driven to their
+   idle levels after reset begins, as a host's pins are.
+2. **An up-shifter's output rose with VDD.** With VDD ramping and the gates still subthreshold,
+   the hold gate's output followed what it was coupled to: TEST_EN, with the channel's input PMOS
+   (about 2 fF to VDD), rose to 0.37 V at 0.63 V of VDD. Fix: the and-or-invert node coupled to
+   VDD (about 37 fF) and the output to VSS (about 24 fF), so that the output starts low.
+3. **GOOD rose on a fast VDD ramp.** With 0.1 pF from the detector's sense node X to VDD, a 1 us
+   VDD ramp let X lag behind VDD, GOOD rose, and the hysteresis switch then held it high for
+   microseconds. Fix: 0.3 pF, which holds X near VDD on ramps as fast as 0.1 us (row
+   vddd_good_off, about 0.05 V at worst).
+4. **Every edge counted twice in ngspice.** The first analog-to-digital bridges of the counting
+   run had separate low and high thresholds, so each edge passed through an unknown state, and
+   the Gray counter's clock saw 0 to X and X to 1 as two edges. Fix: one threshold at half VDDD
+   for both.
+5. **Time reversal in the co-simulation.** Delays inside Icarus, and ngspice's own digital
+   sources, let Icarus run ahead of the analog time; when ngspice then rejected a step by more than
+   one of Icarus's time units, the run stopped with "time reversal". Fix: Icarus's time unit is
+   10 ns and the counting run's largest step is 10 ns, so a rejected step stays within one unit,
+   which the co-simulation takes back.
+6. **The counting run took ten minutes.** The first host in Icarus was paced by an 8 MHz tick and
+   the 1 MHz clk, both analog sources, and every edge cut ngspice's step to picoseconds for the
+   whole channel: a 106 us run took 10 min 15 s at tt. A tick that ran only within the SPI frames
+   still took 7 min 24 s for 85 us, because each edge of clk cost about 60 steps. Fix: clk, sclk
+   and the host's timing run inside Icarus, since the logic pins meet no transistor of the IP, and
+   only HIT, the code, the trim, TEST_EN and RDY cross to the analog side: 1 min 57 s at tt for
+   86 us. Two attempts.
+7. **A longer step failed the power-up run.** With the power-up bench's largest step raised from
+   10 to 50 ns to shorten it, the whole channel's run at tt stopped at 17.5 us with "timestep too
+   small" at IBIAS (VDD first, VDDD ramping). Fix: the step stays at 10 ns at most.
