@@ -30,8 +30,13 @@ set gain_v = $&gain
 
 * trips: VPROBE swept down in 50 uV steps over the code's threshold +-10% +-15 mV, in one sweep
 * that starts above the discriminator's hysteresis
+* At the corner's own supply each trip also sets the confirming hits: 0.9 times the code's DC
+* threshold, and 1.1 times it plus 0.2 fC, since on a 1 us pulse the discriminator fires about 2 mV
+* past its DC trip.
 foreach supply 3.3 3.0 3.6
   alter vdd dc = $supply
+  let here = abs($supply - vdd_v) lt 0.01
+  set at_corner = $&here
   foreach c 4 36 100
     alter vcode dc = $c
     let top = -(($c + 1) * 0.0045 - 0.015)
@@ -40,35 +45,24 @@ foreach supply 3.3 3.0 3.6
     meas dc trip_at when v(hit)=$&half rise=1
     set fine_v = $&trip_at
     echo "trip $supply $c $fine_v"
+    if $at_corner > 0.5
+      alter vprobe dc = 0
+      let q_lo = -$fine_v / $gain_v * 0.9
+      let q_hi = -$fine_v / $gain_v * 1.1 + 0.2e-15
+      let i_lo = q_lo / 10e-9
+      let i_hi = q_hi / 10e-9
+      set i_lo_v = $&i_lo
+      set i_hi_v = $&i_hi
+      echo "confirm $c 0.9 $&q_lo"
+      echo "confirm $c 1.1 $&q_hi"
+      alter @iq[pulse] = [ 0 $i_lo_v 3u 1n 1n 9n 1 ]
+      tran 5n 12u 0 10n
+      wrdata confirm_lo_$c v(hit) v(out)
+      alter @iq[pulse] = [ 0 $i_hi_v 3u 1n 1n 9n 1 ]
+      tran 5n 12u 0 10n
+      wrdata confirm_hi_$c v(hit) v(out)
+    end
   end
-end
-alter vdd dc = $&vdd_v
-alter vprobe dc = 0
-
-* hits at 0.9 times each code's DC threshold, and at 1.1 times it plus 0.2 fC: on a 1 us pulse the
-* discriminator fires about 2 mV past its DC trip
-foreach c 4 36 100
-  alter vcode dc = $c
-  let top = -(($c + 1) * 0.0045 - 0.015)
-  let bottom = -(($c + 1) * 0.0055 + 0.015)
-  dc vprobe $&top $&bottom -50u
-  meas dc trip_at when v(hit)=$&half rise=1
-  set trip_v = $&trip_at
-  alter vprobe dc = 0
-  let q_lo = -$trip_v / $gain_v * 0.9
-  let q_hi = -$trip_v / $gain_v * 1.1 + 0.2e-15
-  let i_lo = q_lo / 10e-9
-  let i_hi = q_hi / 10e-9
-  set i_lo_v = $&i_lo
-  set i_hi_v = $&i_hi
-  echo "confirm $c 0.9 $&q_lo"
-  echo "confirm $c 1.1 $&q_hi"
-  alter @iq[pulse] = [ 0 $i_lo_v 3u 1n 1n 9n 1 ]
-  tran 5n 12u 0 10n
-  wrdata confirm_lo_$c v(hit) v(out)
-  alter @iq[pulse] = [ 0 $i_hi_v 3u 1n 1n 9n 1 ]
-  tran 5n 12u 0 10n
-  wrdata confirm_hi_$c v(hit) v(out)
 end
 .endc
 .end

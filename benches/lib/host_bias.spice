@@ -1,5 +1,5 @@
 * ==================================================================================================
-* host_bias.spice: the host's bias reference for IBIAS
+* host_bias.spice: the host's bias reference for IBIAS, as in host.spice without its code registers
 * ==================================================================================================
 * A deck must set ibias=0 (which silences the fixture's ideal IBIAS) with .param before including
 * this file.

@@ -376,3 +376,10 @@ scratch decks on the schematics (2026-12-24, between 02:40 and 05:00 UTC).
 7. **A longer step failed the power-up run.** With the power-up bench's largest step raised from
    10 to 50 ns to shorten it, the whole channel's run at tt stopped at 17.5 us with "timestep too
    small" at IBIAS (VDD first, VDDD ramping). Fix: the step stays at 10 ns at most.
+8. **The model lost its host.** host.spice first included host_bias.spice by a path relative to the
+   project's root, which the model's block simulations, run from their own folder, could not find:
+   CI's run of eb3122d failed the rows model_peak and model_tot. Fix: host.spice stands whole again,
+   and host_bias.spice repeats its bias reference for the counting bench alone.
+9. **The flow ran at every corner.** CI's run of eb3122d ran the flow and the Icarus benches five
+   times, once a transistor corner, with the same figures: 2112 s of the flow alone. Fix: their rows
+   name the typical corner, so each runs once.
