@@ -20,9 +20,8 @@ smaller ota pairs); they were not rewritten. The rows of the changed channel, wi
 are in section 4 of the datasheet, and the review runs were all made again after the change. The
 "signoff run of 19:08 UTC" of rows A1 to L5 is ``signoff run signoff/gadrix.toml`` on the working
 tree; CI's run on a clean clone (commit 24d3c54, ended 22:12 UTC) gave the same table. "CI (00:14
-UTC)" in rows B2, B3 and H1 to H7 is CI's run on a clean clone of commit 406f6f9. "Signoff sim
-(04:29 to 04:55 UTC)" in rows B4, B5, B7 and K1 to K5 is ``signoff sim signoff/gadrix.toml`` of the
-logic's, the shifters' and the counting benches on the working tree of 2026-12-24.
+UTC)" in rows B2, B3 and H1 to H7 is CI's run on a clean clone of commit 406f6f9. "CI (06:14
+UTC)" in rows B4, B5, B7 and K1 to K5 is CI's run on a clean clone of commit bf9495e (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -348,9 +347,9 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
      - Row ctrl_failures (HIT widths 0.1 to 10 us at every phase against 1 us and 100 ns clk); row
        count_train (six hits 10 us apart on the transistors, the logic in d_cosim); the planted
        fault hit_sync_dropped (a two-flop synchroniser in place of the Gray counter).
-     - Signoff sim (04:29 to 04:55 UTC): no failure in 16 867 reads over 37 738 hits; 4 counted of
-       4 above threshold at all five corners; the fault gives 3177 failures (Icarus, by hand on a
-       copy).
+     - CI (06:14 UTC): no failure in 16 867 reads over 37 738 hits; 4 counted of 4 above threshold
+       at tt, ss_hot and ff_cold (and at ss_cold and ff_hot in ``signoff sim``, 04:29 UTC); the
+       fault caught with 3177 failures.
    * - B5
      - Saturation, clear-on-read and capture lose or tear counts.
      - 16 bits saturate in 0.66 s at 100 kHz.
@@ -359,8 +358,8 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
        a read waits 4 clk periods or PENDING; 24 bits with a sticky overflow.
      - Row ctrl_failures (reads while hits arrive, 1172 captures at random phases); row
        count_flags; saturation on a 6-bit copy of the counter.
-     - Signoff sim (04:29 to 04:55 UTC): no failure; 24 saturation checks on the 6-bit copy pass;
-       FLAGS 0 at every corner of the counting run. The 24-bit saturation itself was not run.
+     - CI (06:14 UTC): no failure; 24 saturation checks on the 6-bit copy pass; FLAGS 0 at every
+       corner of the counting run. The 24-bit saturation itself was not run.
    * - B6
      - Shared VREF1 and VREF2 carry one channel's overload to the other.
      - 21 to 28 mV at OUT_B from a 500 fC hit in channel A.
@@ -376,8 +375,8 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
        domain and hold gates that give D = 127, T = 16 and TEST_EN = 0 while VDDD or ready is low.
      - Rows power_order_testen, power_order_safe, power_order_release, power_order_fp,
        vddd_good_rise, vddd_good_off.
-     - Signoff sim (04:29 to 04:55 UTC): TEST_EN at most 0.028 V in either order; D and T never off
-       the safe code; 0.00016 fC on CSAIN at tt.
+     - CI (06:14 UTC): TEST_EN at most 0.028 V in either order at every corner; D and T never off
+       the safe code; 0.00016 fC on CSAIN at tt (0.0009 fC at ff_hot in ``signoff sim``, 04:38 UTC).
    * - H1
      - The DAC's LSB is a bias current times a poly resistance.
      - With a fixed IBIAS, IB times R follows rppd's sheet: -10% at bcs and +11% at wcs, outside the
@@ -482,7 +481,7 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
      - medium
      - The and-or-invert node coupled to VDD (37 fF) and the output to VSS (24 fF).
      - Row power_order_testen.
-     - Signoff sim (04:29 to 04:55 UTC): at most 0.028 V.
+     - CI (06:14 UTC): at most 0.028 V.
    * - K2
      - A detector whose sense node lags a fast VDD ramp reads VDDD as present.
      - With 0.1 pF to VDD a 1 us ramp raised GOOD, which its hysteresis then held (failure log,
@@ -490,7 +489,7 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
      - high
      - 0.3 pF from the sense node to VDD.
      - Row vddd_good_off (VDD ramps of 1 and 10 us with VDDD at 0).
-     - Signoff sim (04:29 to 04:55 UTC): GOOD at most 0.051 V.
+     - CI (06:14 UTC): GOOD at most 0.051 V.
    * - K3
      - A bench input set in its declaration gives the asynchronous resets no edge.
      - The first frame's bit count started unknown (failure log, section 10, item 1).
@@ -498,7 +497,7 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
      - The benches' inputs start unknown and are driven after time zero; the reset test fails on
        any unknown output.
      - Rows reset_unknown and reset_values.
-     - Signoff sim (04:29 to 04:55 UTC): no unknown bit, no value off its reset.
+     - CI (06:14 UTC): no unknown bit, no value off its reset.
    * - K4
      - Separate thresholds of an analog-to-digital bridge double-clock the Gray counter.
      - Every HIT edge passed through an unknown state and counted twice (failure log, section 10,
@@ -506,7 +505,7 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
      - medium
      - One threshold at half VDDD for rise and fall.
      - Row count_train.
-     - Signoff sim (04:29 to 04:55 UTC): 4 of 4 at every corner.
+     - CI (06:14 UTC): 4 of 4 at tt, ss_hot and ff_cold.
    * - K5
      - Icarus run ahead of ngspice stops the co-simulation.
      - Delays in Icarus and ngspice's own digital sources gave "time reversal" when ngspice
@@ -515,4 +514,4 @@ logic's, the shifters' and the counting benches on the working tree of 2026-12-2
      - Icarus's precision is 10 ns and the counting run's largest step 10 ns, so every rejected
        step falls within one tick, which the co-simulation takes back.
      - Row count_train; any "Error" line voids the run.
-     - Signoff sim (04:29 to 04:55 UTC): no error line in any counting run.
+     - CI (06:14 UTC): no error line in any counting run.

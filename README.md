@@ -89,29 +89,48 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | project: 10 mV supply step, threshold about 2 fC | no HIT | 0 | all | whole channel |
 | project: DAC and discriminator power; gadrix_hit's power | 90 uW; 1.6 mW at tt | 62.0 uW; 1.554 mW | tt | whole channel |
 | project: model against transistors, HIT's width at 20 fC | at most 5% | 1.63% | ss_hot | model and whole channel |
+| B4, B5 project: the logic's self-checking bench, reads and counts against its model | no failure | 0 (16 867 reads, 37 738 hits, 1172 captures) | Icarus | logic |
+| project: the logic's reset test, unknown bits and values off reset | 0; 0 | 0; 0 | Icarus | logic |
+| project: routed logic, worst setup and hold slack, 5% derate | at least 0 | 7.87 and 0.384 ns slow; 8.99 and 0.131 ns fast | slow and fast Liberty | routed logic |
+| project: routed logic, router, antenna and DRC violations | 0 | 0, 0, 0 | | routed logic |
+| B4 project: hits counted of 4 above threshold in six hits 10 us apart, read over SPI | 4 | 4 | tt, ss_hot, ff_cold | whole channel, shifters, logic in d_cosim |
+| project: wrong read-backs during the hits; FLAGS with the count | 0; 0 | 0; 0 | tt, ss_hot, ff_cold | as above |
+| project: up-shifter's delay and duty change | 10 ns; 2% | 4.58 ns; 0.40% | ss_hot | shifters |
+| project: down-shifter's delay, duty change, 0.1 us width change | 10 ns; 2%; 10 ns | 1.24 ns; 0.13%; 1.31 ns | ss_cold | shifters |
+| project: shifters at rest, from VDD and from VDDD | 1 nA; 10 nA | 0.070 nA; 3.84 nA | ff_hot | shifters |
+| B7 project: GOOD's rise, hysteresis, level with VDDD at 0 | 0.6 to 1.0 V; 20 mV; 0.3 V | 0.842 to 0.869 V; 47.7 mV; 0.051 V | ss_hot, ss_cold; ff_cold; ff_cold | detector |
+| B7 project: TEST_EN at power-up, either supply first | at most 0.3 V | 0.028 V | ss_cold | shifters and detector |
+| B7 project: D and T off the safe code, or off the logic's code after RDY | 0; 0 | 0; 0 | all | shifters and detector |
+| B7 project: charge on CSAIN from TEST_EN at power-up | at most 0.1 fC | 0.00016 fC | tt | whole channel and shifters |
 
-The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit 406f6f9,
-started 2026-12-23 23:54 and ended 2026-12-24 00:14 UTC, 19.8 min on eight cores), which ended with
-exit status 0. Every bench simulated the extracted netlist of the drawn core `csa_core` and the
+The table comes from CI's run of `.ci/run` on a clean clone with an empty HOME (commit bf9495e,
+started 05:43 and ended 06:14 UTC on 2026-12-24, 30.8 min on eight cores), which ended with exit
+status 0. Every bench simulated the extracted netlist of the drawn core `csa_core` and the
 schematics of the other blocks, which are not drawn. "Whole channel" means gadrix_hit with the
-extracted core and the schematics of the DAC and the discriminator. The two new bias outputs
-(idle in gadrix) and their devices moved the channel's rows by their last digits and shifted the
-mismatch samples' draws, so the mismatch rows name other samples than before. The model row compares the
+extracted core and the schematics of the DAC and the discriminator. The channel's and the
+discriminator's rows are the same, digit for digit, as in CI's run of the discriminator's commit
+(406f6f9, 2026-12-24 00:14 UTC). The logic's rows come from its Icarus benches and its stock
+OpenROAD flow, which run once, and the counting rows from gadrix_hit and gadrix_io on transistors
+with the logic in Icarus through ngspice's d_cosim (datasheet, section 10). The model row compares the
 model (the datasheet, section 7) with a transistor run of the whole channel at the same corner.
 "Worst" is taken over the five corners, and over the values of IBIAS, leakage and capacitance that a
 row names. The mismatch rows use 10 fixed seeds at tt. doc/results.md (generated) holds the whole
-table with each row's least and greatest value. A1 to A5 and L1 to L5 name the findings of the
-design review (doc/design_review.rst) that a row tests.
+table with each row's least and greatest value. A1 to A5, L1 to L5 and B4 to B7 name the findings
+of the design review (doc/design_review.rst) that a row tests.
 
 The CSA core passes its own configuration with zero DRC errors, an LVS match (38 devices, 12 ports)
-and its row. Of the five planted faults, four are caught (the switch drivers on the wrong phase,
-Rin2 drawn 289 squares long instead of 389, the threshold DAC's bits 5 and 6 swapped, and a shorted
-reference resistor in the layout). The fifth, one of the eight Rp copies left out, moves the residual row to 0.23 to 0.84% and is not
+and its row. Of the six planted faults, five are caught (the switch drivers on the wrong phase,
+Rin2 drawn 289 squares long instead of 389, the threshold DAC's bits 5 and 6 swapped, a shorted
+reference resistor in the layout, and the logic's Gray counter replaced by a two-flop synchroniser
+on clk, which the self-checking bench fails 3177 times). The sixth, one of the eight Rp copies left out, moves the residual row to 0.23 to 0.84% and is not
 caught by its 1% (doc/failures.md, section 8, item 5). That miss and the supply step with the full
 40 fF budget stand in signoff/pending, so the run's verdicts were `SIGNOFF PASS csa_core` and
 `SIGNOFF OPEN gadrix`, and the channel is not signed off while they stand. The pad allowance that
 the supply step leaves (32.1 fF), and the operating window as a whole, are in section 3 of the
 datasheet.
+
+The benches' wall times, which CI prints, summed to 11 196 s (186.6 min), over the project's
+150 min; that stands in signoff/pending (ci_bench_time) with its breakdown.
 
 ## 2. Two commands
 

@@ -773,11 +773,16 @@ Other addresses read 0 and ignore writes.
 | saturation | 16 777 215 (167.8 s at 100 kHz), then OVF stays set until the next capture | the 24-bit sum |
 
 The self-checking bench (rtl/tb/ctrl_tb.sv, `make logic`) runs random SPI traffic and HIT trains
-with fixed seeds against a model of the registers and counters in SystemVerilog: HIT widths from
-0.1 to 10 us at every phase against clk, at clk periods of 1 us and 100 ns, reads while hits arrive,
-and every read checked. The 24-bit saturation was checked on a copy of the counter with 6 bits
-(the bench's own instance), not at 24 bits, whose 16.8 million hits it would take too long to run.
-The reset test (rtl/tb/reset_tb.sv) fails on any unknown output bit after reset.
+with fixed seeds against a model of the registers and counters in SystemVerilog: HIT widths and
+gaps from 0.1 to 10 us at every phase against clk, at clk periods of 1 us and 100 ns (a fifth of
+the random trains hold HITs and gaps of 0.1 to 0.15 us only), reads while hits arrive, and every
+read checked. The 24-bit saturation was checked on a copy of the counter with 6 bits (the bench's
+own instance), not at 24 bits, whose 16.8 million hits would take too long to run.
+The reset test (rtl/tb/reset_tb.sv) fails on any unknown output bit after reset. In CI's run of
+section 10.6 the bench checked 16 867 reads over 37 738 hits and 1172 captures with no failure,
+its 24 saturation checks passed, and the reset test found no unknown bit and no value off its
+reset. The planted fault hit_sync_dropped (tests/faults), a two-flop synchroniser on clk in place
+of the Gray counter, fails the bench 3177 times.
 
 ### 10.5 Counting in the channel
 
@@ -797,8 +802,8 @@ of section 9.5 (27% at 100 kHz at tt), and the count bench runs a periodic train
 ### 10.6 Characteristics
 
 The table below gives the rows of the shifters, the detector, the power-up and the counting run
-(`signoff sim signoff/gadrix.toml` at the five corners, 2026-12-24 04:29 to 04:55 UTC, schematics
-with the extracted CSA core in the channel). The corners carry VDDD as 1.08 V at ss, 1.2 V at tt
+from CI's run of `.ci/run` on a clean clone (commit bf9495e, 2026-12-24 05:43 to 06:14 UTC),
+schematics with the extracted CSA core in the channel. The corners carry VDDD as 1.08 V at ss, 1.2 V at tt
 and 1.32 V at ff. Delays are from half swing to half swing into the loads of the benches (a hold
 gate and a DAC bit input; a flop's clock input); duty is the change of a 1 MHz square's high time.
 
@@ -817,10 +822,15 @@ gate and a DAC bit input; a flop's clock input); duty is the change of a 1 MHz s
 | power_order_testen | TEST_EN's highest level, either order | at most 0.3 V | 0.028 V | ss_cold |
 | power_order_safe | samples off the safe code while VDDD or RDY is low | 0 | 0 | all |
 | power_order_release | samples off the logic's code once RDY is high | 0 | 0 | all |
-| power_order_fp | charge on CSAIN from TEST_EN at power-up | at most 0.1 fC | 0.0009 fC | ff_hot |
-| count_train | hits counted of the 4 above threshold | 4 | 4 | all five corners |
-| count_spi, count_flags | wrong read-backs; FLAGS with the count | 0; 0 | 0; 0 | all five corners |
+| power_order_fp | charge on CSAIN from TEST_EN at power-up | at most 0.1 fC | 0.00016 fC | tt |
+| count_train | hits counted of the 4 above threshold | 4 | 4 | tt, ss_hot, ff_cold |
+| count_spi, count_flags | wrong read-backs; FLAGS with the count | 0; 0 | 0; 0 | tt, ss_hot, ff_cold |
 
+The power-up charge row runs at tt only in CI (the whole channel and an idle copy, twice, take 3 to
+7 min a corner). Outside CI (`signoff sim signoff/gadrix.toml power_order` at the five corners,
+2026-12-24 04:38 UTC) it read 0.00016 to 0.0009 fC at tt, ss_hot, ff_cold and ff_hot (the largest
+at ff_hot); the run at ss_cold was stopped unfinished. The counting run also counted 4 at ss_cold
+and ff_hot outside CI (`signoff sim ... count`, 04:29 UTC).
 The detector itself draws 0.15 to 0.36 uA from VDD while GOOD is high (the shift_timing bench) and
 nothing while it is low; the shifters draw leakage only. In both power-up orders the logic is
 unreset until VDDD reaches 0.5 V (the worst case, an output following VDDD up), and RDY rises 3 us
@@ -837,8 +847,8 @@ and nets. HIT's Gray code and the capture toggle cross into clk, and the capture
 sclk, under a bound of 10 ns on each path (flow/constraint.sdc). The kit's KLayout DRC runs on the
 final GDS without its density rules, which the host chip's fill answers.
 
-The table below is from `signoff sim signoff/gadrix.toml ctrl_flow --corner tt` (2026-12-24 04:29
-UTC, 304 s on two cores); its figures do not depend on the transistor corner.
+The table below is from CI's run of section 10.6 (the flow took 352 s on two cores beside the
+other benches); its figures do not depend on the transistor corner.
 
 | row | quantity | limit | result |
 |---|---|---|---|
@@ -856,8 +866,8 @@ output delay against sclk.
 
 ![The routed control logic](ctrl_layout.png)
 
-Figure 6. The routed gadrix_ctrl, drawn by `make flow` (layout/plot.py) from the flow's final GDS
-of the run named in the table.
+Figure 6. The routed gadrix_ctrl, drawn by layout/plot.py from the final GDS of `bash flow/run.sh`
+run outside CI (2026-12-24 03:58 UTC), whose figures equal CI's.
 
 ## 11. What is not checked
 

@@ -343,7 +343,8 @@ of thdac and discriminator (2026-12-23, between 22:30 and 23:30 UTC).
 ## 10. The control logic, its level shifters and the counting run
 
 Figures are from Icarus runs of rtl/tb and from `signoff sim signoff/gadrix.toml BENCH` runs and
-scratch decks on the schematics (2026-12-24, between 02:40 and 05:00 UTC).
+scratch decks on the schematics (2026-12-24, between 02:40 and 05:45 UTC), and from the CI runs
+that items 8 and 9 name.
 
 1. **A frame that never began.** The first SPI bench set csn to 1 in its declaration, so the
    slave's frame reset saw no falling edge of its own at time zero and the first frame's bit count
@@ -383,3 +384,8 @@ scratch decks on the schematics (2026-12-24, between 02:40 and 05:00 UTC).
 9. **The flow ran at every corner.** CI's run of eb3122d ran the flow and the Icarus benches five
    times, once a transistor corner, with the same figures: 2112 s of the flow alone. Fix: their rows
    name the typical corner, so each runs once.
+10. **A coarser co-simulation failed at ff.** To shorten the counting run further, Icarus's time
+    unit and the run's largest step were both raised to 100 ns (`signoff sim ... count` at the five
+    corners, 2026-12-24 06:20 UTC): 61 to 125 s a run instead of about 165 s, but at ff_cold and
+    ff_hot the run stopped at 6.9 us with "timestep too small" at an up-shifter's inner node, when
+    the code written over SPI reached the shifters. Kept: 10 ns for both.
