@@ -8,8 +8,8 @@ result. The reviews are those of the plan (D1 to D13), the second review of the 
 S3), the review of the first landed channel (R1 to R7), the review of its change (F1 to F4 and
 the open point), what the model found (M1), the review of the channel in its application (A1 to
 A5), the review of the plan beyond the first channel (B1 to B7), what the discriminator's design
-found (H1 to H7), the review of the application's design change (L1 to L5) and what the control
-logic's design found (K1 to K5). Results name the run that made them; "CI" is
+found (H1 to H7), the review of the application's design change (L1 to L5), what the control
+logic's design found (K1 to K5) and the review of the landed discriminator and servo (E1, E2). Results name the run that made them; "CI" is
 ``signoff run`` in CI's run of ``.ci/run`` on a clean clone (section 1 of the README names it), and
 a ``make`` target's record is the file that it writes in ``runs/``. Every figure is from the
 schematic unless it says extracted.
@@ -377,6 +377,27 @@ UTC)" in rows B4, B5, B7 and K1 to K5 is CI's run on a clean clone of commit bf9
        vddd_good_rise, vddd_good_off.
      - CI (06:14 UTC): TEST_EN at most 0.028 V in either order at every corner; D and T never off
        the safe code; 0.00016 fC on CSAIN at tt (0.0009 fC at ff_hot in ``signoff sim``, 04:38 UTC).
+   * - E1
+     - The threshold's scale rests on a host reference that a bench current does not give.
+     - With an ideal IBIAS the LSB is 5.21 mV at tt and 5.72 mV at ss_hot (dac_slope +14.5%
+       against 10%); code 36 reads 5.65 to 15.65 fC over IBIAS 7 to 13 uA (the review's runs).
+     - high
+     - Not built yet: the DAC's own reference on the die (a bandgap over an rppd of the ladder's
+       kind), shared by the channels. Until then the hit benches and the counting run feed IBIAS
+       from the host model of 1.2 V over rppd.
+     - Every hit row with the bench's ideal IBIAS at 7, 10 and 13 uA; the reference's start-up,
+       supply step and spread over seeds. Not built.
+     - Not run; signoff/pending, threshold_reference.
+   * - E2
+     - At low leakage the servo's one-way sink turns off and the trimmed threshold moves.
+     - From 1 to 0.1 nA OUT's rest moves +16 to +17 mV in 3 of 10 seeds at tt, +18.6 mV at
+       ss_cold, +19.7 mV at 0 nA: 0.8 to 1.05 fC (the review's runs).
+     - high
+     - Not built yet: the servo kept in control from 0 to 10 nA (a standing current into CSAIN, or
+       a smaller offset at its input).
+     - OUT's rest against VTH at 0, 0.1, 1 and 10 nA over ten seeds at tt, ss_cold and ff_cold;
+       ENC at 1 nA under 450 e. Not built.
+     - Not run; signoff/pending, servo_low_leakage.
    * - H1
      - The DAC's LSB is a bias current times a poly resistance.
      - With a fixed IBIAS, IB times R follows rppd's sheet: -10% at bcs and +11% at wcs, outside the

@@ -1,7 +1,8 @@
-`timescale 1ns / 1ps
 // =================================================================================================
 // reset_tb.sv: outputs known and safe in reset, every idle input
 // =================================================================================================
+`timescale 1ns / 1ps
+
 module reset_tb;
 
   // copies 0 to 63 hold clk, sclk, csn, mosi and both HIT bits at the bits of their index; copy 64

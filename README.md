@@ -35,6 +35,12 @@ shifters that hold a safe code while VDDD or the logic is absent. doc/datasheet.
    T = 16, TEST_EN = 0 while VDDD or ready is low ] ─► D0..D6, T0..T4, TEST_EN ;  HIT ─► shift_down ─► hit[0]
 ```
 
+In brief, from CI's run named in section 1 (extracted core; the logic in Icarus and its flow):
+
+| gain at 40 fC | peaking | linearity | ENC at 10 pF | power at tt | hits counted and read over SPI | routed logic |
+|---|---|---|---|---|---|---|
+| 17.58 to 21.86 mV/fC (17 to 23) | 0.804 to 1.201 us (0.75 to 1.3) | 99.49% (99%) | 363.0 e (650 e) | 1.461 mW (1.6 mW) | 4 of 4 at tt, ss_hot, ff_cold | slack 0.131 ns at worst, 0 violations |
+
 ## 1. Results
 
 Every row of the specification and of the project, from CI's run on a clean clone described below:

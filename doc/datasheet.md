@@ -724,7 +724,10 @@ output passes a hold gate (ip/hold_gate.spice) that gives the safe level while E
 GOOD and RDY: GOOD comes from a detector in the VDD domain (ip/vddd_good.spice) whose sense NMOS is
 gated by VDDD, and RDY is the logic's `ready`, low in reset. The safe state is the reset state of
 the registers: code 127 (the highest threshold), trim 16, TEST_EN low, so a TEST_EN that would come
-up high and then clear (up to 300 fC on CSAIN, design review B7) cannot occur.
+up high and then clear (up to 300 fC on CSAIN, design review B7) cannot occur. None of these blocks holds
+a negative-feedback loop: the up-shifter's latch and the detector's hysteresis switch are positive
+feedback by design, so they have no phase-margin row; the benches show their trips and their
+power-up instead.
 
 ### 10.2 Pins and absolute ratings
 
@@ -890,6 +893,11 @@ The following is not simulated, or not met, as stated.
   copy of the counter. The shifters and the hold gates are schematics, not drawn, and the routed
   logic was not simulated with its extracted delays beside the transistors. Metastability is not
   simulated: the synchronisers' two flops are assumed to resolve within a clk period.
+- The threshold's own reference and the servo at low leakage (design review E1, E2). The DAC's LSB
+  still rests on IBIAS made as 1.2 V over rppd by the benches' host model; with the
+  specification's ideal IBIAS it reads 5.21 to 5.72 mV (the review's runs). Below about 0.6 nA of
+  leakage the servo's sink turns off and OUT's rest moves 0.8 to 1.05 fC. Neither is built; both
+  stand in signoff/pending.
 - Start-up. The bias current comes from the IBIAS pin, so no self-biased block needs a start-up
   circuit. The DAC's and the discriminator's power-up was not run.
 - Linearity over the full record. The model's record in 1 fC steps is given in section 7.4. The
