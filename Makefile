@@ -6,8 +6,9 @@ VENV  := build/venv
 PY    := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops replica_loop leak_loop supply csa_headroom user_deck \
-           dac hit_threshold hit_once pulse_pair hit_step shift_timing vddd_good power_order count ctrl_bench reset_bench model
+BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops replica_loop leak_loop leak_rest supply \
+           csa_headroom user_deck bandgap dac hit_threshold hit_trim hit_once pulse_pair hit_step shift_timing vddd_good \
+           power_order count ctrl_bench reset_bench model
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps gmid gmid-build layout layout-png cosim logic flow plots typical test pytest signoff leak-sweep clean
@@ -66,10 +67,12 @@ plots: layout
 	signoff sim signoff/gadrix.toml dac hit_threshold hit_once model --corner tt --samples 0 --out build/signoff/gadrix.sim.hit
 	$(PY) tools/plot_hit.py
 
-# the main job: every bench of the channel, its shifters and its logic at the typical corner (the
-# flow is make flow)
-typical: layout cosim
-	@for bench in $(BENCHES); do signoff sim signoff/gadrix.toml $$bench --corner tt || exit 1; done
+# the main job: every bench of the channel, its reference, DAC, discriminator, shifters and logic at
+# the typical corner in one signoff sim, its runs in parallel on the machine's cores, the mismatch
+# samples left to CI (the flow is make flow). Its exit status is signoff's: 1 when a row misses at
+# tt, a row of signoff/pending among them.
+typical: deps layout cosim
+	signoff sim signoff/gadrix.toml $(BENCHES) --corner tt --samples 0 -j $$(nproc)
 
 # what CI runs
 pytest: deps
@@ -141,7 +144,7 @@ enc_change = drawn=$$(sed -n 's/^enc_e = //p' build/signoff/review.sim.enc/spec/
   else echo "\# ENC change not computed: an ENC is missing"; status=1; fi;
 
 .PHONY: power-up crossings leak-window d3-runs d7-headroom d8-caps d12-ibias f2-vref1 linearity-nodes
-.PHONY: model-linearity model-whatif d4-model enc-cd overload
+.PHONY: model-linearity model-whatif d4-model enc-cd overload trim-ibias
 
 # one signoff sim of signoff/gadrix.toml, bench $(1), options $(2), then the file $(3) of each run
 gsim = echo "\#\# signoff sim signoff/gadrix.toml $(1) $(2)"; started=$$SECONDS; \
@@ -192,12 +195,17 @@ power-up: layout
 	$(call record,$(call sim,review,power_up,--corner $(POWER_UP_CORNERS)))
 
 # each block's shortest bench at the crossings, one crossing a command so that signoff's verdict on
-# each row is that crossing's
+# each row is that crossing's: the channel's blocks, then the servo (leak_loop, leak_rest), the
+# threshold reference with its start-up (bandgap), the DAC and the discriminator (dac)
 crossings: layout
 	$(call record,echo "# function_tt$(comma) filter_noise and csrc_noise name tt alone: signoff sim judges them at the crossing it is given$(comma) and they bind at tt only"; \
 	  $(foreach corner,$(subst $(comma), ,$(CROSSINGS)),\
-	    $(foreach bench,pulse undershoot pedestal csa_loop shaper_loops linearity enc,\
+	    $(foreach bench,pulse undershoot pedestal csa_loop shaper_loops linearity enc leak_loop leak_rest bandgap dac,\
 	      $(call sim,review,$(bench),--corner $(corner) --samples 0))))
+
+# design review E1: the threshold's spread after trim over the ten seeds at tt with IBIAS 7 and 13 uA
+trim-ibias: layout
+	$(call record,$(call gsim,hit_trim,--corner tt --samples 10 --at $(D12_IBIAS),post.log))
 
 # design review D2: the leakage window at the five corners and over the ten seeds at tt, and plain
 # operating points from ngspice's own DC iteration at leakages around it

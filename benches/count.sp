@@ -2,9 +2,8 @@
 * ==================================================================================================
 * count.sp: hits counted by the logic and read back over SPI
 * ==================================================================================================
-.param vdd=3.3 vddd=1.2 cdet=10p ileak=1n ibias=0 qin=0 tq=3u
+.param vdd=3.3 vddd=1.2 cdet=10p ileak=1n ibias=10u qin=0 tq=3u
 .include benches/lib/fixture.spice
-.include benches/lib/host_bias.spice
 .include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice

@@ -2,19 +2,23 @@
 * ==================================================================================================
 * dac.sp: VTH against code and trim, the discriminator's trips, power
 * ==================================================================================================
-.param vdd=3.3 ibias=0 code=0 trim=16
+.param vdd=3.3 ibias=10u code=0 trim=16
 VDD vdd 0 {vdd}
-.include benches/lib/host.spice
+* the bench's bias current, as the fixture's
+IBIAS vdd ibias {ibias}
+RIBIAS vdd ibias 10meg
+.include benches/lib/registers.spice
 
 * bias, with the channel's outputs idle
 xbias ibias vdd 0 vdd vdd vdd vdd vdd ib_dac_b ib_cmp_b vdd 0 bias
 VMDAC ib_dac_b ib_dac 0
 VMCMP ib_cmp_b ib_cmp 0
 
-* DAC and discriminator on supplies of their own, for their power
+* DAC with its threshold reference, and the discriminator, on supplies of their own, for their power
 VDDA vdda vdd 0
 VDDC vddc vdd 0
-xdac d0 d1 d2 d3 d4 d5 d6 t0 t1 t2 t3 t4 vth ib_dac vdda 0 thdac
+xref ib_ref vdda vdda 0 bandgap
+xdac d0 d1 d2 d3 d4 d5 d6 t0 t1 t2 t3 t4 vth ib_ref ib_dac vdda 0 thdac
 xdisc cmpin vth hit ib_cmp vddc 0 discriminator
 CHIT hit 0 50f
 

@@ -2,9 +2,9 @@
 * ==================================================================================================
 * hit_step.sp: 10 mV supply steps of either sign, threshold near 2 fC; power
 * ==================================================================================================
-.param vdd=3.3 cdet=10p ileak=1n ibias=0 qin=0 tq=3u capp=0 code=7 trim=16
+.param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=0 tq=3u capp=0 code=7 trim=16
 .include benches/lib/supply_fixture.spice
-.include benches/lib/host.spice
+.include benches/lib/registers.spice
 .include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice

@@ -2,10 +2,10 @@
 * ==================================================================================================
 * hit_trim.sp: the threshold before and after a trim search, one sample a run
 * ==================================================================================================
-.param vdd=3.3 cdet=10p ileak=1n ibias=0 qin=40f tq=3u code=7 trim=16 target=2e-15
+.param vdd=3.3 cdet=10p ileak=1n ibias=10u qin=40f tq=3u code=7 trim=16 target=2e-15
 .include benches/lib/fixture.spice
 .include benches/lib/tester_idle.spice
-.include benches/lib/host.spice
+.include benches/lib/registers.spice
 .include ip/csa.spice
 .include ip/shaper.spice
 .include ip/gadrix.spice
@@ -22,13 +22,17 @@ echo "mark_target_c = 2e-15"
 
 * this sample's gain at 40 fC
 save v(out) v(hit) v(vth) v(trim)
-tran 2n 8u 0 2n
+tran 5n 8u 0 5n
 wrdata gain.dat v(out)
 echo "hit 4e-14 C at 3e-06 s"
 meas tran base find v(out) at=2.95u
 meas tran low min v(out) from=3u to=7u
 let gain = (base - low) / 40e-15
 set gain_v = $&gain
+* a fresh circuit for the DC sweeps: a DC sweep after a transient in the same deck started from a
+* false point of the threshold reference (the failure log, section 11). The mismatch of a sample is
+* drawn again from its seed, the same
+reset
 
 * untrimmed: trim at mid, VPROBE swept down in 50 uV steps from above the hysteresis
 dc vprobe 0.005 -0.08 -50u

@@ -18,7 +18,7 @@ set tq_s = 2e-6
 foreach q 0 1 2 5 10 20 30 40 50
   let ii = $q * 1e-15 / 10e-9
   alter @iq[pulse] = [ 0 $&ii $tq_s 1n 1n 9n 1 ]
-  tran 2n 6u 0 2n
+  tran 5n 6u 0 5n
   wrdata lin_$q v(out)
   let hq = $q * 1e-15
   echo "hit $&hq C at $tq_s s"

@@ -4,7 +4,7 @@
 * ==================================================================================================
 .param vdd=3.3 vddd=1.2 channel=0
 * channel = 1 attaches the whole gadrix_hit channel, with the tester disconnected
-.param cdet=10p ileak=1n ibias=0 code=127 trim=16
+.param cdet=10p ileak=1n ibias=10u
 * the two orders: the start of each ramp and RDY's rise (VDD first)
 .param tvdd=0.1u tvddd=12u trdy=25u
 .param tramp=10u
@@ -19,7 +19,6 @@
 .include ip/shaper.spice
 .include ip/gadrix.spice
 .include ip/gadrix_hit.spice
-.include benches/lib/host.spice
 .endif
 
 *** variant flag, read by the control section
@@ -65,6 +64,9 @@ CHITL  hitl  0 5f
 * the bench fixture's detector, leakage and output load; the tester disconnected: its pad's 10 pF
 * and 1 Mohm of leakage on TEST_IN
 XDUT csain out test_en test_in ibias qd0 qd1 qd2 qd3 qd4 qd5 qd6 qt0 qt1 qt2 qt3 qt4 hit vdd 0 gadrix_hit
+* the bench's bias current, as the fixture's
+IBIAS  vdd   ibias {ibias}
+RIBIAS vdd   ibias 10meg
 CDET   csain vdd {cdet}
 ILEAK  vdd   csain {ileak}
 COUT   out   0 10p
@@ -75,7 +77,8 @@ RTIN   test_in 0 1meg
 * The same channel with TEST_EN held low by an idle tester (50 ohm). FP moves at power-up in both:
 * QREF rises with VDD through its 5 pF, above what SWQ can pass, and FP floats on Cinj until QREF
 * has decayed. Only the difference between the two FPs is the level shifters' doing
-FREFB  vdd   ibias_ref VREFS 1
+IBIASR vdd   ibias_ref {ibias}
+RIBIASR vdd  ibias_ref 10meg
 XREF csain_ref out_ref ten_ref test_in_ref ibias_ref qd0 qd1 qd2 qd3 qd4 qd5 qd6 qt0 qt1 qt2 qt3 qt4
 + hit_ref vdd 0 gadrix_hit
 CDETR  csain_ref vdd {cdet}

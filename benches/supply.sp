@@ -52,7 +52,7 @@ save v(out)
 foreach q 40 1
   let ii = $q * 1e-15 / 10e-9
   alter @iq[pulse] = [ 0 $&ii $&t_hit 1n 1n 9n 1 ]
-  tran 2n 8u 0 2n
+  tran 5n 8u 0 5n
   let hq = $q * 1e-15
   echo "hit $&hq C at $&t_hit s"
   wrdata hit_$q v(out)

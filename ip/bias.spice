@@ -26,9 +26,10 @@ XMP4 IB_OTA2 PREF VDD VDD sg13_hv_pmos w=15u l=5u ng=1
 XMP5 IB_BUF  PREF VDD VDD sg13_hv_pmos w=15u l=5u ng=1
 * 1 uA for the leakage servo, a fifth of a unit's W
 XMP6 IB_LC   PREF VDD VDD sg13_hv_pmos w=3u l=5u ng=1
-* threshold DAC (1.25 uA) and discriminator (2.5 uA), a quarter and a half of a unit. In gadrix
-* alone both drains sit on VDD and carry nothing
-XMP7 IB_DAC  PREF VDD VDD sg13_hv_pmos w=3.75u l=5u ng=1
+* the threshold DAC's VREST follower (0.7875 uA, its scale from the threshold reference) and the
+* discriminator (2.5 uA), 0.1575 and a half of a unit. In gadrix alone both drains sit on VDD and
+* carry nothing
+XMP7 IB_DAC  PREF VDD VDD sg13_hv_pmos w=2.3625u l=5u ng=1
 XMP8 IB_CMP  PREF VDD VDD sg13_hv_pmos w=7.5u l=5u ng=1
 * estimated wire loads
 XCW1 IBIAS VSS cparasitic c=20f

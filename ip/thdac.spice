@@ -2,11 +2,15 @@
 * thdac.spice: discriminator threshold DAC, 7-bit code, 5-bit trim
 * ==================================================================================================
 * VTH = VREST - R*((code + 1)*I_LSB + (trim - 16)*I_T). VREST (node S) copies OUT's rest with its
-* own V_T divider and a 1/10 copy of the buffer's follower. Each bit's source draws from VTH (input
-* high) or straight from S (input low), so the follower's current does not move with the code.
-* I_LSB = IB/64 and R = 256 kohm: LSB = IB*R/64 = 5.0 mV, trim step 0.36 LSB = 1.8 mV
+* own V_T divider and a 1/20 copy of the buffer's follower. Each bit's source draws from VTH (input
+* high) or straight from S (input low), so the sources' total at S does not move with the code.
+* I_LSB = IB/64 and R = 256 kohm: IB is the threshold reference's V/R on rppd (ip/bandgap.spice), so
+* LSB = IB*R/64 = 5.0 mV is a ratio of rppd resistors times a bandgap voltage whatever IBIAS is;
+* trim step 0.36 LSB = 1.8 mV. IBF, from IBIAS like the buffer's follower, sets the VREST follower's
+* current, and a PMOS copy of the sources' total from IB feeds S, so that the follower carries IBF's
+* share alone and its Vgs tracks XMF's over the IBIAS window.
 
-.subckt thdac D0 D1 D2 D3 D4 D5 D6 T0 T1 T2 T3 T4 VTH IB VDD VSS
+.subckt thdac D0 D1 D2 D3 D4 D5 D6 T0 T1 T2 T3 T4 VTH IB IBF VDD VSS
 * rppd at w = 1u: 258.4 ohm per um of length, plus ~70 ohm of heads
 .param rsq_um=258.4
 .param lunit={500k/rsq_um}
@@ -37,14 +41,22 @@ XRBT8  B7   VSS  VSS  rppd w=1u l={lunit*1u} b=0
 * 10 Mohm into 5 pF to VDD, pole ~3 kHz
 XRF    VTF  VTD  VSS  rhigh w=0.5u l=3382u b=0
 XCF    VTF  VDD  cap_cmim w=57.74u l=57.74u
-* one 20u x 1u finger of XMF at 1/10 of its current, 3.15 uA, XMF's density and gm/ID ~20
-* (nmos_L1 table near vgs 0.62, id_w 0.16 uA/um). Drain and body as XMF's. 1/20 would not do:
-* the bit sources alone take 2.6 uA
-XMFR   VDD  VTF  S    VSS sg13_hv_nmos w=20u  l=1u ng=1
-* sink, 28 LSB units (0.55 uA)
-* 161.4 units (3.15 uA) leave S at every code, 1/10 of XMF's 31.5 uA (XMS, Va ~18 V, runs 5 %
-* above 6x its diode at Vds 1.65 V)
-XMSK   S    IB   VSS  VSS sg13_hv_nmos w=14u  l={lu*1u} ng=28
+* half a 20u x 1u finger of XMF at 1/20 of its current, 1.575 uA, XMF's density and gm/ID ~20
+* (nmos_L1 table near vgs 0.62, id_w 0.16 uA/um). Drain and body as XMF's
+XMFR   VDD  VTF  S    VSS sg13_hv_nmos w=10u  l=1u ng=1
+* follower's sink, IBF times 2: IBF is 0.7875 uA from the bias block at IBIAS = 10 uA. Units W=2u
+* L=20u at ~0.4 uA/um: Vgs ~1.0 V, gm/ID ~5, sigma(Vt) ~1.1 mV, 0.5 % of the current, 0.25 mV at S
+XMFD   IBF  IBF  VSS  VSS sg13_hv_nmos w=2u   l=20u ng=1
+XMSK   S    IBF  VSS  VSS sg13_hv_nmos w=4u   l=20u ng=2
+
+*** sources' return
+* The code, trim and +1 sources take 128 + 15*0.36 = 133.4 LSB units (2.6 uA) from S or VTH at
+* every code and trim. 8 units feed a PMOS diode of 3 fingers, whose 50-finger copy returns 133.33
+* units to S; the 0.07 left (1.4 nA) is the follower's. PMOS finger W=2u L=30u at 52 nA: Vsg ~0.9 V,
+* gm/ID ~7 (pmos_L10 table at vgs 0.90, id_w 0.086 uA/um, times 10u/30u); Vsd ~1.3 V at S
+XMRN   PR   IB   VSS  VSS sg13_hv_nmos w=4u   l={lu*1u} ng=8
+XMRP   PR   PR   VDD  VDD sg13_hv_pmos w=6u   l=30u ng=3
+XMRO   S    PR   VDD  VDD sg13_hv_pmos w=100u l=30u ng=50
 
 *** ladder resistor
 * 256 kohm, w=1u, 990 um
@@ -143,4 +155,6 @@ XCW3   VTF  VSS  cparasitic c=10f
 XCW4   VTD  VSS  cparasitic c=10f
 XCW5   IB   VSS  cparasitic c=50f
 XCW6   PU   VSS  cparasitic c=10f
+XCW7   PR   VSS  cparasitic c=20f
+XCW8   IBF  VSS  cparasitic c=20f
 .ends thdac

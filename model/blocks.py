@@ -21,13 +21,15 @@ set numdgt=12
 BIAS = """XB ibias ib_csa ib_load ib_rep ib_ota1 ib_ota2 ib_buf ib_lc vdd vdd vdd 0 bias
 {sinks}"""
 
-# ILC takes the leakage off CSAIN as the servo (lcomp) does at DC, and RLC makes its shot noise
-FIXTURE = """.param cdet={cdet} ileak=1n ibias=10u qin=0 tq=1
+# ILC takes the leakage off CSAIN as the servo (lcomp) does at DC. RLC makes the servo's shot noise:
+# its sink carries the leakage and the standing current istand (1.2 nA at tt), which its own source
+# puts into CSAIN, so the two add 2q(ileak + 2 istand)
+FIXTURE = """.param cdet={cdet} ileak=1n ibias=10u qin=0 tq=1 istand=1.2n
 {include}
 .include {root}/benches/lib/fixture.spice
 .include {root}/benches/lib/tester_idle.spice
 ILC csain 0 {{ileak}}
-RLC nlc 0 {{2*1.380649e-23*300.15/(1.602176634e-19*ileak)}} tc1={{1/300.15}}
+RLC nlc 0 {{2*1.380649e-23*300.15/(1.602176634e-19*(ileak + 2*istand))}} tc1={{1/300.15}}
 VLC nlc 0 0
 FLC csain 0 VLC 1
 Rout out 0 1meg"""

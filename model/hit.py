@@ -9,15 +9,19 @@ CODE_TOT = 7                   # the code of the time-over-threshold comparison
 Q_TOT = 20e-15                 # C
 T_Q = 3e-6                     # s, the hit of the transistor run
 
-# the bias block, the DAC and the discriminator, on the host's reference and code registers
+# the bias block, the threshold reference, the DAC and the discriminator, on the bench's IBIAS and
+# the host's code registers
 BLOCKS = """{include}
-.include {root}/benches/lib/host.spice
+.include {root}/benches/lib/registers.spice
 VDD vdd 0 {{vdd}}
+IBIAS vdd ibias {{ibias}}
+RIBIAS vdd ibias 10meg
 xbias ibias vdd 0 vdd vdd vdd vdd vdd ib_dac ib_cmp vdd 0 bias
-xdac d0 d1 d2 d3 d4 d5 d6 t0 t1 t2 t3 t4 vth ib_dac vdd 0 thdac
+xref ib_ref vdd vdd 0 bandgap
+xdac d0 d1 d2 d3 d4 d5 d6 t0 t1 t2 t3 t4 vth ib_ref ib_dac vdd 0 thdac
 xdisc cmpin vth hit ib_cmp vdd 0 discriminator"""
 
-DAC = """.param ibias=0 code=0 trim=16
+DAC = """.param ibias=10u code=0 trim=16
 """ + BLOCKS + """
 VIN vin 0 {{vdd - 1.3}}
 RIN vin cmpin 1.6k
@@ -52,7 +56,7 @@ echo "release = $&release_at"
 .endc"""
 
 # the discriminator alone, its input ramped through its trips at the slopes of a modelled pulse
-DELAY = """.param ibias=0 code={code} trim=16
+DELAY = """.param ibias=10u code={code} trim=16
 """ + BLOCKS + """
 VIN cmpin 0 dc {high:.6f} pwl({ramp})
 .control
@@ -62,11 +66,11 @@ tran 2n {stop:.4g} 0 2n
 wrdata delay.dat v(cmpin) v(hit) v(vth)
 .endc"""
 
-TRANSISTORS = """.param cdet={cdet} ileak=1n ibias=0 qin={q} tq={tq} code={code} trim=16
+TRANSISTORS = """.param cdet={cdet} ileak=1n ibias=10u qin={q} tq={tq} code={code} trim=16
 {include}
 .include {root}/benches/lib/fixture.spice
 .include {root}/benches/lib/tester_idle.spice
-.include {root}/benches/lib/host.spice
+.include {root}/benches/lib/registers.spice
 .include {root}/benches/lib/hit_channel.spice
 .control
 set wr_singlescale

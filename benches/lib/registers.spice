@@ -1,16 +1,7 @@
 * ==================================================================================================
-* host.spice: the host's bias reference and code registers
+* registers.spice: the host's code and trim registers for the DAC's bit inputs
 * ==================================================================================================
-* A deck must set ibias=0 (which silences the fixture's ideal IBIAS), code and trim with .param
-* before including this file.
-
-* IBIAS from the host's bandgap
-* The host makes IBIAS as its 1.2 V bandgap over 120 kohm of rppd, 10 uA at tt, as the datasheet
-* asks. The DAC's LSB is then 1.2 V times a ratio of rppd resistors at every corner.
-VBG nbg 0 1.2
-XRREF nbg nrefs 0 rppd w=1u l=464.1u b=0
-VREFS nrefs 0 0
-FREF vdd ibias VREFS 1
+* A deck must set code and trim with .param before including this file.
 
 * code and trim registers
 * Bit k of the integer nearest v(code) or v(trim), at VDD's level through 1 kohm. VCODE and VTRIM may

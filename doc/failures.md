@@ -389,3 +389,53 @@ that items 8 and 9 name.
     corners, 2026-12-24 06:20 UTC): 61 to 125 s a run instead of about 165 s, but at ff_cold and
     ff_hot the run stopped at 6.9 us with "timestep too small" at an up-shifter's inner node, when
     the code written over SPI reached the shifters. Kept: 10 ns for both.
+
+## 11. The threshold reference, the servo from 0 nA and the shorter benches
+
+Figures are from `signoff sim` runs on the schematics of bandgap, thdac, discriminator and lcomp with
+the extracted CSA core, and from scratch decks of the same netlists (2026-12-24, between 07:50 and
+09:30 UTC).
+
+1. **The DAC's follower on the reference's current.** With IB from the threshold reference, the code
+   and trim sources (2.6 uA) no longer scale with IBIAS, while the output follower XMF, which VREST
+   copies, does. A follower carrying both would move its Vgs against XMF's by ln(I ratio)/(gm/ID),
+   about 13 mV at 13 uA and 18 mV at 7 uA (0.7 to 0.9 fC). Fix: a PMOS copy of the sources' total
+   (133.33 units from 8) returns their current to VREST, so that the follower carries only IBF, a
+   1/20 share from IBIAS. Over IBIAS 7 to 13 uA the threshold at code 4 then moves 1.36 to 1.10 fC
+   at tt, mostly the channel's gain and OUT's rest. One attempt.
+2. **The reference collapsed after start-up (fast ramp, tt).** The first start-up pulled the mirror
+   gate down and let go near 24 times the working current; the ota then drove its output below rest
+   while the gate lagged, and the core sank into nanoamps. Fix: a weak PMOS injects into the ota's
+   output, and a weak hold-down lets go near the working current.
+3. **A false point on the slow ramp.** With equal R1s and both bipolars off, VA and VB are equal at
+   any small current, so the ota's offset held a point at 27% of the current (every corner). Fix: R1
+   on side B is one unit shorter.
+4. **The DC iteration found nanoamps in 2 of 10 seeds.** The start-up latch let go while a balanced
+   ota held both nodes near 0 V. Fix: the ota's pair is 1:2, so that it balances only with VB 33 mV
+   (PTAT, counted with dVbe) above VA; no resting point lies below the working current, and none of
+   30 seeds since has stuck.
+5. **The reference rang at start-up.** Phase margin 44 degrees with a 0.1 uA gate driver. Fix: a
+   full-unit driver and 5.4 pF at the ota's output: 63 to 72 degrees over the corners.
+6. **A DC sweep after a transient started from a false point.** hit_threshold measured its gain
+   with a transient before its DC sweeps; with the reference in the DAC the sweeps that followed
+   read a supply shift of 2.78 fC at tt (threshold_supply, at most 0.25), and hit_trim missed its
+   target by 0.54 fC at 13 uA. The reference alone reproduces it: after a `tran`, a `dc` sweep of an
+   unconnected source returns 2.3 to 4.1 uA instead of 1.26 uA, different at each point, while an
+   `op` after the same `tran` finds 1.26 uA and the same `dc` after `reset` finds 1.26 uA at every
+   point. The stale state is ngspice's, not the circuit's: a transient from the operating point
+   holds 1.2577 uA throughout. Fix: hit_threshold runs every DC sweep before its first transient,
+   and hit_trim resets the circuit after its gain run (a sample's mismatch is drawn again from its
+   seed, unchanged: VTH - OUT reads -6.087 mV before and after at seed 3). The datasheet tells a
+   user's deck to do the same.
+7. **The servo opened below about 0.3 nA (review E2).** The servo's offsets ask Rf for up to about
+   0.3 nA (0.6 nA in the review's runs), so below that leakage the one-way sink had nothing to carry:
+   at 0 nA the leak_loop gain never rose above 1, and OUT's rest moved up to 11 mV (0.54 fC over 10
+   seeds at tt, five of them over 0.1 fC). Fix: a standing current of about 1.2 nA into CSAIN, which
+   the sink always takes back: 0.0015 to 0.0023 fC over 30 seeds at tt, ss_cold and ff_cold.
+8. **GIDL cut the servo's gain at ff_hot.** With the loop closed, OUT's rest still moved 1.7 to 3.2
+   mV (0.1 to 0.19 fC) from 0 to 10 nA at ff_hot: XMPO, its gate near VDD and its drain at LCG
+   (about 0.4 V), leaked by GIDL, 55 pS against 0.9 pS at tt, which cut the servo's gain from about
+   10^4 to about 280. Fix: PMOS cascodes on both copies, so that no gate-drain sees more than about
+   1 V; the gain is about 10^4 at every corner.
+9. **The old servo found no point at 0.1 nA** (ss_cold, seed 3, every method), with its sink near
+   off. All 36 leak_rest runs of the new servo converged by DC iteration.
