@@ -120,12 +120,15 @@ D4_CDETS         := cdet=0,1e-11,3e-11
 ENC_CDETS        := cdet=0,3e-11
 comma            := ,
 
-# one signoff sim of runs/$(1).toml, bench $(2), options $(3), then each run's post.log
+# one signoff sim of runs/$(1).toml, bench $(2), options $(3), then each run's post.log, or the
+# figures that a deck with no post script echoes into its run.log
 sim = echo "\#\# signoff sim runs/$(1).toml $(2) $(3)"; started=$$SECONDS; \
   signoff sim runs/$(1).toml $(2) $(3) 2>&1 || { echo "\#\# exit status $$?"; status=1; }; \
   echo "\#\# wall time $$((SECONDS - started)) s"; \
-  for log in build/signoff/$(1).sim.$(2)/spec/$(2)/*/post.log; do \
-    if [ -f "$$log" ]; then echo "\#\#\# $$log"; cat "$$log"; \
+  for run in build/signoff/$(1).sim.$(2)/spec/$(2)/*/; do \
+    if [ -f "$$run/post.log" ]; then echo "\#\#\# $${run}post.log"; cat "$$run/post.log"; \
+    elif [ -f "$$run/run.log" ] && ! grep -q "^post" <<< "$$(sed -n '/^name = "$(2)"/,/^$$/p' signoff/gadrix.toml)"; then \
+      echo "\#\#\# $${run}run.log, its echoed figures"; grep -E '^[a-z][a-z0-9_]* = ' "$$run/run.log"; \
     else echo "\#\#\# no run of $(2) left a post.log"; status=1; fi; \
   done;
 

@@ -67,6 +67,14 @@ RTEN  ten_s  ten  1k
 RRDY  rdy_s  rdy  1k
 CHITL hitl 0 5f
 
+* step guide
+* Breakpoints every 1 ns for the first 20 ns, on a node of its own: the logic's outputs leave their
+* undefined level there and the up-shifters settle, and a run that reached that time in one 10 ns
+* step stopped with "timestep too small" at ff_cold (the failure log, section 11)
+VSTEPS steps 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0
++ 15n 0 16n 0 17n 0 18n 0 19n 0 20n 1)
+RSTEPS steps 0 1k
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -290,11 +290,13 @@ UTC)" in rows B4, B5, B7 and K1 to K5 is CI's run on a clean clone of commit bf9
      - high
      - OUT's residual 5 to 30 us after 50 fC against an ideal CR-RC^2 fitted to the measured pulse,
        either side (benches/measure.py ``pz_residual``, with tests).
-     - Rows pz_residual, pz_residual_leak and pz_residual_mismatch; the planted fault
-       shaper_rp_missing.
-     - Signoff run of 19:08 UTC, extracted core: 0.327% at worst (ss_hot), 0.494% with 10 nA and
-       IBIAS 7 uA, 0.258% over 10 seeds. The fault (one Rp copy of eight out) reads 0.23 to 0.84%
-       and is not caught; it stays a listed miss (failure log, section 8, item 5).
+     - Rows pz_residual, pz_residual_leak, pz_residual_mismatch, and pz_residual_small and
+       pz_residual_small_mismatch after 10 fC, where Rf is small-signal; the planted fault
+       shaper_rp_missing, judged on pz_residual_small.
+     - CI of 5a65e66 (10:56 UTC), extracted core: 0.327% at worst (ss_hot), 0.493% with 10 nA and
+       IBIAS 7 uA, 0.306% over 10 seeds; after 10 fC 0.275% (ss_hot) and 0.470% over the seeds. The
+       fault (one Rp copy of eight out) read 0.23 to 0.84% at 50 fC, where Rf saturates, and 1.27%
+       at ss_hot after 10 fC: caught (CI's faults check, 5 of 5).
    * - A4
      - The replica's loop had no stability bench.
      - G to the M1 copy, D and the cascode is a feedback amplifier.
@@ -382,31 +384,38 @@ UTC)" in rows B4, B5, B7 and K1 to K5 is CI's run on a clean clone of commit bf9
      - With an ideal IBIAS the LSB is 5.21 mV at tt and 5.72 mV at ss_hot (dac_slope +14.5%
        against 10%); code 36 reads 5.65 to 15.65 fC over IBIAS 7 to 13 uA (the review's runs).
      - high
-     - Not built yet: the DAC's own reference on the die (a bandgap over an rppd of the ladder's
-       kind), shared by the channels. Until then the hit benches and the counting run feed IBIAS
-       from the host model of 1.2 V over rppd.
-     - Every hit row with the bench's ideal IBIAS at 7, 10 and 13 uA; the reference's start-up,
-       supply step and spread over seeds. Not built.
-     - Not run; signoff/pending, threshold_reference.
+     - ip/bandgap.spice: a current-mode bandgap on pnpMPA whose resistors are rppd of the ladder's
+       kind, 1.25 uA to the DAC from each of two outputs; the DAC's follower takes IBIAS's share
+       only (a PMOS copy returns the sources' current to VREST). The benches feed IBIAS as the
+       bench's ideal current; the host model is gone.
+     - Rows ref_lsb, ref_power, ref_startup (1 us and 1 ms ramps, every corner), ref_spread,
+       ref_step, ref_line; every hit row with the bench's IBIAS, and dac_*_ibias, hit_confirm_ibias,
+       threshold_supply_ibias, threshold_trimmed_ibias, one_hit_ibias, pulse_pair_ibias at 7 and 13
+       uA; make trim-ibias (the spread after trim at 7 and 13 uA, not run in CI).
+     - CI of 5a65e66 (10:56 UTC): LSB 4.986 to 5.020 mV from the reference; dac_slope -0.33 to
+       +0.45% at 7, 10 and 13 uA; 15.57 uW; start-up 0.0069% at worst; sigma 0.77% over 10 seeds
+       (pnpMPA has no mismatch model); every hit row met at 7, 10 and 13 uA.
    * - E2
      - At low leakage the servo's one-way sink turns off and the trimmed threshold moves.
      - From 1 to 0.1 nA OUT's rest moves +16 to +17 mV in 3 of 10 seeds at tt, +18.6 mV at
        ss_cold, +19.7 mV at 0 nA: 0.8 to 1.05 fC (the review's runs).
      - high
-     - Not built yet: the servo kept in control from 0 to 10 nA (a standing current into CSAIN, or
-       a smaller offset at its input).
-     - OUT's rest against VTH at 0, 0.1, 1 and 10 nA over ten seeds at tt, ss_cold and ff_cold;
-       ENC at 1 nA under 450 e. Not built.
-     - Not run; signoff/pending, servo_low_leakage.
+     - A standing current of about 1.2 nA into CSAIN from a PMOS mirror in lcomp, which the sink
+       always takes back; PMOS cascodes on the servo's copies against GIDL at ff_hot.
+     - Rows leak_rest (OUT at 0, 0.1 and 10 nA against 1 nA, 10 seeds at tt, ss_cold, ff_cold),
+       gain_leak0, peaking_leak0, leak_pm at 0, 1 and 10 nA; ENC at 1 nA (enc, stretch 450 e).
+     - CI of 5a65e66 (10:56 UTC): 0.0023 fC at worst (0.54 fC before); gain 17.58 to 21.86 mV/fC
+       and peaking 0.804 to 1.201 us at 0 nA; margin 84.8 to 89.4 deg; ENC 395.5 e at ss_hot
+       (363.0 before).
    * - H1
      - The DAC's LSB is a bias current times a poly resistance.
      - With a fixed IBIAS, IB times R follows rppd's sheet: -10% at bcs and +11% at wcs, outside the
        slope row's 10%.
      - high
-     - IBIAS is to be made as a reference voltage over rppd on the same die; the datasheet asks for
-       it and the discriminator's benches feed it so.
-     - Row dac_slope at every corner.
-     - CI (00:14 UTC): +1.9 to +3.1%.
+     - First a host reference asked of the user (superseded, review E1); now the DAC's own
+       reference on the die, VBG over rppd of the ladder's kind.
+     - Row dac_slope at every corner, and dac_slope_ibias at 7 and 13 uA.
+     - CI of 5a65e66 (10:56 UTC): -0.33 to +0.45% (+1.9 to +3.1% with the host model before).
    * - H2
      - A trim made of pull-down currents cannot move VTH up.
      - With the trim at mid, code 0 would sit 16 trim steps (29 mV, 1.4 fC) below VREST.

@@ -99,9 +99,9 @@ run that shows it. Outside it nothing was run, or a row was missed.
 | condition | window | run |
 |---|---|---|
 | corner | the five corners above, and the four crossings of section 5.3 | signoff run of section 4; `make crossings` |
-| detector leakage | 0 to 10 nA for every row; the servo holds its DC point further (section 5.1) | rows gain_leak, peaking_leak, pz_residual_leak, leak_pm; `make leak-window` |
+| detector leakage | 0 to 10 nA for every row; the servo holds its DC point further (section 5.1) | rows gain_leak, peaking_leak, gain_leak0, peaking_leak0, pz_residual_leak, leak_pm, leak_rest; `make leak-window` |
 | IBIAS | 7 to 13 uA, with 10 nA of leakage | rows gain_leak, peaking_leak, pz_residual_leak; `make d12-ibias` (section 5.2) |
-| IBIAS of gadrix_hit | 1.2 V over 120 kohm of rppd (10 uA at tt, 9.0 to 11.2 uA over the corners, from the kit's rppd at each), so that the DAC's LSB holds | the discriminator's benches (section 9) |
+| IBIAS of gadrix_hit | 7 to 13 uA, as gadrix: the DAC's LSB comes from its own reference (section 9.7) | the discriminator's benches (section 9), the rows at 7 and 13 uA |
 | supply noise | 10 nV/rtHz white on VDD raises ENC by 0.10% at most | row supply_noise |
 | supply step | 10 mV of either sign with 100 ns edges reads 0.186 fC at most with the IP alone | row supply_step |
 | capacitance from CSAIN to VSS | at most 32.1 fF beside the IP's own for a 10 mV step within 0.5 fC; the planned 40 fF reads 0.564 fC (missed) | rows supply_step, supply_step_budget |
@@ -114,67 +114,74 @@ target, whose record section 5 cites.
 ## 4. Characteristics
 
 The table below gives every row of the specification and of the project. Each figure comes from
-CI's run of `.ci/run` on a clean clone (commit 406f6f9, ended 2026-12-24 00:14 UTC), on the
-extracted core, as recorded in doc/results.md. The rows of the discriminator are in section 9.3.
-The design review table cites, for A1 to L5, a `signoff run signoff/gadrix.toml` on the working
-tree started 19:08 UTC, before the bias block gained the discriminator's two idle outputs, which
-moved the rows by their last digits and the mismatch rows to other samples. The row model_peak
-compares the model with the model bench's own transistor run (section 7.3). "Worst" is taken over the five corners and over the
-detector capacitance, leakage, IBIAS and pad capacitance that a row names, and for the mismatch
-rows over the 10 seeds. The generated table's status column reads "met on the schematic", which is
-signoff's wording. Its note on each run of a bench names the blocks that stayed schematic (bias,
-replica, lcomp, buffer, csa_bias and ota), and csa_core is not among them.
+CI's run of `.ci/run` on a clean clone (commit 5a65e66, 2026-12-24 10:27 to 10:56 UTC), on the
+extracted core; doc/results.md holds signoff's own table of a run. The rows of the discriminator
+and its reference are in sections 9.3 and 9.7. The servo's standing current (section 5.1) raised ENC
+by 32 e at ss_hot against the runs before it. The row model_peak compares the model with the model
+bench's own transistor run (section 7.3). "Worst" is taken over the five corners and over the
+detector capacitance, leakage, IBIAS, charge and pad capacitance that a row names, and for the
+mismatch rows over the 10 seeds. The generated table's status column reads "met on the schematic",
+which is signoff's wording. Its note on each run of a bench names the blocks that stayed schematic
+(bias, replica, lcomp, buffer, csa_bias and ota), and csa_core is not among them.
 
 | row | quantity | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|---|
 | function_tt | gain at 40 fC, tt | 17 to 23 mV/fC | 19.557 | tt | 19.557 | met |
-| gain | gain at 40 fC, Cd = 10 pF, untrimmed | 17 to 23 mV/fC | 17.575 | ss_hot | 17.575 to 21.855 | met |
-| peaking | peaking time | 0.75 to 1.3 us | 0.80364 | ff_cold | 0.80364 to 1.2008 | met |
-| linearity | 1 - largest residual over 0 to 50 fC | at least 99 % | 99.485 | ss_hot | 99.485 to 99.605 | met |
-| undershoot | 5 to 30 us after 50 fC, of the peak | at most 1 % | 0 | tt | 0 | met |
-| enc | ENC at Cd = 10 pF with the shot noise | at most 650 e | 362.97 | ss_hot | 303.53 to 362.97 | met |
-| pedestal | TEST_EN toggle, input-referred, untrimmed | at most 0.5 fC | 0.038513 | ff_hot | 0.014793 to 0.038513 | met |
+| gain | gain at 40 fC, Cd = 10 pF, untrimmed | 17 to 23 mV/fC | 17.575 | ss_hot | 17.575 to 21.861 | met |
+| peaking | peaking time | 0.75 to 1.3 us | 0.80366 | ff_cold | 0.80366 to 1.2008 | met |
+| linearity | 1 - largest residual over 0 to 50 fC | at least 99 % | 99.485 | ss_hot | 99.485 to 99.601 | met |
+| undershoot | 5 to 30 us after 50 fC, of the peak | at most 1 % | 0 | tt | 0 to 0 | met |
+| enc | ENC at Cd = 10 pF with the shot noise | at most 650 e | 395.45 | ss_hot | 326.17 to 395.45 | met |
+| pedestal | TEST_EN toggle, input-referred, untrimmed | at most 0.5 fC | 0.03869 | ff_hot | 0.014829 to 0.03869 | met |
 | power | power at tt | at most 1.6 mW | 1.4607 | tt | 1.4607 | met |
-| csa_pm | CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.77 | ss_cold Cd = 0 | 66.77 to 101.43 | met |
-| shaper1_pm | phase margin of ota #1's integrator | at least 60 deg | 70.607 | ff_hot | 70.607 to 79.8 | met |
-| shaper2_pm | phase margin of ota #2's integrator | at least 60 deg | 69.74 | ff_hot | 69.74 to 80.65 | met |
-| model_peak | model against transistors, peak at 40 fC | at most 3 % | 0.94573 | ff_hot | 0.39669 to 0.94573 | met |
-| gain_mismatch | gain at 40 fC over mismatch | 17 to 23 mV/fC | 19.432 | tt sample 6 | 19.432 to 19.701 | met |
-| undershoot_mismatch | undershoot over mismatch | at most 1 % | 0.038082 | tt sample 6 | 0 to 0.038082 | met |
-| pedestal_mismatch | pedestal over mismatch | at most 0.5 fC | 0.023786 | tt sample 8 | 0.022415 to 0.023786 | met |
-| enc_stretch | ENC at Cd = 10 pF (stretch) | at most 450 e | 362.97 | ss_hot | 303.53 to 362.97 | met |
-| csrc_noise | degenerated sources, of the output noise power (stretch) | at most 10 % | 1.8739 | tt | 1.8739 | met |
-| test_injection | 0.4 V tester step against a 40 fC hit | 0.85 to 1.15 | 1.1025 | ss_hot | 0.90985 to 1.1025 | met |
-| test_isolation | the same step with TEST_EN = 0 | at most 2 % | 0.013429 | ss_cold | 0.01331 to 0.013429 | met |
-| linearity_mismatch | linearity over mismatch | at least 99 % | 99.456 | tt sample 5 | 99.456 to 99.594 | met |
-| filter_noise | filters and their references, of the output noise power | at most 3 % | 1.5297 | tt | 1.5297 | met |
-| user_deck | the deck of section 8 at 40 fC | 17 to 23 mV/fC | 17.561 | ss_hot | 17.561 to 21.833 | met |
-| supply_step | 10 mV VDD step, the IP's own capacitance at CSAIN, input-referred | at most 0.5 fC | 0.18614 | ss_cold | 0.16627 to 0.18614 | met |
-| supply_step_budget | the same with 38.6 fF more from CSAIN to VSS (40 fF budget) | at most 0.5 fC | 0.56376 | ss_cold 38.6 fF | 0.53841 to 0.56376 | missed |
-| supply_noise | ENC's rise with 10 nV/rtHz on VDD | at most 5 % | 0.09995 | ss_cold | 0.058177 to 0.09995 | met |
-| gain_leak | gain with 10 nA, IBIAS 7, 10, 13 uA | 17 to 23 mV/fC | 17.299 | ss_hot 7 uA 10 nA | 17.299 to 22.057 | met |
-| peaking_leak | peaking with 10 nA, IBIAS 7, 10, 13 uA | 0.75 to 1.3 us | 0.78809 | ff_cold 13 uA 10 nA | 0.78809 to 1.2378 | met |
-| gain_leak_mismatch | gain with 10 nA over mismatch | 17 to 23 mV/fC | 19.432 | tt 10 nA sample 6 | 19.432 to 19.701 | met |
-| peaking_leak_mismatch | peaking with 10 nA over mismatch | 0.75 to 1.3 us | 0.98663 | tt 10 nA sample 1 | 0.98663 to 0.98922 | met |
-| enc_leak | ENC with 10 nA (printed) | at most 650 e | 533.72 | ss_hot 10 nA | 436.97 to 533.72 | met |
+| csa_pm | CSA phase margin, Cd 0 to 30 pF | at least 60 deg | 66.778 | ss_cold Cd = 0 | 66.778 to 101.47 | met |
+| shaper1_pm | phase margin of ota #1's integrator | at least 60 deg | 70.605 | ff_hot | 70.605 to 79.8 | met |
+| shaper2_pm | phase margin of ota #2's integrator | at least 60 deg | 69.747 | ff_hot | 69.747 to 80.65 | met |
+| model_peak | model against transistors, peak at 40 fC | at most 3 % | 1.0419 | ff_hot | 0.39659 to 1.0419 | met |
+| gain_mismatch | gain at 40 fC over mismatch | 17 to 23 mV/fC | 19.459 | tt sample 6 | 19.459 to 19.702 | met |
+| undershoot_mismatch | undershoot over mismatch | at most 1 % | 0.048618 | tt sample 6 | 0 to 0.048618 | met |
+| pedestal_mismatch | pedestal over mismatch | at most 0.5 fC | 0.023728 | tt sample 8 | 0.022408 to 0.023728 | met |
+| enc_stretch | ENC at Cd = 10 pF (stretch) | at most 450 e | 395.45 | ss_hot | 326.17 to 395.45 | met |
+| csrc_noise | degenerated sources, of the output noise power (stretch) | at most 10 % | 1.5999 | tt | 1.5999 | met |
+| test_injection | 0.4 V tester step against a 40 fC hit | 0.85 to 1.15 | 1.1025 | ss_hot | 0.90986 to 1.1025 | met |
+| test_isolation | the same step with TEST_EN = 0 | at most 2 % | 0.01343 | ss_cold | 0.013295 to 0.01343 | met |
+| linearity_mismatch | linearity over mismatch | at least 99 % | 99.442 | tt sample 5 | 99.442 to 99.587 | met |
+| filter_noise | filters and their references, of the output noise power | at most 3 % | 1.2994 | tt | 1.2994 | met |
+| user_deck | the deck of section 8 at 40 fC | 17 to 23 mV/fC | 17.561 | ss_hot | 17.561 to 21.84 | met |
+| supply_step | 10 mV VDD step, the IP's own capacitance at CSAIN, input-referred | at most 0.5 fC | 0.18653 | ss_cold | 0.16744 to 0.18653 | met |
+| supply_step_budget | the same with 38.6 fF more from CSAIN to VSS (40 fF budget) | at most 0.5 fC | 0.56424 | ss_cold 38.6 fF | 0.54029 to 0.56424 | missed |
+| supply_noise | ENC's rise with 10 nV/rtHz on VDD | at most 5 % | 0.083878 | ss_cold | 0.050102 to 0.083878 | met |
+| gain_leak | gain with 10 nA, IBIAS 7, 10, 13 uA | 17 to 23 mV/fC | 17.299 | ss_hot 7 uA 10 nA | 17.299 to 22.065 | met |
+| peaking_leak | peaking with 10 nA, IBIAS 7, 10, 13 uA | 0.75 to 1.3 us | 0.78812 | ff_cold 13 uA 10 nA | 0.78812 to 1.2378 | met |
+| gain_leak_mismatch | gain with 10 nA over mismatch | 17 to 23 mV/fC | 19.459 | tt 10 nA sample 6 | 19.459 to 19.702 | met |
+| peaking_leak_mismatch | peaking with 10 nA over mismatch | 0.75 to 1.3 us | 0.98681 | tt 10 nA sample 1 | 0.98681 to 0.98947 | met |
+| enc_leak | ENC with 10 nA (printed) | at most 650 e | 553.67 | ss_hot 10 nA | 450.9 to 553.67 | met |
 | replica_pm | replica's loop phase margin | at least 60 deg | 72.323 | ff_cold | 72.323 to 72.625 | met |
-| leak_pm | leakage servo's phase margin, 1 and 10 nA | at least 60 deg | 85.34 | ff_cold 10 nA | 85.34 to 91.557 | met |
-| pz_residual | slow residual 5 to 30 us after 50 fC, either side | at most 1 % | 0.32728 | ss_hot | 0.13177 to 0.32728 | met |
-| pz_residual_leak | the same, 10 nA, IBIAS 7 and 13 uA | at most 1 % | 0.49387 | ss_hot 7 uA 10 nA | 0.090602 to 0.49387 | met |
-| pz_residual_mismatch | the same over mismatch | at most 1 % | 0.29341 | tt sample 5 | 0.11915 to 0.29341 | met |
-| load_headroom | M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 221.46 | ff_hot | 221.46 to 451.5 | met |
+| leak_pm | leakage servo's phase margin, 0, 1 and 10 nA | at least 60 deg | 84.786 | ff_cold 10 nA | 84.786 to 89.386 | met |
+| pz_residual | slow residual 5 to 30 us after 50 fC, either side | at most 1 % | 0.32701 | ss_hot | 0.13518 to 0.32701 | met |
+| pz_residual_leak | the same, 10 nA, IBIAS 7 and 13 uA | at most 1 % | 0.49318 | ss_hot 7 uA 10 nA | 0.10118 to 0.49318 | met |
+| pz_residual_mismatch | the same over mismatch | at most 1 % | 0.30618 | tt sample 5 | 0.13369 to 0.30618 | met |
+| load_headroom | M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 218.8 | ff_hot | 218.8 to 451.5 | met |
+| pz_residual_small | the residual after 10 fC, Rf small-signal | at most 1 % | 0.27519 | ss_hot | 0.19633 to 0.27519 | met |
+| pz_residual_small_mismatch | the same over mismatch | at most 1 % | 0.46963 | tt sample 4 | 0.12313 to 0.46963 | met |
+| leak_rest | OUT's rest at 0, 0.1 and 10 nA against 1 nA, over 17 mV/fC, 10 seeds | at most 0.1 fC | 0.002255 | ss_cold sample 4 | 0.0014602 to 0.002255 | met |
+| gain_leak0 | gain with no leakage | 17 to 23 mV/fC | 17.575 | ss_hot 0 nA | 17.575 to 21.862 | met |
+| peaking_leak0 | peaking with no leakage | 0.75 to 1.3 us | 0.80367 | ff_cold 0 nA | 0.80367 to 1.2008 | met |
 
 The stretch rows (enc_stretch, csrc_noise, enc_leak) are printed and gate nothing. The row
 supply_step_budget is missed and stands in signoff/pending with its figure (section 10). The
 drawn core has its own configuration (signoff/csa_core.toml): zero DRC errors, an LVS match of 38
 devices and 12 ports, and its fold_noise row (the noise of the twelve degenerated M3 units over
 sqrt(12*4kT/Rs), limit 0.85 to 1.2) at 1.0398 to 1.0515 over the five corners (worst at ss_cold).
-Four of the five planted faults are caught (the switch drivers on the wrong phase, Rin2 drawn 289
-squares long instead of 389, the threshold DAC's bits 5 and 6 swapped, caught by dac_dnl, and a
-shorted reference resistor in the layout). The fifth, one Rp copy of eight left out, reads 0.23 to 0.84% on pz_residual and is not caught (section 10).
+All five planted circuit faults are caught (the switch drivers on the wrong phase, Rin2 drawn 289
+squares long instead of 389, the threshold DAC's bits 5 and 6 swapped, caught by dac_dnl, the logic's
+Gray counter replaced by a two-flop synchroniser, and one Rp copy of eight left out, caught by
+pz_residual_small: 1.27% at ss_hot and 1.15% at ss_cold after 10 fC in `signoff sim` runs of the
+patched copy, 2026-12-24 08:00 UTC, against 0.28% at worst intact), and so is the layout's shorted
+reference resistor. At 50 fC the Rp fault read only 0.23 to 0.84%, because Rf saturates.
 
-The leakage servo draws 1 uA from the bias block and about 1 nA in its amplifier, 3.3 uW at 3.3 V by
-design, against its budget of 30 uW. The channel's power fell from 1.4745 to 1.4607 mW because the load's cascode
+The leakage servo draws 1 uA from the bias block and about 2 nA in its amplifier and standing
+current, 3.3 uW at 3.3 V by design, against its budget of 30 uW. The channel's power fell from 1.4745 to 1.4607 mW because the load's cascode
 bias branch (5 uA) was removed.
 
 ## 5. Measured windows
@@ -208,6 +215,19 @@ operating point up to 30 nA at every corner. The DC sweep of runs/leak_sweep.txt
 leak-sweep`, 2026-12-23 20:26 UTC, tt) gives 0.360 mV at 50 pA, 0.458 mV at 1 nA, 0.523 mV at 10 nA and
 0.562 mV at 30 nA. In the same run CSAOUT came back within 1 mV of its rest 92.0 us after a 50 fC
 hit and 530.7 us after a 500 fC hit, which Rf discharges at its Isat of about 1 nA.
+
+The servo's sink can only sink, and the offsets ask Rf to carry a few tenths of a nA either way,
+so below such a leakage the sink would turn off and the loop open (design review E2). A standing
+current of about 1.2 nA (1.11 to 1.39 nA over the corners) therefore flows into CSAIN from a PMOS
+mirror in lcomp, and the sink always takes it back with the leakage: at no leakage the sink still
+carries at least 0.84 nA over 30 seeds. The leakage window is 0 to 10 nA, with the DC point held to
+40 nA. OUT's rest at 0, 0.1 and 10 nA moves by at most 0.0023 fC from its level at 1 nA, where the
+threshold is trimmed (row leak_rest, 10 seeds at tt, ss_cold and ff_cold, over 17 mV/fC), against
+0.54 fC before it; the gain and peaking hold at 0 nA at every corner, and the servo's phase margin
+is 84.8 to 89.4 degrees from 0 to 10 nA (section 4, CI's run of 5a65e66). The standing current's
+shot noise and the sink's share of it add 4q times 1.2 nA, which raised ENC from 363.0 to 395.5 e at
+ss_hot. Its mirror's gate follows VDD through 0.94 pF, so a supply step leaves it alone (supply_step
+0.1808 fC at tt against 0.1805 before). The record of `make leak-window` below predates it.
 
 The servo takes a hit's charge back over its own time constant, and a large hit is the case where
 that shows. The table below is from runs/overload.txt (`make overload`, 2026-12-23 19:16 UTC,
@@ -328,7 +348,9 @@ Figure 3. The output noise power by block, from the enc bench's integrated noise
 Hz to 100 MHz). The CSA core takes 37.34%, the two shaper networks 32.16%, ota #1 8.95%, the
 leakage servo 7.39% (its sink's shot noise, the leakage's own again) and the detector's shot noise
 6.85%, and the blocks add up to ngspice's total of 1058 uV rms. Drawn by `make plots`
-(tools/plots.py, extracted core, tt, run of 2026-12-23 20:48 UTC outside CI).
+(tools/plots.py, extracted core, tt, run of 2026-12-23 20:48 UTC outside CI, before the servo's
+standing current, which raised ENC at tt from 327.8 to 354.8 e, 17% more noise power (enc runs
+at tt before and after, schematic of lcomp, 2026-12-24 08:00 UTC); the plot was not redrawn).
 
 ![The drawn CSA core](csa_core_layout.png)
 
@@ -361,7 +383,8 @@ own peak finder (benches/measure.py).
 
 The leakage servo crosses over below 130 Hz, far under the shaper's band, so the model holds it at
 its DC point: in the CSA's block simulation a current source takes the leakage off CSAIN, and a
-second shot-noise source of 2qI stands for the sink's noise. Rf then rests at zero current, as in
+second shot-noise source of 2q(I + 2 I_s) stands for the sink's noise and the standing current's,
+I_s = 1.2 nA (section 5.1). Rf then rests at zero current, as in
 the channel.
 
 The noise is split into the CSA's input noise and the shaper's. The CSA's density referred to the
@@ -542,11 +565,13 @@ settles over milliseconds (section 5.4).
 ### 9.1 Design
 
 `gadrix_hit` (ip/gadrix_hit.spice) is the channel with a leading-edge discriminator on OUT. It holds
-gadrix's own blocks, a threshold DAC (ip/thdac.spice) and a continuous-time comparator with
-hysteresis (ip/discriminator.spice), both biased from gadrix's bias block (1.25 uA and 2.5 uA, drawn
-from VDD-side mirrors that carry nothing in gadrix alone). gadrix keeps its pins and rows.
+gadrix's own blocks, a threshold reference (ip/bandgap.spice, section 9.7), a threshold DAC
+(ip/thdac.spice) and a continuous-time comparator with hysteresis (ip/discriminator.spice). The
+DAC's code and trim sources take their current from the reference; the DAC's VREST follower
+(0.7875 uA) and the comparator (2.5 uA) take theirs from gadrix's bias block, through VDD-side
+mirrors that carry nothing in gadrix alone. gadrix keeps its pins and rows.
 
-The DAC makes VTH below VREST, a replica of OUT's rest level. VREST is a 1/10 copy of the output
+The DAC makes VTH below VREST, a replica of OUT's rest level. VREST is a 1/20 copy of the output
 follower on its own 0.8 VDD divider of the replica's rppd units, filtered by 10 Mohm into 5 pF to
 VDD, so it follows the supply as OUT does in band and at DC. Between VREST and VTH lies 256 kohm of
 rppd, through which the code's and the trim's current sources draw:
@@ -554,15 +579,18 @@ rppd, through which the code's and the trim's current sources draw:
     VTH = VREST - R (code + 1) I_LSB - R (trim - 16) I_T,    I_LSB = IB/64,  I_T = 0.36 I_LSB
 
 so that the LSB is 5.0 mV at OUT (0.25 fC at 20 mV/fC) and the trim step 1.8 mV. Each source is
-steered by two NMOS switches either to VTH or straight to VREST, so the follower's current does not
+steered by two NMOS switches either to VTH or straight to VREST, so their total at VREST does not
 move with the code. A PMOS copy pushes 16 trim steps into VTH, which puts code 0 one LSB below VREST
 at the trim's mid code and lets the trim move VTH both ways. Code 0 is the lowest threshold.
 
-The LSB is IB R/64, a current from IBIAS times an rppd resistance. **IBIAS must therefore be made as
-a reference voltage over an rppd resistor on the same die** (the host's bandgap over 120 kohm, 10
-uA at tt), which makes the LSB a ratio of rppd resistors times that voltage. The benches of this
-section feed IBIAS so (benches/lib/host.spice). With a fixed IBIAS the LSB follows rppd's sheet
-resistance, which moves by -10% (bcs) to +11% (wcs).
+The LSB is IB R/64, and IB is the threshold reference's current, a bandgap voltage over rppd of
+the ladder's kind, so **the LSB is a ratio of rppd resistors times a bandgap voltage whatever IBIAS
+is**; IBIAS is the bench's current (7 to 13 uA), as for gadrix. A PMOS copy of the sources' total
+(133.33 LSB units, from 8) returns their current to VREST, so that the follower carries only its
+share from IBIAS, as the output follower that it copies does: its Vgs then tracks XMF's over the
+IBIAS window, where a follower carrying the reference's current too would move by 13 to 18 mV (0.7
+to 0.9 fC) against OUT (the failure log, section 11, item 1). The threshold in fC still carries the
+channel's gain (section 9.3), which the host calibrates with the tester step.
 
 The comparator is a PMOS pair on NMOS diode loads, a second stage of diode copies into a PMOS
 mirror, and two inverters. While HIT is high a current of about 0.1 IB is drawn from the VTH side's
@@ -578,7 +606,7 @@ gadrix_hit's ports are those of gadrix with the code, the trim and HIT added, in
 | pin | type | level | the user must provide |
 |---|---|---|---|
 | CSAIN, OUT, TEST_EN, TEST_IN, VDD, VSS | as gadrix | section 2 | as gadrix |
-| IBIAS | current input | one NMOS Vgs | 10 uA made as a reference voltage over rppd (section 9.1) |
+| IBIAS | current input | one NMOS Vgs | 10 uA (7 to 13 uA), as gadrix; the threshold's scale does not rest on it (section 9.7) |
 | D0 to D6 | CMOS inputs | 0 V or VDD | the threshold code, D0 the LSB, static while counting |
 | T0 to T4 | CMOS inputs | 0 V or VDD | the trim code, T0 the LSB, mid code 16 |
 | HIT | CMOS output | 0 V or VDD | a load of up to 50 fF (the benches' load) |
@@ -588,53 +616,54 @@ them from the control logic's 1.2 V domain and holds them at a safe code while t
 
 ### 9.3 Characteristics
 
-The table below gives the discriminator's rows from CI's run of section 4 (commit 406f6f9, ended
-2026-12-24 00:14 UTC), with the schematics of thdac and discriminator and the extracted CSA core.
-Mismatch is over 10 seeds at tt. The dac bench was also run over 10 seeds at every corner outside
-CI (`signoff sim signoff/gadrix.toml dac --samples 10` at all five corners, 2026-12-23 23:14 UTC):
-DNL 0.141 LSB at worst (ss_cold), hysteresis 4.21 to 5.73 mV, and no failed operating point in 55
-runs.
+The table below gives the discriminator's rows from CI's run of commit 5a65e66 on a clean clone
+(2026-12-24, 10:27 to 10:56 UTC), with the schematics of the reference, thdac and discriminator and
+the extracted CSA core, IBIAS the bench's ideal 10 uA. Mismatch is over 10 seeds at tt. The rows
+marked "IBIAS 7 and 13 uA" ran at the corners each names (signoff/gadrix.toml). The earlier
+results of this section, with IBIAS from a host model of 1.2 V over rppd, are superseded.
 
 | row | quantity | limit | result | where |
 |---|---|---|---|---|
 | dac_dnl | DNL over codes 0 to 127 | at most 0.5 LSB | 0.0018 LSB | ss_cold |
-| dnl_mismatch | the same over mismatch | at most 0.5 LSB | 0.134 LSB | tt, sample 9 |
-| dac_slope | LSB against 5.0 mV | within 10% | +1.9 to +3.1% (5.10 to 5.16 mV) | ss_hot, ff_cold |
-| dac_range_low | code 0 at 23 mV/fC | at most 0.5 fC | 0.222 fC | ss_cold |
-| dac_range_high | code 127 at 23 mV/fC | at least 15 fC | 28.36 fC | ss_hot |
-| trim_step | largest trim step | at most 2 mV | 1.846 mV | ff_cold |
-| trim_range | smaller half-range of the trim | at least 25 mV | 27.43 mV | ss_hot |
-| hysteresis | release less firing trip | 2 to 10 mV | 4.34 to 5.46 mV | ss_cold, ff_hot |
-| hysteresis_mismatch | the same over mismatch | 2 to 10 mV | 4.62 to 5.03 mV | tt, samples 7 and 8 |
-| hit_power | DAC and discriminator with their bias | at most 90 uW at tt | 62.0 uW (17.7 and 44.4) | tt |
-| hit_channel_power | gadrix_hit at rest, with IBIAS | at most 1.6 mW at tt | 1.554 mW | tt |
-| hit_confirm | hits at 0.9 and at 1.1 times the DC threshold plus 0.2 fC, codes 4, 36, 100 | no error | 0 | all |
-| threshold_supply | threshold at 3.0 and 3.6 V against 3.3 V | at most 0.25 fC | 0.130 fC | ss_cold |
-| threshold_trimmed | sigma after a trim search to 2 fC | at most 0.1 fC | 0.024 fC | tt |
-| threshold_untrimmed | sigma at trim 16 (printed) | at most 0.1 fC | 0.322 fC, missed (stretch) | tt |
-| one_hit | edges other than one rise and one fall, 1.2 times the threshold to 500 fC, and any at 0.8 times | none | 0 | all |
-| pulse_pair | HITs from two 20 fC hits 10 us apart | 2 | 2 | all |
+| dnl_mismatch | the same over mismatch | at most 0.5 LSB | 0.086 LSB | tt, sample 1 |
+| dac_slope | LSB against 5.0 mV | within 10% | -0.33 to +0.45% | ss_cold, ff_cold |
+| dac_range_low | code 0 at 23 mV/fC | at most 0.5 fC | 0.216 fC | tt |
+| dac_range_high | code 127 at 23 mV/fC | at least 15 fC | 27.73 fC | ss_cold |
+| trim_step | largest trim step | at most 2 mV | 1.799 mV | ff_hot |
+| trim_range | smaller half-range of the trim | at least 25 mV | 26.77 mV | ss_cold |
+| hysteresis | release less firing trip | 2 to 10 mV | 4.39 to 5.58 mV | ff_cold, ss_hot |
+| hysteresis_mismatch | the same over mismatch | 2 to 10 mV | 4.66 to 5.02 mV | tt, sample 6 |
+| the DAC's rows, IBIAS 7 and 13 uA | slope; DNL; range; trim step and half-range; hysteresis | as above | -0.33 to +0.45%; 0.0018 LSB; 0.215 and 27.73 fC; 1.798 and 26.77 mV; 3.90 to 6.10 mV | ss_cold, ss_hot, ff_cold |
+| hit_power | DAC with its reference, and discriminator, with their bias | at most 90 uW at tt | 76.7 uW (31.6 and 45.1) | tt |
+| hit_channel_power | gadrix_hit at rest, with IBIAS | at most 1.6 mW at tt | 1.560 mW | tt |
+| hit_confirm | hits at 0.9 and at 1.1 times the DC threshold plus 0.2 fC, codes 4, 36, 100 | no error | 0 | all, and ss_cold at 7 and 13 uA |
+| threshold_supply | threshold at 3.0 and 3.6 V against 3.3 V | at most 0.25 fC | 0.047 fC; 0.035 fC at 7 and 13 uA | ff_hot; ss_cold |
+| threshold_trimmed | sigma after a trim search to 2 fC | at most 0.1 fC | 0.027 fC | tt |
+| threshold_trimmed_ibias | the trimmed threshold at 7 and 13 uA | 1.9 to 2.1 fC | 1.959 to 2.016 fC | ss_hot, ff_cold |
+| threshold_untrimmed | sigma at trim 16 (printed) | at most 0.1 fC | 0.320 fC, missed (stretch) | tt |
+| one_hit | edges other than one rise and one fall a hit, 1.2 times the threshold to 500 fC, and any at 0.8 times | none | 0 | all, and ss_hot at 7 and 13 uA |
+| pulse_pair | HITs from two 20 fC hits 10 us apart | 2 | 2 | all, and ss_hot at 7 and 13 uA |
 | step_no_hit | HIT edges from a 10 mV supply step, threshold about 2 fC | none | 0 | all |
-| model_tot | model against transistors, HIT's width at 20 fC | at most 5% | 1.63% | ss_hot |
+| model_tot | model against transistors, HIT's width at 20 fC | at most 5% | 0.91% | ss_cold |
 
 The threshold against code, from the whole channel's DC trips (the hit_threshold bench, VPROBE in
 series with the discriminator's input) and each corner's gain at 40 fC, is given below.
 
 | corner | gain (mV/fC) | code 4 (fC) | code 36 (fC) | code 100 (fC) | slope (fC a code) |
 |---|---|---|---|---|---|
-| tt | 19.56 | 1.336 | 9.919 | 27.07 | 0.268 |
-| ss_cold | 17.69 | 1.460 | 10.92 | 29.83 | 0.296 |
-| ss_hot | 17.51 | 1.572 | 11.10 | 30.13 | 0.297 |
-| ff_cold | 21.95 | 1.113 | 8.807 | 24.19 | 0.240 |
-| ff_hot | 21.71 | 1.132 | 8.877 | 24.36 | 0.242 |
+| tt | 19.56 | 1.258 | 9.449 | 25.81 | 0.256 |
+| ss_cold | 17.74 | 1.330 | 10.33 | 28.29 | 0.281 |
+| ss_hot | 17.58 | 1.445 | 10.53 | 28.69 | 0.284 |
+| ff_cold | 21.86 | 1.098 | 8.453 | 23.15 | 0.230 |
+| ff_hot | 21.63 | 1.202 | 8.628 | 23.47 | 0.232 |
 
-The LSB at OUT holds within 3.1% of 5.0 mV, but the threshold in fC also carries the channel's
-gain, whose spread (17.5 to 22.0 mV/fC, the MIM capacitor of Cf) moves it by -11% to +13%. On a
+The LSB at OUT holds within 0.45% of 5.0 mV, but the threshold in fC also carries the channel's
+gain, whose spread (17.6 to 21.9 mV/fC, the MIM capacitor of Cf) moves it by -11% to +13%. On a
 1 us pulse the discriminator fires about 2 mV (0.1 fC) past its DC trip, because its delay grows at
 small overdrive (447 ns at 1.19 times a 10 mV threshold at tt, scratch decks of the discriminator
 alone with a CR-RC^2 dip on OUT, 2026-12-23 23:20 UTC). The trim is set per channel; the
 hit_trim bench finds it from one DC trip at trim 16 and the measured trim step, and its codes over
-the 10 seeds ran from 6 to 16.
+the 10 seeds ran from 9 to 21.
 
 ### 9.4 Time over threshold and dead time
 
@@ -646,11 +675,14 @@ section 4).
 
 | corner | threshold (fC) | 1.2x thr (us) | 5 fC (us) | 20 fC (us) | 50 fC (us) | 200 fC (us) | 500 fC (us) | two 20 fC hits resolved from (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.242 | 1.13 | 1.97 | 3.13 | 3.72 | 4.59 | 6.16 | 3.39 |
-| ss_cold | 2.430 | 1.32 | 2.22 | 3.64 | 4.37 | 5.27 | 6.91 | 3.95 |
-| ss_hot | 2.523 | 1.35 | 2.22 | 3.69 | 4.44 | 5.42 | 7.22 | 3.95 |
-| ff_cold | 1.914 | 0.90 | 1.72 | 2.62 | 3.09 | 3.88 | 5.26 | 2.83 |
-| ff_hot | 1.961 | 0.96 | 1.76 | 2.68 | 3.17 | 4.07 | 5.57 | 2.83 |
+| tt | 2.078 | 1.10 | 2.04 | 3.18 | 3.77 | 4.63 | 6.20 | 3.50 |
+| ss_cold | 2.266 | 1.36 | 2.33 | 3.72 | 4.44 | 5.34 | 7.01 | 4.06 |
+| ss_hot | 2.359 | 1.38 | 2.33 | 3.76 | 4.50 | 5.49 | 7.31 | 4.06 |
+| ff_cold | 1.891 | 0.92 | 1.74 | 2.64 | 3.11 | 3.89 | 5.28 | 2.94 |
+| ff_hot | 1.984 | 0.94 | 1.75 | 2.68 | 3.16 | 4.06 | 5.57 | 2.94 |
+
+The threshold is found by bisection to 0.1 fC and the spacing by bisection between 2 and 8 us to
+0.19 us (CI's run of 5a65e66).
 
 ### 9.5 The model
 
@@ -658,8 +690,9 @@ The model (section 7) adds the discriminator from block simulations at the same 
 threshold at code 0 and its LSB, the comparator's firing offset and hysteresis from DC sweeps, and
 its firing and release delays from ramps at the slopes of the modelled pulse (106 and 244 ns at tt
 for 20 fC at code 7). HIT's width is OUT's time beyond the firing and release levels, plus the
-release delay, less the firing delay. At 20 fC it is within 0.73% of the transistors' at tt, 0.20%
-at ff_cold and 1.63% at ss_hot (row model_tot, CI's run of section 4). The model's threshold at code 7 is 2.08 fC at tt, against 2.24 fC found with hits on
+release delay, less the firing delay. At 20 fC it is within 0.20% of the transistors' at tt and
+0.91% at ss_cold, the worst corner (row model_tot, CI's run of 5a65e66). The model's threshold at
+code 7 is 2.03 fC at tt, against 2.08 fC found with hits on
 the transistors, because the model leaves out the delay's growth at small overdrive.
 
 Hits arriving at random are lost while HIT is high or the pulse is still above the threshold, a
@@ -679,12 +712,50 @@ extracted core.
 
 ### 9.6 Using gadrix_hit in a deck
 
-A deck instantiates `gadrix_hit` as gadrix (section 8), includes ip/thdac.spice,
+A deck instantiates `gadrix_hit` as gadrix (section 8), includes ip/bandgap.spice, ip/thdac.spice,
 ip/discriminator.spice and ip/gadrix_hit.spice as well, drives D0 to D6 and T0 to T4 from VDD-level
-sources and feeds IBIAS as section 9.1 asks. The option `itl1=500` must be added to the deck's
-`.options`: with fewer Newton iterations an operating point taken within about 30 mV of the
-discriminator's trip sometimes failed (the failure log, section 9). The benches start every DC sweep
-of the discriminator's input well away from its trip.
+sources and feeds IBIAS as gadrix's deck does, from the bench's current. The option `itl1=500` must
+be added to the deck's `.options`: with fewer Newton iterations an operating point taken within
+about 30 mV of the discriminator's trip sometimes failed (the failure log, section 9). The benches
+start every DC sweep of the discriminator's input well away from its trip. **A deck must run its DC
+sweeps before its first transient, or `reset` the circuit between them**: in ngspice 45 a DC sweep
+that follows a transient in the same deck started the threshold reference from a false point, 2.3 to
+4.1 uA instead of 1.26 uA, while an operating point, a transient and a DC sweep after `reset` all
+find 1.26 uA (the failure log, section 11, item 6). The hit benches do so.
+
+### 9.7 The threshold reference
+
+ip/bandgap.spice gives the DAC its reference current, so that the threshold's scale does not rest
+on the host (design review E1). It is a current-mode bandgap on the kit's pnpMPA, the substrate
+PNP (the specification's devices are sg13_hv; the bipolar is the kit's own device, used where a
+threshold scale must hold over process and temperature). Q1 is one pnpMPA and Q2 eight behind
+R0; beside each, R1 carries a Vbe/R1 current, and an ota holds the PMOS mirror where VB sits 33 mV
+(its 1:2 pair's PTAT offset) above VA. Each branch then carries VBG/R1, and each output, a 3/2 copy
+of a branch, 1.25 uA into the DAC's reference diode. All of R0 and R1 are rppd at w = 1u, the
+ladder's kind and width, so LSB = IB R/64 is VBG times a ratio of rppd resistors: 13.5 mm of rppd
+in all (24 units of 542 um and R0 of 1023 um). Two outputs are copies of one core, for the second
+channel; an output tied to VDD carries nothing. The reference is self-biased: a weak PMOS lifts
+the ota's output until a copy of the core's current lifts a latch node, after which no start-up
+device carries more than leakage. The ota's dominant pole is 5.4 pF at its output (loop crossing
+28 to 56 kHz, phase margin 63 to 72 degrees over the corners, broken-loop AC runs of the
+reference's design, 2026-12-24 08:00 UTC, not a CI row).
+
+| row | quantity | limit | result | where |
+|---|---|---|---|---|
+| ref_lsb | the LSB it gives, I times the ladder's rppd over 64 | 4.85 to 5.15 mV | 4.986 to 5.020 mV | ss_cold, ff_cold |
+| ref_power | from VDD, both outputs loaded | at most 20 uW at tt | 15.57 uW (11.42 uW with one output on VDD) | tt |
+| ref_startup | its current against its operating point 50 us after a 1 us VDD ramp and 200 us after a 1 ms ramp | at most 1% | 0.0069% | ss_hot |
+| ref_spread | sigma of the LSB over 10 seeds | at most 0.075 mV | 0.0385 mV (0.77%) | tt |
+| ref_step | largest move during and after a 10 mV VDD step, 100 ns edges | at most 0.5% | 0.25 to 0.36% | ss_cold |
+| ref_line | change from 3.0 to 3.6 V | within 0.2% | -0.135 to -0.002% | ss_hot |
+
+The figures are from CI's run of 5a65e66 (schematic). Within 1% of its final current the
+reference is 14.5 to 30.4 us after a 1 us ramp begins, and once VDD has reached about 1.3 to 1.6 V
+on the 1 ms ramp (392 to 537 us). The supply step's 0.36% is a spike during the edges; it is back
+under 0.03% within about 1 us (the reference's design runs), 0.04 fC at code 36. Over 0 to 70 C at
+tt the LSB moves by 0.056%. The spread over seeds leaves out Q1 against Q2: the kit gives pnpMPA
+no mismatch model (section 11). With the LSB fixed, the threshold's spread in fC over the corners is
+the channel's gain (section 9.3), which the host calibrates with the tester step.
 
 ## 10. The control logic and its level shifters
 
@@ -881,8 +952,6 @@ The following is not simulated, or not met, as stated.
   M4's body is on VSS, so FOLD follows VDD only 87% in band, and M1's gate-drain overlap adds about
   0.15 fC. The kit's analog pad cell alone puts about 92 fF on VSS (design review L2), so the
   application must use a lower-capacitance pad and ESD structure (at most 32.1 fF beside the IP).
-- The planted pole-zero fault. One of the eight Rp copies left out (14% pole-zero error) reads 0.42
-  to 0.76% on the residual row and is not caught by its 1%. The row catches about twice that error.
 - Power-up. The servo's integrator needs a long time to take over the leakage from zero (section
   5.4).
 - Periodic noise. ngspice has no PSS or PNOISE analysis, and the channel has no clock that would
@@ -893,13 +962,15 @@ The following is not simulated, or not met, as stated.
   copy of the counter. The shifters and the hold gates are schematics, not drawn, and the routed
   logic was not simulated with its extracted delays beside the transistors. Metastability is not
   simulated: the synchronisers' two flops are assumed to resolve within a clk period.
-- The threshold's own reference and the servo at low leakage (design review E1, E2). The DAC's LSB
-  still rests on IBIAS made as 1.2 V over rppd by the benches' host model; with the
-  specification's ideal IBIAS it reads 5.21 to 5.72 mV (the review's runs). Below about 0.6 nA of
-  leakage the servo's sink turns off and OUT's rest moves 0.8 to 1.05 fC. Neither is built; both
-  stand in signoff/pending.
-- Start-up. The bias current comes from the IBIAS pin, so no self-biased block needs a start-up
-  circuit. The DAC's and the discriminator's power-up was not run.
+- The threshold reference's bipolar mismatch. The kit's pnpMPA has no mismatch model (only the
+  npn13G2 gets a random area), so the reference's spread over seeds leaves out Q1 against Q2's Vbe;
+  about 0.45% of the LSB a mV of Vbe offset, by hand. Its layout, noise and a VDD dip or brown-out
+  restart were not run; its start-up was run from VDD = 0 on 1 us and 1 ms ramps.
+- The servo's standing current in the model. The model's block simulation adds the standing
+  current's shot noise as 1.2 nA at every corner (the tt value; 1.11 to 1.39 nA over the corners).
+- Start-up. The channel's bias current comes from the IBIAS pin; the threshold reference is the
+  one self-biased block, and its start-up is a row at every corner (section 9.7). The DAC's and
+  the discriminator's power-up within the whole channel ran at tt only (the row power_order_fp).
 - Linearity over the full record. The model's record in 1 fC steps is given in section 7.4. The
   transistor bench runs nine charges only, and the record in 1 fC steps was not run on the
   transistors.

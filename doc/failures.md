@@ -439,3 +439,17 @@ the extracted CSA core, and from scratch decks of the same netlists (2026-12-24,
    1 V; the gain is about 10^4 at every corner.
 9. **The old servo found no point at 0.1 nA** (ss_cold, seed 3, every method), with its sink near
    off. All 36 leak_rest runs of the new servo converged by DC iteration.
+10. **The counting run stopped at ff_cold.** CI's run of 5a65e66 (2026-12-24 10:27 to 10:56 UTC)
+    found no value for the count rows at ff_cold: "timestep too small" at 7.4 ns, at IB_REF, while
+    the logic's outputs leave their undefined level and the up-shifters settle. The same stop came
+    with an ideal current in place of the reference, with the old servo and with the old IBIAS
+    source, and with the largest step at 5 ns; at 1 ns, or with breakpoints every 1 ns over the
+    first 20 ns, the run went through: 4 of 4 counted in 2 min 53 s at ff_cold. Fix: the counting
+    bench holds a source of breakpoints on a node of its own over the first 20 ns. Not found: why
+    the changed DAC made that first step fail.
+11. **No operating point at IBIAS 7 uA, seed 6.** `make trim-ibias` (runs/trim-ibias.txt,
+    2026-12-24 11:18 UTC) ran hit_trim over 10 seeds at tt with IBIAS 7 and 13 uA; at 7 uA seed 6
+    ngspice's DC iteration failed (gmin stepping, source stepping, then the transient operating
+    point, trouble at the reference's Q1). The other 19 converged: sigma after trim 0.031 fC over 9
+    seeds at 7 uA and 0.027 fC over 10 at 13 uA. Not mended: it stands in signoff/pending
+    (dc_point_ibias7). No attempt at it yet.
