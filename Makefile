@@ -7,7 +7,7 @@ PY    := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES := pulse linearity undershoot enc pedestal power csa_loop shaper_loops replica_loop leak_loop leak_rest supply \
-           csa_headroom user_deck bandgap dac hit_threshold hit_trim hit_once pulse_pair hit_step shift_timing vddd_good \
+           csa_headroom user_deck bandgap bandgap_loop dac hit_threshold hit_trim hit_once pulse_pair hit_step shift_timing vddd_good \
            power_order count ctrl_bench reset_bench model
 CONFIGS := $(filter-out signoff/corners.toml %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -199,11 +199,12 @@ power-up: layout
 
 # each block's shortest bench at the crossings, one crossing a command so that signoff's verdict on
 # each row is that crossing's: the channel's blocks, then the servo (leak_loop, leak_rest), the
-# threshold reference with its start-up (bandgap), the DAC and the discriminator (dac)
+# threshold reference with its start-up and its loop (bandgap, bandgap_loop), the DAC and the
+# discriminator (dac)
 crossings: layout
 	$(call record,echo "# function_tt$(comma) filter_noise and csrc_noise name tt alone: signoff sim judges them at the crossing it is given$(comma) and they bind at tt only"; \
 	  $(foreach corner,$(subst $(comma), ,$(CROSSINGS)),\
-	    $(foreach bench,pulse undershoot pedestal csa_loop shaper_loops linearity enc leak_loop leak_rest bandgap dac,\
+	    $(foreach bench,pulse undershoot pedestal csa_loop shaper_loops linearity enc leak_loop leak_rest bandgap bandgap_loop dac,\
 	      $(call sim,review,$(bench),--corner $(corner) --samples 0))))
 
 # design review E1: the threshold's spread after trim over the ten seeds at tt with IBIAS 7 and 13 uA

@@ -7,7 +7,7 @@
 * Every level is a DC operating point from ngspice's own iteration, or a transient from VDD = 0.
 .param vdd=3.3
 VDD vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
-xbg ra rb vdd 0 bandgap
+xbg ra rb og og vdd 0 bandgap
 VMA ra la 0
 VMB rb lb 0
 XLA la la 0 0 sg13_hv_nmos w=32u l=120u ng=64

@@ -17,7 +17,7 @@ VMCMP ib_cmp_b ib_cmp 0
 * DAC with its threshold reference, and the discriminator, on supplies of their own, for their power
 VDDA vdda vdd 0
 VDDC vddc vdd 0
-xref ib_ref vdda vdda 0 bandgap
+xref ib_ref vdda refg refg vdda 0 bandgap
 xdac d0 d1 d2 d3 d4 d5 d6 t0 t1 t2 t3 t4 vth ib_ref ib_dac vdda 0 thdac
 xdisc cmpin vth hit ib_cmp vddc 0 discriminator
 CHIT hit 0 50f

@@ -596,6 +596,15 @@ def bench_loop(folder, text, files):
         emit(fig, pm)
 
 
+def bench_loop_alone(folder, text, name):
+    """A loop of a block that has no OUT of its own (the threshold reference): its crossing and
+    phase margin from Tian's loop gain."""
+    w = load(folder, name)
+    pm, fc = phase_margin(column(w, "frequency"), column(w, "tr"), column(w, "ti"))
+    emit("fc_khz", fc / 1e3)
+    emit("pm_deg", pm)
+
+
 def bench_leak_sweep(folder, text):
     """Design review D2: CSAIN - CSAOUT against the leakage (0 to 30 nA), and the time CSAOUT takes to
     come back within 1 mV of its rest after 50 fC and 500 fC."""
@@ -920,6 +929,7 @@ BENCHES = {
     "overload": bench_overload,
     "replica_loop": lambda d, t: bench_loop(d, t, [("loop.dat", "pm_deg")]),
     "leak_loop": lambda d, t: bench_loop(d, t, [("loop.dat", "pm_deg")]),
+    "bandgap_loop": lambda d, t: bench_loop_alone(d, t, "loop.dat"),
     "supply": bench_supply,
 }
 

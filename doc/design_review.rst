@@ -389,12 +389,13 @@ UTC)" in rows B4, B5, B7 and K1 to K5 is CI's run on a clean clone of commit bf9
        only (a PMOS copy returns the sources' current to VREST). The benches feed IBIAS as the
        bench's ideal current; the host model is gone.
      - Rows ref_lsb, ref_power, ref_startup (1 us and 1 ms ramps, every corner), ref_spread,
-       ref_step, ref_line; every hit row with the bench's IBIAS, and dac_*_ibias, hit_confirm_ibias,
+       ref_step, ref_line, ref_pm (the reference's loop by Tian's method); every hit row with the bench's IBIAS, and dac_*_ibias, hit_confirm_ibias,
        threshold_supply_ibias, threshold_trimmed_ibias, one_hit_ibias, pulse_pair_ibias at 7 and 13
        uA; make trim-ibias (the spread after trim at 7 and 13 uA, not run in CI).
      - CI of 5a65e66 (10:56 UTC): LSB 4.986 to 5.020 mV from the reference; dac_slope -0.33 to
        +0.45% at 7, 10 and 13 uA; 15.57 uW; start-up 0.0069% at worst; sigma 0.77% over 10 seeds
-       (pnpMPA has no mismatch model); every hit row met at 7, 10 and 13 uA.
+       (pnpMPA has no mismatch model); every hit row met at 7, 10 and 13 uA. ref_pm 67.9 to 74.8
+       deg (``signoff sim``, 14:43 UTC).
    * - E2
      - At low leakage the servo's one-way sink turns off and the trimmed threshold moves.
      - From 1 to 0.1 nA OUT's rest moves +16 to +17 mV in 3 of 10 seeds at tt, +18.6 mV at

@@ -9,7 +9,10 @@
 * has no Vsd and carries nothing. Start-up: MS lifts OUT until the copy MPC lifts NRUN; then
 * NX = 0 and no start-up device carries more than leakage.
 
-.subckt bandgap IREF_A IREF_B VDD VSS
+* G and OUT are the loop's one joint, M5's gate and the ota's output: a deck ties them together
+* (gadrix_hit does), and the loop bench opens them for Tian's probe.
+
+.subckt bandgap IREF_A IREF_B G OUT VDD VSS
 * rppd at w = 1u: 258.4 ohm per um of length, plus ~70 ohm of heads
 * lr: one R1 unit (12 in series on A, 11 on B), l0: R0. 24 units and R0 are 13.5 mm of rppd
 .param lr=542.2
@@ -79,7 +82,7 @@ XMOB3  IREF_B PG VDD  VDD sg13_hv_pmos w=2u l=10u ng=1
 XMP0   PG   PG   VDD  VDD sg13_hv_pmos w=2u l=10u ng=1
 * M5 at the ota load's density (8x its W at 8x its current): its Vgs is the load's, so OUT rests
 * where the load diode does and the ota adds no offset of its own beyond the pair's ratio
-XM5    PG   OUT  VSS  VSS sg13_hv_nmos w=8u l=50u ng=1
+XM5    PG   G    VSS  VSS sg13_hv_nmos w=8u l=50u ng=1
 
 *** ota
 * tail a quarter unit, 0.1 uA
@@ -118,5 +121,6 @@ XCW1   PG   VSS  cparasitic c=30f
 XCW2   VA   VSS  cparasitic c=20f
 XCW3   VB   VSS  cparasitic c=20f
 XCW4   OUT  VSS  cparasitic c=10f
+XCW6   G    VSS  cparasitic c=5f
 XCW5   NT   VSS  cparasitic c=10f
 .ends bandgap

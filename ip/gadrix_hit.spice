@@ -7,7 +7,7 @@
 
 .subckt gadrix_hit CSAIN OUT TEST_EN TEST_IN IBIAS D0 D1 D2 D3 D4 D5 D6 T0 T1 T2 T3 T4 HIT VDD VSS
 xcore CSAIN OUT TEST_EN TEST_IN IBIAS VDD VSS CSAOUT CSAOUT IB_DAC IB_CMP gadrix_core
-xref IB_REF VDD VDD VSS bandgap
+xref IB_REF VDD REFG REFG VDD VSS bandgap
 xdac D0 D1 D2 D3 D4 D5 D6 T0 T1 T2 T3 T4 VTH IB_REF IB_DAC VDD VSS thdac
 xdisc OUT VTH HIT IB_CMP VDD VSS discriminator
 .ends gadrix_hit

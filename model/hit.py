@@ -17,7 +17,7 @@ VDD vdd 0 {{vdd}}
 IBIAS vdd ibias {{ibias}}
 RIBIAS vdd ibias 10meg
 xbias ibias vdd 0 vdd vdd vdd vdd vdd ib_dac ib_cmp vdd 0 bias
-xref ib_ref vdd vdd 0 bandgap
+xref ib_ref vdd refg refg vdd 0 bandgap
 xdac d0 d1 d2 d3 d4 d5 d6 t0 t1 t2 t3 t4 vth ib_ref ib_dac vdd 0 thdac
 xdisc cmpin vth hit ib_cmp vdd 0 discriminator"""
 

@@ -41,7 +41,11 @@ In brief, from CI's run named in section 1 (extracted core; the logic in Icarus 
 
 | gain at 40 fC | peaking | linearity | ENC at 10 pF | power at tt | hits counted and read over SPI | routed logic |
 |---|---|---|---|---|---|---|
-| 17.58 to 21.86 mV/fC (17 to 23) | 0.804 to 1.201 us (0.75 to 1.3) | 99.49% (99%) | 395.5 e (650 e) | 1.461 mW (1.6 mW) | 4 of 4 at tt, ss_hot, ff_cold | slack 0.131 ns at worst, 0 violations |
+| 17.58 to 21.86 mV/fC (17 to 23) | 0.804 to 1.201 us (0.75 to 1.3) | 99.49% (99%) | 395.5 e (650 e) | 1.461 mW (1.6 mW) | 4 of 4 at tt, ss_hot; at ff_cold in `signoff sim` (section 1) | slack 0.131 ns at worst, 0 violations |
+
+| threshold LSB from its own reference | threshold spread after trim | OUT's rest from 0 to 10 nA of leakage | residual after 10 fC | planted faults |
+|---|---|---|---|---|
+| 4.986 to 5.020 mV (4.85 to 5.15) at IBIAS 7 to 13 uA | 0.027 fC (0.1 fC) | 0.0023 fC from 1 nA (0.1 fC) | 0.28% (1%) | 6 of 6 caught |
 
 ## 1. Results
 
@@ -89,6 +93,7 @@ Every row of the specification and of the project, from CI's run on a clean clon
 | A5, L3 project: M5's Vsd - Vdsat across a 0.4 V tester step | at least 100 mV | 218.8 mV | ff_hot | extracted core |
 | E1 project: the reference's LSB; power; start-up after 1 us and 1 ms ramps | 4.85 to 5.15 mV; 20 uW; 1% | 4.986 to 5.020 mV; 15.57 uW; 0.0069% | ss_cold, ff_cold; tt; ss_hot | reference schematic |
 | E1 project: the reference's spread (10 seeds), supply step, 3.0 to 3.6 V | 0.075 mV; 0.5%; 0.2% | 0.0385 mV; 0.36%; -0.135% | tt; ss_cold; ss_hot | reference schematic |
+| E1 project: the reference's loop phase margin (`signoff sim`, 14:43 UTC) | at least 60 deg | 67.9 deg | ff_cold | reference schematic |
 | H1, E1 project: the DAC's LSB against 5.0 mV, and at IBIAS 7 and 13 uA | within 10% | -0.33 to +0.45%; -0.33 to +0.45% | ss_cold, ff_cold | DAC and reference schematic |
 | project: the DAC's DNL, and over mismatch | at most 0.5 LSB | 0.0018 LSB; 0.086 LSB | ss_cold; tt sample 1 | DAC schematic |
 | project: the threshold range at 23 mV/fC, codes 0 and 127 | 0.5 fC or less; 15 fC or more | 0.216 fC; 27.73 fC | tt, ss_cold | DAC schematic |
@@ -257,7 +262,7 @@ ss_hot since) and the threshold reference.
 | `make leak-sweep` | CSAIN - CSAOUT from 0 to 30 nA at tt, and the recovery after 50 and 500 fC | 20:26 | 0.36 to 0.56 mV; CSAOUT back within 1 mV 92.0 us after 50 fC and 530.7 us after 500 fC |
 | `make overload` | 10 fC probes 0.1 to 2 ms after 500 fC, at 1 and 10 nA (design review L4) | 19:16 | OUT's rest within 0.16 fC; probes 2 to 3% low until 0.3 ms |
 | `make d12-ibias` | pulse, undershoot, residual and linearity with IBIAS at 7 and 13 uA, at 1 and 10 nA, and linearity at 11 and 12 uA at ss_hot | 19:44 | every row met; gain 17.30 to 22.06 mV/fC; linearity 99.44% at worst (13 uA, ss_hot) |
-| `make crossings` | the channel's benches at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | 19:20 | all 80 row verdicts met: gain 17.77 to 21.50 mV/fC, linearity 99.41% at worst, ENC 352.6 e at worst, CSA margin 67.1 deg at worst |
+| `make crossings` | every block's shortest bench, the reference, servo, DAC and discriminator among them, at ss 0 C 3.6 V, ff 70 C 3.0 V, ss devices with bcs passives (70 C, 3.0 V) and ff devices with wcs passives (0 C, 3.6 V) | 2026-12-24 14:44 | all 180 row verdicts met: gain 17.77 to 21.51 mV/fC, ENC 375.6 e at worst, the reference's LSB 4.958 to 5.052 mV, its loop 70.4 deg at worst, OUT's rest within 0.0024 fC from 0 to 10 nA |
 | `make trim-ibias` | design review E1: the threshold's spread after trim over 10 seeds at tt with IBIAS 7 and 13 uA | 2026-12-24 11:18 | sigma 0.031 fC over 9 seeds at 7 uA and 0.027 fC over 10 at 13 uA; seed 6 at 7 uA found no operating point (signoff/pending, dc_point_ibias7), so the record ends with status 1 |
 | `make d3-runs`, `d7-headroom`, `d8-caps`, `f2-vref1`, `linearity-nodes` | the design review's runs | 20:00 to 20:20 | the design review table; D8: ENC moves by -0.82% with the filter capacitors x10 |
 | `make model-linearity` | the model's linearity over 0 to 50 fC in 1 fC steps, and its parameters, at the five corners | 20:15 | 99.39% (ss_cold, ss_hot) to 99.49% (ff_cold, ff_hot), against at least 99% |

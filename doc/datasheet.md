@@ -268,25 +268,35 @@ the pedestal, the supply step and the loops were not run away from 10 uA.
 ### 5.3 Supply and temperature crossings
 
 Each block's shortest bench was run once at four crossings of the specification's ranges, beyond the
-five corners (runs/review.toml), with every row of signoff/gadrix.toml that those benches carry. The
-table below is from runs/crossings.txt (`make crossings`, 2026-12-23 19:20 UTC, extracted core).
-All 80 row verdicts of the record were met and it ended with status 0.
+five corners (runs/review.toml), with every row of signoff/gadrix.toml that those benches carry:
+the channel's benches, the servo's (leak_loop, leak_rest), the threshold reference's with its
+start-up on 1 us and 1 ms ramps and its loop (bandgap, bandgap_loop), and the DAC's and
+discriminator's (dac). The table below is from runs/crossings.txt (`make crossings`, 2026-12-24
+14:44 UTC, extracted core, the other blocks as schematics). All 180 row verdicts of the record were
+met and it ended with status 0; at no crossing did a block stop working.
 
-| figure                                   | ss_cold_3v6      | ff_hot_3v0       | ss_bcs_hot_3v0   | ff_wcs_cold_3v6  |
-|------------------------------------------|------------------|------------------|------------------|------------------|
-| MOS, passives                            | ss, wcs          | ff, bcs          | ss, bcs          | ff, wcs          |
-| VDD (V), temperature (C)                 | 3.6, 0           | 3.0, 70          | 3.0, 70          | 3.6, 0           |
-| gain (mV/fC)                             | 18.017           | 21.276           | 20.942           | 18.264           |
-| gain with 10 nA, IBIAS 7 and 13 uA       | 17.773, 18.167   | 20.879, 21.495   | 20.544, 21.179   | 18.023, 18.395   |
-| peaking (us)                             | 1.167            | 0.8303           | 0.8363           | 1.1603           |
-| undershoot (%)                           | 0                | 0                | 0                | 0                |
-| pole-zero residual, worst with 10 nA (%) | 0.397            | 0.199            | 0.208            | 0.375            |
-| linearity (%)                            | 99.601           | 99.458           | 99.413           | 99.634           |
-| ENC at 1 nA, 10 nA (e rms)               | 322.1, 499.5     | 347.1, 473.6     | 352.6, 477.6     | 317.0, 496.7     |
-| pedestal (fC)                            | 0.0180           | 0.0320           | 0.0311           | 0.0186           |
-| test_injection                           | 1.103            | 0.9107           | 0.9109           | 1.1032           |
-| CSA phase margin, Cd = 0 (deg)           | 67.11            | 68.71            | 67.48            | 68.24            |
-| ota #1, ota #2 phase margin (deg)        | 80.37, 80.69     | 70.22, 69.93     | 70.82, 71.17     | 80.06, 79.75     |
+| figure                                           | ss_cold_3v6    | ff_hot_3v0     | ss_bcs_hot_3v0 | ff_wcs_cold_3v6 |
+|--------------------------------------------------|----------------|----------------|----------------|-----------------|
+| MOS, passives                                    | ss, wcs        | ff, bcs        | ss, bcs        | ff, wcs         |
+| VDD (V), temperature (C)                         | 3.6, 0         | 3.0, 70        | 3.0, 70        | 3.6, 0          |
+| gain (mV/fC)                                     | 18.018         | 21.284         | 20.942         | 18.269          |
+| gain with 10 nA, IBIAS 7 and 13 uA               | 17.773, 18.168 | 20.899, 21.505 | 20.544, 21.179 | 18.037, 18.402  |
+| gain with no leakage (mV/fC)                     | 18.018         | 21.284         | 20.942         | 18.27           |
+| peaking (us)                                     | 1.167          | 0.8303         | 0.8363         | 1.16            |
+| undershoot (%)                                   | 0              | 0              | 0              | 0               |
+| pole-zero residual, worst with 10 nA (%)         | 0.396          | 0.205          | 0.208          | 0.364           |
+| residual after 10 fC (%)                         | 0.188          | 0.235          | 0.227          | 0.193           |
+| linearity (%)                                    | 99.601         | 99.453         | 99.413         | 99.629          |
+| ENC at 1 nA, 10 nA (e rms)                       | 351.9, 516.5   | 371.5, 489.8   | 375.6, 492.7   | 348.4, 514.7    |
+| pedestal (fC)                                    | 0.0181         | 0.032          | 0.0312         | 0.0187          |
+| test_injection                                   | 1.103          | 0.9107         | 0.9109         | 1.103           |
+| CSA phase margin, Cd = 0 (deg)                   | 67.12          | 68.74          | 67.49          | 68.26           |
+| ota #1, ota #2 phase margin (deg)                | 80.37, 80.69   | 70.22, 69.93   | 70.82, 71.17   | 80.06, 79.75    |
+| servo's phase margin, worst of 0, 1, 10 nA (deg) | 85.12          | 85.16          | 85.49          | 84.79           |
+| OUT's rest, 0 to 10 nA against 1 nA (fC)         | 0.002          | 0.0024         | 0.0023         | 0.0018          |
+| reference's LSB (mV)                             | 4.984          | 5.018          | 5.052          | 4.958           |
+| reference's start-up error; loop margin (%; deg) | 0.00013; 71.7  | 8.2e-05; 71.5  | 0.00016; 72.7  | 9.9e-05; 70.4   |
+| DAC slope (%); hysteresis (mV)                   | -0.29; 4.53    | 0.35; 5.41     | 0.998; 5.62    | -0.77; 4.44     |
 
 ### 5.4 Power-up
 
@@ -736,9 +746,9 @@ ladder's kind and width, so LSB = IB R/64 is VBG times a ratio of rppd resistors
 in all (24 units of 542 um and R0 of 1023 um). Two outputs are copies of one core, for the second
 channel; an output tied to VDD carries nothing. The reference is self-biased: a weak PMOS lifts
 the ota's output until a copy of the core's current lifts a latch node, after which no start-up
-device carries more than leakage. The ota's dominant pole is 5.4 pF at its output (loop crossing
-28 to 56 kHz, phase margin 63 to 72 degrees over the corners, broken-loop AC runs of the
-reference's design, 2026-12-24 08:00 UTC, not a CI row).
+device carries more than leakage. The ota's dominant pole is 5.4 pF at its output. The loop's one
+joint, M5's gate G against the ota's output OUT, is brought out as two ports, which gadrix_hit
+ties together and the bench bandgap_loop opens for Tian's probe (row ref_pm).
 
 | row | quantity | limit | result | where |
 |---|---|---|---|---|
@@ -748,8 +758,11 @@ reference's design, 2026-12-24 08:00 UTC, not a CI row).
 | ref_spread | sigma of the LSB over 10 seeds | at most 0.075 mV | 0.0385 mV (0.77%) | tt |
 | ref_step | largest move during and after a 10 mV VDD step, 100 ns edges | at most 0.5% | 0.25 to 0.36% | ss_cold |
 | ref_line | change from 3.0 to 3.6 V | within 0.2% | -0.135 to -0.002% | ss_hot |
+| ref_pm | phase margin of its loop, both outputs loaded | at least 60 deg | 67.9 to 74.8 deg (crossing 24 to 45 kHz) | ff_cold, ss_hot |
 
-The figures are from CI's run of 5a65e66 (schematic). Within 1% of its final current the
+The figures are from CI's run of 5a65e66 (schematic), except ref_pm, which came with the loop's
+joint after it: `signoff sim signoff/gadrix.toml bandgap_loop bandgap` at the five corners
+(2026-12-24 14:43 UTC, schematic), in which the other rows read as in CI. Within 1% of its final current the
 reference is 14.5 to 30.4 us after a 1 us ramp begins, and once VDD has reached about 1.3 to 1.6 V
 on the 1 ms ramp (392 to 537 us). The supply step's 0.36% is a spike during the edges; it is back
 under 0.03% within about 1 us (the reference's design runs), 0.04 fC at code 36. Over 0 to 70 C at

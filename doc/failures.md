@@ -426,7 +426,7 @@ the extracted CSA core, and from scratch decks of the same netlists (2026-12-24,
    holds 1.2577 uA throughout. Fix: hit_threshold runs every DC sweep before its first transient,
    and hit_trim resets the circuit after its gain run (a sample's mismatch is drawn again from its
    seed, unchanged: VTH - OUT reads -6.087 mV before and after at seed 3). The datasheet tells a
-   user's deck to do the same.
+   user's deck to do the same. One attempt.
 7. **The servo opened below about 0.3 nA (review E2).** The servo's offsets ask Rf for up to about
    0.3 nA (0.6 nA in the review's runs), so below that leakage the one-way sink had nothing to carry:
    at 0 nA the leak_loop gain never rose above 1, and OUT's rest moved up to 11 mV (0.54 fC over 10
@@ -446,7 +446,8 @@ the extracted CSA core, and from scratch decks of the same netlists (2026-12-24,
     source, and with the largest step at 5 ns; at 1 ns, or with breakpoints every 1 ns over the
     first 20 ns, the run went through: 4 of 4 counted in 2 min 53 s at ff_cold. Fix: the counting
     bench holds a source of breakpoints on a node of its own over the first 20 ns. Not found: why
-    the changed DAC made that first step fail.
+    the changed DAC made that first step fail. Three attempts: a 5 ns step, and breakpoints at 10
+    and 20 ns alone, still stopped.
 11. **No operating point at IBIAS 7 uA, seed 6.** `make trim-ibias` (runs/trim-ibias.txt,
     2026-12-24 11:18 UTC) ran hit_trim over 10 seeds at tt with IBIAS 7 and 13 uA; at 7 uA seed 6
     ngspice's DC iteration failed (gmin stepping, source stepping, then the transient operating
